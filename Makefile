@@ -1,0 +1,86 @@
+# Bazring: build and check targets. Every output goes under build/.
+#
+#   make lint          Verilator lint of the product RTL (rtl/*.sv)
+#   make synth         Yosys generic synthesis of bazring_logic: cells, latches
+#   make logic-bench   Verilator bench of the logic; last line "failures = N"
+#   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
+#   make dev-cosim     the ngspice demo benches/dev_cosim.sp through signoff
+#   make clean         remove build/ outputs of these targets
+#
+# No target builds with -march=native. At most JOBS compiler processes.
+
+SHELL    := /bin/bash
+ROOT     := $(abspath .)
+BUILD    := build
+JOBS     ?= 2
+
+VERILATOR ?= verilator
+NGSPICE   ?= ngspice
+YOSYS     ?= yosys
+SIGNOFF   ?= signoff
+
+TOP      := bazring_logic
+RTL      := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: help lint synth logic-bench cosim dev-cosim clean
+
+help:
+	@sed -n '3,10p' Makefile
+
+# --- lint -----------------------------------------------------------------
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module $(TOP) $(RTL)
+
+# --- synthesis check (generic cells; the sg13g2 flow comes later) ----------
+SYNTH_DIR := $(BUILD)/synth
+
+synth: $(SYNTH_DIR)/stat.txt
+	@grep -E "cells|DFF|LATCH|DLATCH" $< || true
+
+$(SYNTH_DIR)/stat.txt: $(RTL)
+	@mkdir -p $(SYNTH_DIR)
+	TMPDIR=/tmp $(YOSYS) -l $(SYNTH_DIR)/yosys.log -q -p \
+	  'read_slang $(RTL) --top $(TOP); synth -top $(TOP); tee -o $@ stat'
+	@! grep -q -i latch $@ || (echo "latch inferred" && false)
+
+# --- Verilator bench --------------------------------------------------------
+LOGIC_DIR := $(BUILD)/logic
+LOGIC_BIN := $(LOGIC_DIR)/obj/tb_logic
+LOGIC_SRC := tests/logic/tb_bazring.sv tests/logic/tb_logic.cpp
+
+$(LOGIC_BIN): $(RTL) $(LOGIC_SRC)
+	@mkdir -p $(LOGIC_DIR)
+	@$(VERILATOR) --cc --exe --build -j $(JOBS) -Wall \
+	  --x-assign unique --x-initial unique \
+	  --top-module tb_bazring --Mdir $(LOGIC_DIR)/obj -o tb_logic \
+	  tests/logic/tb_bazring.sv $(RTL) $(ROOT)/tests/logic/tb_logic.cpp \
+	  > $(LOGIC_DIR)/build.log 2>&1 || (cat $(LOGIC_DIR)/build.log; false)
+
+logic-bench: $(LOGIC_BIN)
+	$(LOGIC_BIN)
+
+# --- d_cosim model ------------------------------------------------------------
+# vlnggen names its output after the first *.v argument; with only *.sv
+# sources it writes ".so" and "_obj_dir" in the current folder. So it runs in
+# build/cosim/work and the library is renamed afterwards.
+COSIM_DIR := $(BUILD)/cosim
+COSIM_SO  := $(COSIM_DIR)/bazring_logic.so
+
+cosim: $(COSIM_SO)
+
+$(COSIM_SO): $(RTL) sim/bazring_cosim.sv
+	@rm -rf $(COSIM_DIR)/work && mkdir -p $(COSIM_DIR)/work
+	cd $(COSIM_DIR)/work && $(NGSPICE) vlnggen -- -Wall --top-module bazring_cosim \
+	  $(addprefix $(ROOT)/,$(RTL)) $(ROOT)/sim/bazring_cosim.sv > vlnggen.log 2>&1 \
+	  || (cat vlnggen.log; false)
+	@so=$$(ls -A $(COSIM_DIR)/work | grep '\.so$$' | head -1); \
+	  test -n "$$so" || (cat $(COSIM_DIR)/work/vlnggen.log; echo "vlnggen made no .so"; false); \
+	  mv "$(COSIM_DIR)/work/$$so" $@
+	@echo "built $@"
+
+# --- ngspice demo through signoff -------------------------------------------
+dev-cosim: $(COSIM_SO)
+	$(SIGNOFF) sim signoff/wip_logic.toml dev_cosim --corner tt
+
+clean:
+	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR)

@@ -1,0 +1,31 @@
+* inl bench: ring frequency at nine inputs, VIN 0.15 to 0.55 V in 0.05 V steps
+* Rows: inl (INL against a best-fit line, % of span), monotonic (smallest rise).
+* Each input: operating point with the chain awake and p0 held low by .ic, kick
+* released at t = 0 [R7]; post/inl.py takes each frequency once two 12-period
+* windows agree, fits the line and prints inl_pct and rise_min_pct.
+* The transient at each input lasts about 60 periods of the ring at typical.
+* Run time at tt: see the README's bench table (recorded by the CI run).
+.include ../cells/bazring.spice
+vdda vdda 0 {vdd}
+vbias vb 0 {vdd}
+ibias vb ibias dc 10u
+vsleep sleep 0 dc 0
+vvin vsrc 0 dc 0.15
+rsrc vsrc vin 10k
+xdut vin ibias sleep ring vdda 0 bazring_analog
+cring ring 0 20f
+.ic v(xdut.p0)=0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(ring)
+foreach vin 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
+  alter vvin dc = $vin
+  * about 60 periods: 1.3 us * 0.15 V / VIN at typical (90 MHz at 0.15 V)
+  let tstop = 0.9e-6 * 0.15 / $vin
+  tran 10p $&tstop 0 10p
+  wrdata ring_$vin v(ring)
+end
+.endc
+.end

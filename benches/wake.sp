@@ -1,0 +1,45 @@
+* wake bench: from SLEEP falling until the ring frequency stays within 1 % of its
+* final value (row wake, every corner) [R6], and the ring's mode after each wake
+* (the project's row wake_mode: a review case of the plan, where a ring held by p0
+* alone woke with three edges at three times its frequency).
+* At each of VIN 0.15, 0.35 and 0.55 V, one transient holds four wakes:
+*   1. after a long sleep (the run starts from the sleep operating point), falls at 20 ns;
+*   2. after a 1 us sleep, falls at 1720 ns;
+*   3. after a 40 ns sleep, falls at 2460 ns;
+*   4. after a 13 ns sleep, falls at 3173 ns (another instant of the ring's phase);
+* each watched for 700 ns. The final value is the kicked awake ring's frequency at
+* the same input (a second transient, kicked as every ring run is [R7]).
+* post/wake.py prints wake_ns (worst of the twelve wakes) and mode_err_pct.
+* Run time at tt: see the README's bench table (recorded by the CI run).
+.include ../cells/bazring.spice
+vdda vdda 0 {vdd}
+vbias vb 0 {vdd}
+ibias vb ibias dc 10u
+* SLEEP: a 0/1 pattern (altered per run) scaled to the corner's rail
+vsl sl01 0 dc 0
+esl sleep 0 sl01 0 {vdd}
+vvin vsrc 0 dc 0.15
+rsrc vsrc vin 10k
+xdut vin ibias sleep ring vdda 0 bazring_analog
+cring ring 0 20f
+* p0 low at the start: the sleep state for the wake runs, the kick for the reference run [R7]
+.ic v(xdut.p0)=0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(ring) v(sleep)
+foreach vin 0.15 0.35 0.55
+  alter vvin dc = $vin
+  * the four wakes (edges of 100 ps)
+  alter @vsl[pwl] = [ 0 1 20n 1 20.1n 0 720n 0 720.1n 1 1720n 1 1720.1n 0 2420n 0 2420.1n 1 2460n 1 2460.1n 0 3160n 0 3160.1n 1 3173n 1 3173.1n 0 ]
+  tran 10p 3873n 0 10p
+  wrdata wake_$vin v(ring) v(sleep)
+  * the reference: awake throughout, kicked; about 60 periods
+  alter @vsl[pwl] = [ 0 0 1 0 ]
+  let tstop = 0.9e-6 * 0.15 / $vin
+  tran 10p $&tstop 0 10p
+  wrdata ref_$vin v(ring)
+end
+.endc
+.end

@@ -1,0 +1,624 @@
+// Bazring conversion logic: Verilator bench (row "logic", figure failures).
+//
+// Drives the product top bazring_logic (through tb_bazring.sv, which only adds
+// observation ports) with two free-running clocks in femtosecond time: the
+// ring clock (50..600 MHz, optionally with jitter and frequency steps) and
+// REFCLK (20 MHz). Every case builds its own Verilator model with a fixed
+// seed; every limit is a count of clock edges or a simulated time, never
+// wall-clock time. Prints one line per case (name, pass/FAIL) and then
+// "failures = N" as its last line. Exits non-zero only if it cannot run.
+//
+// Code definition that every VALID is checked against: with m the REFCLK
+// rising edge at which VALID rises, code = ring rising edges in
+// [t(m-42), t(m-2)) mod 4096. In this zero-delay simulation a ring edge at the
+// same instant as a REFCLK edge is evaluated with it and belongs to the later
+// window. The pass criterion is |code - count| <= 1 (silicon: a ring edge in
+// the sampling flop's aperture may go to either adjacent window); the bench
+// also reports how many codes were not exact, and the case latency_exact
+// requires every code to be exact.
+//
+// Monitors that run in every case:
+//   - each VALID: one REFCLK cycle wide, 40 REFCLK edges after the previous,
+//     the first exactly 82 REFCLK edges after the REFCLK-domain reset release,
+//     its window starting at least 2.000 us after the last wake;
+//   - no VALID and no TOUT high while SLEEP is high; both low in the same
+//     evaluation in which SLEEP rises (asynchronous clear);
+//   - the Gray word changes one bit at every ring edge and equals gray(count-1);
+//   - every TOUT high phase is 32 ring edges (unless cut by SLEEP), every low
+//     phase between two high ones is 32 + 64k ring edges, TOUT never rises
+//     unless TEST was high within the last 110 ring edges, successive rises
+//     are 64 ring edges apart while TEST stays high, and TOUT keeps toggling
+//     while TEST is high.
+//
+// Run time: about 2 s on one core; build about 5 s (make -s logic-bench,
+// JOBS=2). Random register state: randReset(2) and randSeed(N) on each
+// case's context, the same as +verilator+rand+reset+2 +verilator+seed+N.
+
+#include <verilated.h>
+#include "Vtb_bazring.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <memory>
+#include <random>
+#include <string>
+#include <vector>
+
+static const int64_t PS = 1000;          // fs per ps
+static const int64_t NS = 1000 * PS;
+static const int64_t US = 1000 * NS;
+static const double REF_PERIOD_FS = 50.0 * NS;   // 20 MHz
+static const int WIN = 40;                        // REFCLK cycles per window
+static const int MOD = 4096;
+
+static double period_fs(double mhz) { return 1e9 / mhz; }   // 1e15 fs / (mhz*1e6)
+
+// One free-running clock: toggles every half period, optional white jitter on
+// each edge (truncated Gaussian, seeded), can be stopped and restarted.
+struct Clock {
+    bool run = false;
+    bool level = false;
+    double period = 0;     // fs
+    double next = 0;       // time of the next toggle, fs
+    double jitter = 0;     // rms jitter per edge, fs
+    std::mt19937_64 rng;
+    std::normal_distribution<double> gauss{0.0, 1.0};
+
+    int64_t next_t() const { return (int64_t)std::llround(next); }
+    void start(double t0, double per, bool first_level_high) {
+        run = true; period = per; next = t0; level = !first_level_high;
+    }
+    void advance() {
+        double j = 0;
+        if (jitter > 0) {
+            double g = gauss(rng);
+            if (g > 3) g = 3;
+            if (g < -3) g = -3;
+            j = g * jitter;
+        }
+        next += period / 2 + j;
+    }
+};
+
+struct Sim {
+    std::unique_ptr<VerilatedContext> ctx;
+    std::unique_ptr<Vtb_bazring> m;
+    int64_t t = 0;
+    Clock ring, ref;
+    std::multimap<int64_t, std::function<void()>> actions;
+
+    // How the bench models the ring in sleep: the ring is stopped (output low)
+    // from SLEEP rising and restarts ring_wake_delay after SLEEP falls.
+    bool ring_stops_in_sleep = true;
+    double ring_wake_delay = 3.0 * NS;
+    std::mt19937_64 rng;
+
+    // --- records ---
+    int64_t nring = 0;                   // ring rising edges so far
+    std::vector<int64_t> ref_t;          // time of each REFCLK rising edge
+    std::vector<int64_t> nb;             // ring edges strictly before it
+    int64_t wake_t = -1;                 // last SLEEP fall
+    long r_idx = -1;                     // REFCLK edge index of reset release
+    int64_t ring_release = -1;           // nring at ring-domain release
+    bool exact_required = false;
+    int skip_code_checks = 0;            // first VALIDs not checked (no reset)
+    bool check_first_valid = true;       // 82 edges after release, 2 us after wake
+    int gray_skip = 0;                   // ring edges to skip Gray checks
+    int64_t tout_check_from = 0;         // ring edges before TOUT-vs-TEST checks
+
+    // valid monitor
+    bool valid_prev = false;
+    long last_valid_idx = -1;
+    int ncodes = 0, nonexact = 0, maxerr = 0;
+    struct Code { long m; int code; int expect; int err; };
+    std::vector<Code> codes;
+
+    // gray monitor
+    int gray_prev = 0, count_prev = 0;
+    bool rst_ring_prev = false;
+    long gray_onebit = 0;
+    bool saw_wrap = false;
+
+    // tout monitor
+    bool tout_prev = false;
+    int64_t tout_rise = -1, tout_fall = -1;
+    int64_t tout_prev_rise = -1;
+    int64_t test_last_high = -1000000;   // last ring edge index with TEST high
+    int64_t test_high_since = -1;        // ring edge index where TEST run began
+    long tout_pulses = 0, tout_cut = 0;
+    bool tout_reset_since = true;        // a reset since the last TOUT edge
+
+    // errors
+    long nerr = 0;
+    std::vector<std::string> msgs;
+
+    Sim(uint64_t seed, bool random_state) {
+        ctx = std::make_unique<VerilatedContext>();
+        ctx->randReset(random_state ? 2 : 0);   // +verilator+rand+reset+2
+        ctx->randSeed((int)seed);               // +verilator+seed+N
+        m = std::make_unique<Vtb_bazring>(ctx.get());
+        rng.seed(seed * 7919 + 13);
+        ring.rng.seed(seed * 104729 + 1);
+        ref.rng.seed(seed * 1299709 + 2);
+        // Power-up: pins low at t = 0 (supply ramp); SLEEP rises at 1 ps and
+        // stays high (datasheet). Verilator models an asynchronous reset by
+        // its edge, so this rising SLEEP is the level-sensitive clear.
+        m->ring_clk = 0; m->ref_clk = 0; m->sleep = 0; m->test = 0;
+        m->eval();
+        rst_ring_prev = m->obs_rst_ring_n;
+        valid_prev = m->valid;
+        tout_prev = m->tout;
+        gray_prev = m->obs_gray;
+        count_prev = m->obs_count;
+    }
+
+    void error(const std::string &s) {
+        ++nerr;
+        if (msgs.size() < 6) {
+            char b[64];
+            snprintf(b, sizeof b, "t %.3f ns: ", t / 1e6);
+            msgs.push_back(b + s);
+        }
+    }
+
+    void at(int64_t when, std::function<void()> f) { actions.emplace(when, f); }
+
+    void set_sleep(bool s) {
+        if (s == (bool)m->sleep) return;
+        m->sleep = s;
+        if (s) {
+            if (ring_stops_in_sleep) { ring.run = false; m->ring_clk = 0; ring.level = false; }
+        } else {
+            wake_t = t;
+            if (ring_stops_in_sleep) {
+                std::uniform_real_distribution<double> u(0, 1);
+                double d = ring_wake_delay * (1.0 + u(rng));
+                ring.start((double)t + d, ring.period, true);
+            }
+        }
+    }
+
+    void run_until(int64_t tend) {
+        while (true) {
+            int64_t tn = tend;
+            if (ring.run) tn = std::min(tn, ring.next_t());
+            if (ref.run) tn = std::min(tn, ref.next_t());
+            if (!actions.empty()) tn = std::min(tn, actions.begin()->first);
+            if (tn >= tend && !(actions.size() && actions.begin()->first == tend)
+                && !(ring.run && ring.next_t() == tend) && !(ref.run && ref.next_t() == tend)) {
+                t = tend;
+                return;
+            }
+            t = tn;
+            bool sleep_before = m->sleep;
+            while (!actions.empty() && actions.begin()->first == tn) {
+                auto f = actions.begin()->second;
+                actions.erase(actions.begin());
+                f();
+            }
+            bool sleep_rose = !sleep_before && m->sleep;
+            bool ring_rise = false, ref_rise = false;
+            if (ring.run && ring.next_t() == tn) {
+                ring.level = !ring.level;
+                m->ring_clk = ring.level;
+                ring_rise = ring.level;
+                ring.advance();
+            }
+            if (ref.run && ref.next_t() == tn) {
+                ref.level = !ref.level;
+                m->ref_clk = ref.level;
+                ref_rise = ref.level;
+                ref.advance();
+            }
+            if (ref_rise) { ref_t.push_back(tn); nb.push_back(nring); }
+            if (ring_rise) {
+                ++nring;
+                if (m->test) {
+                    if (test_last_high != nring - 1 || test_high_since < 0) test_high_since = nring;
+                    test_last_high = nring;
+                } else {
+                    test_high_since = -1;
+                }
+            }
+            m->eval();
+            monitor(ring_rise, ref_rise, sleep_rose);
+        }
+    }
+
+    static int popcount(int x) { return __builtin_popcount((unsigned)x); }
+
+    void monitor(bool ring_rise, bool ref_rise, bool sleep_rose) {
+        bool sleep = m->sleep, valid = m->valid, tout = m->tout;
+        bool rst_ring = m->obs_rst_ring_n, rst_ref = m->obs_rst_ref_n;
+        long mi = (long)ref_t.size() - 1;   // current REFCLK edge index
+
+        // --- reset release bookkeeping ---
+        if (ref_rise && rst_ref && r_idx_pending) { r_idx = mi; r_idx_pending = false; }
+        if (!rst_ref) r_idx_pending = true;
+        if (!rst_ring) { tout_reset_since = true; ring_release = -1; }
+        else if (ring_release < 0) ring_release = nring;
+
+        // --- SLEEP: asynchronous clear ---
+        if (sleep_rose && (valid || tout)) error("SLEEP rose but VALID/TOUT not cleared at once");
+        if (sleep && valid) error("VALID high in sleep");
+        if (sleep && tout) error("TOUT high in sleep");
+
+        // --- VALID ---
+        if (valid && !valid_prev) {
+            if (!ref_rise) error("VALID rose off a REFCLK edge");
+            else check_code(mi);
+        }
+        if (!valid && valid_prev && !sleep_rose) {
+            if (!ref_rise || mi != last_valid_idx + 1) error("VALID not one REFCLK cycle wide");
+        }
+        if (valid && valid_prev && ref_rise) error("VALID high for more than one REFCLK cycle");
+        valid_prev = valid;
+
+        // --- Gray word ---
+        int gray = m->obs_gray, count = m->obs_count;
+        if (ring_rise && rst_ring_prev && rst_ring) {
+            if (gray_skip > 0) {
+                --gray_skip;
+            } else {
+                int ch = popcount(gray ^ gray_prev);
+                int want = count_prev ^ (count_prev >> 1);
+                if (ch > 1) error("Gray word changed " + std::to_string(ch) + " bits at one ring edge");
+                if (gray != want) error("Gray word is not gray(count - 1)");
+                if (ch == 1) ++gray_onebit;
+                if (count_prev == MOD - 1 && count == 0) saw_wrap = true;
+                if (count != ((count_prev + 1) % MOD)) error("ring count did not step by one");
+            }
+        }
+        gray_prev = gray; count_prev = count; rst_ring_prev = rst_ring;
+
+        // --- TOUT --- (not judged in the first tout_check_from ring edges)
+        long nerr_before_tout = nerr;
+        if (tout != tout_prev) {
+            if (tout) {
+                if (!ring_rise) error("TOUT rose off a ring edge");
+                if (nring - test_last_high > 110) error("TOUT rose with TEST low");
+                if (!tout_reset_since && tout_fall >= 0) {
+                    int64_t low = nring - tout_fall;
+                    if (low < 32 || (low - 32) % 64 != 0)
+                        error("TOUT low phase of " + std::to_string(low) + " ring cycles");
+                    if (tout_prev_rise >= 0 && test_high_since >= 0 &&
+                        test_high_since <= tout_prev_rise - 110 && nring - tout_prev_rise != 64)
+                        error("TOUT period of " + std::to_string(nring - tout_prev_rise) +
+                              " ring cycles with TEST high");
+                } else if (ring_release >= 0 && nring - ring_release < 32) {
+                    error("TOUT rose less than 32 ring cycles after reset release (runt)");
+                }
+                tout_prev_rise = nring;
+                tout_rise = nring;
+                tout_reset_since = false;
+            } else {
+                if (sleep_rose) {
+                    ++tout_cut;
+                } else {
+                    if (!ring_rise) error("TOUT fell off a ring edge");
+                    if (nring - tout_rise != 32)
+                        error("TOUT high phase of " + std::to_string(nring - tout_rise) + " ring cycles");
+                    ++tout_pulses;
+                }
+                tout_fall = nring;
+            }
+            tout_prev = tout;
+        }
+        if (ring_rise && m->test && test_high_since >= 0 && ring_release >= 0) {
+            int64_t start = std::max(test_high_since, ring_release);
+            if (nring - start > 200 && nring - std::max(tout_rise, start) > 65)
+                error("TOUT not toggling while TEST high");
+        }
+        if (nring <= tout_check_from && nerr > nerr_before_tout) {
+            nerr = nerr_before_tout;          // no reset: TOUT undefined until then
+            while ((long)msgs.size() > nerr) msgs.pop_back();
+        }
+    }
+    bool r_idx_pending = true;
+
+    void check_code(long mi) {
+        int code = m->code;
+        if (check_first_valid) {
+            if (r_idx < 0) { error("VALID before any reset release"); return; }
+            long since = mi - r_idx;
+            bool first = last_valid_idx < r_idx;
+            if (first && since != 82)
+                error("first VALID " + std::to_string(since) + " REFCLK edges after release, not 82");
+            if (!first && mi - last_valid_idx != WIN)
+                error("VALID spacing " + std::to_string(mi - last_valid_idx) + " REFCLK edges");
+            if (mi >= 42 && wake_t >= 0 && ref_t[mi - 42] - wake_t < 2 * US)
+                error("window starts less than 2 us after wake");
+        } else if (last_valid_idx >= 0 && mi - last_valid_idx != WIN) {
+            if (skip_code_checks <= 0)
+                error("VALID spacing " + std::to_string(mi - last_valid_idx) + " REFCLK edges");
+        }
+        last_valid_idx = mi;
+        if (skip_code_checks > 0) { --skip_code_checks; return; }
+        if (mi < 42) { error("VALID before 42 REFCLK edges"); return; }
+        int expect = (int)(((nb[mi - 2] - nb[mi - 42]) % MOD + MOD) % MOD);
+        int err = ((code - expect) % MOD + MOD) % MOD;
+        if (err >= MOD / 2) err -= MOD;
+        ++ncodes;
+        if (err != 0) ++nonexact;
+        maxerr = std::max(maxerr, std::abs(err));
+        codes.push_back({mi, code, expect, err});
+        if (std::abs(err) > 1)
+            error("code " + std::to_string(code) + " against " + std::to_string(expect) + " ring edges");
+        else if (exact_required && err != 0)
+            error("code " + std::to_string(code) + " not exactly " + std::to_string(expect));
+    }
+
+    // Start REFCLK (running from t = 0, as at power-up) and configure the
+    // ring; SLEEP rises at 1 ps and falls at wake.
+    void power_up(double ring_mhz, int64_t wake, double ref_phase_fs = -1) {
+        std::uniform_real_distribution<double> u(0, 1);
+        double ph = ref_phase_fs >= 0 ? ref_phase_fs : u(rng) * REF_PERIOD_FS;
+        ref.start(2 * PS + ph, REF_PERIOD_FS, true);
+        ring.period = period_fs(ring_mhz);
+        if (!ring_stops_in_sleep) ring.start(2 * PS + u(rng) * ring.period, ring.period, true);
+        at(1 * PS, [this] { set_sleep(true); });
+        at(wake, [this] { set_sleep(false); });
+    }
+};
+
+// ---------------------------------------------------------------------------
+struct Result { std::string name; bool pass; std::string detail; };
+static std::vector<Result> results;
+
+static void report(const std::string &name, Sim &s, bool extra_ok, const std::string &extra) {
+    bool pass = s.nerr == 0 && extra_ok;
+    char b[256];
+    snprintf(b, sizeof b, "codes %d, max |err| %d, not exact %d, TOUT pulses %ld%s%s",
+             s.ncodes, s.maxerr, s.nonexact, s.tout_pulses, extra.empty() ? "" : ", ", extra.c_str());
+    std::string d = b;
+    if (s.nerr) d += "; " + std::to_string(s.nerr) + " errors, first: " + s.msgs[0];
+    results.push_back({name, pass, d});
+    printf("case %-28s %s (%s)\n", name.c_str(), pass ? "pass" : "FAIL", d.c_str());
+    for (size_t i = 1; !pass && i < s.msgs.size(); ++i) printf("    %s\n", s.msgs[i].c_str());
+    fflush(stdout);
+}
+
+// Steady ring frequency: 10 codes after wake; each code also against f x 2 us.
+static void case_steady(double mhz, uint64_t seed, double ref_phase = -1) {
+    Sim s(seed, false);
+    s.power_up(mhz, 737 * NS + (int64_t)(seed * 3 * NS), ref_phase);
+    s.run_until(737 * NS + 5 * US + 10 * 2 * US);
+    double ideal = mhz * 2.0;
+    bool ok = s.ncodes >= 9;
+    int farthest = 0;
+    for (auto &c : s.codes) {
+        double d = std::fabs(c.code - ideal);
+        farthest = std::max(farthest, (int)std::ceil(d - 1e-9));
+        if (d > 1.0 + 1e-9) ok = false;
+    }
+    char name[64], extra[64];
+    snprintf(name, sizeof name, "steady_%07.3fmhz%s", mhz, ref_phase == 0 ? "_aligned" : "");
+    snprintf(extra, sizeof extra, "ideal %.3f, worst |code-ideal| %d", ideal, farthest);
+    report(name, s, ok, extra);
+}
+
+// Ring and REFCLK drift against each other (ppm offsets) with per-edge jitter.
+static void case_drift(const char *name, double ring_mhz, double ref_ppm, double jit_ps, uint64_t seed, int windows) {
+    Sim s(seed, false);
+    s.power_up(ring_mhz, 500 * NS);
+    s.ref.period = REF_PERIOD_FS * (1.0 - ref_ppm * 1e-6);
+    s.ring.jitter = jit_ps * PS;
+    s.ref.jitter = 5 * PS;
+    s.run_until(500 * NS + 5 * US + (int64_t)windows * 2 * US);
+    std::map<int, int> hist;
+    for (auto &c : s.codes) hist[c.code]++;
+    std::string ex = "codes seen";
+    for (auto &h : hist) ex += " " + std::to_string(h.first) + "x" + std::to_string(h.second);
+    report(name, s, s.ncodes >= windows - 2, ex);
+}
+
+// Ring frequency steps every 0.77 us to a random value in 50..600 MHz: the
+// latency must be exactly REFCLK edges m-42 .. m-2.
+static void case_latency_exact(uint64_t seed) {
+    Sim s(seed, false);
+    s.exact_required = true;
+    s.power_up(200, 400 * NS);
+    std::uniform_real_distribution<double> u(50, 600);
+    for (int k = 1; k < 60; ++k)
+        s.at(400 * NS + k * 770 * NS, [&s, &u] { s.ring.period = period_fs(u(s.rng)); });
+    s.run_until(400 * NS + 48 * US);
+    report("latency_exact_freq_steps", s, s.ncodes >= 20, "");
+}
+
+static void case_gray(uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(600, 300 * NS);
+    s.run_until(300 * NS + 16 * US);
+    char ex[96];
+    snprintf(ex, sizeof ex, "one-bit changes %ld of %ld ring edges", s.gray_onebit, (long)s.nring);
+    report("gray_one_bit_600mhz", s, s.gray_onebit > 2 * MOD, ex);
+}
+
+static void case_wrap(uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(600, 300 * NS);
+    s.run_until(300 * NS + 30 * US);
+    int across = 0;
+    for (auto &c : s.codes)
+        if ((s.nb[c.m - 2] % MOD) < (s.nb[c.m - 42] % MOD)) ++across;   // B[k] < B[k-1]
+    char ex[96];
+    snprintf(ex, sizeof ex, "count wrapped %s, windows across the wrap %d", s.saw_wrap ? "yes" : "no", across);
+    report("counter_wrap_12bit", s, s.saw_wrap && across >= 2, ex);
+}
+
+// TEST toggles at random phases (fixed seed); some pulses shorter than a ring cycle.
+static void case_test_toggle(const char *name, double mhz, uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(mhz, 300 * NS);
+    std::mt19937_64 r(seed + 99);
+    std::exponential_distribution<double> e(1.0 / (1.5 * US));
+    std::uniform_real_distribution<double> u(0, 1);
+    double t = 1.0 * US;
+    bool lvl = false;
+    for (int k = 0; k < 80; ++k) {
+        double d = (u(r) < 0.15) ? u(r) * 3 * NS : e(r);   // 15 % short glitches
+        t += d;
+        lvl = !lvl;
+        bool l = lvl;
+        s.at((int64_t)t, [&s, l] { s.m->test = l; });
+    }
+    s.run_until((int64_t)t + 5 * US);
+    report(name, s, s.tout_pulses > 30, "");
+}
+
+// SLEEP asserted mid-window for random times; TEST high so TOUT runs too.
+static void case_sleep_mid_window(const char *name, bool ring_stops, uint64_t seed) {
+    Sim s(seed, false);
+    s.ring_stops_in_sleep = ring_stops;
+    s.power_up(250, 400 * NS);
+    s.at(450 * NS, [&s] { s.m->test = 1; });
+    std::mt19937_64 r(seed + 5);
+    std::uniform_real_distribution<double> u(0, 1);
+    double t = 400 * NS;
+    int wakes = 0;
+    for (int k = 0; k < 12; ++k) {
+        // awake long enough for 1..3 codes, or cut short inside the first windows
+        double awake = (k % 3 == 2) ? (0.3 + 4.5 * u(r)) * US : (4.6 + 6.0 * u(r)) * US;
+        double slept = (k % 2) ? (0.02 + 0.2 * u(r)) * US : (0.5 + 3.0 * u(r)) * US;
+        t += awake;
+        s.at((int64_t)t, [&s] { s.set_sleep(true); });
+        t += slept;
+        s.at((int64_t)t, [&s] { s.set_sleep(false); });
+        ++wakes;
+    }
+    s.run_until((int64_t)t + 9 * US);
+    report(name, s, s.ncodes >= 8 && s.tout_pulses > 50, "wakes " + std::to_string(wakes));
+}
+
+// SLEEP rises while TOUT is high, at random points of the high phase.
+static void case_sleep_tout_high(uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(333.3, 300 * NS);
+    s.at(350 * NS, [&s] { s.m->test = 1; });
+    std::mt19937_64 r(seed + 17);
+    std::uniform_real_distribution<double> u(0, 1);
+    int cuts = 0;
+    s.run_until(2 * US);
+    for (int k = 0; k < 20; ++k) {
+        // wait for a TOUT rising edge, then go 0..31 ring periods and a fraction in
+        int64_t lim = s.t + 5 * US;
+        while (s.m->tout && s.t < lim) s.run_until(s.t + 100 * PS);
+        while (!s.m->tout && s.t < lim) s.run_until(s.t + 100 * PS);
+        if (!s.m->tout) { s.error("TOUT never rose"); break; }
+        int64_t dt = (int64_t)(u(r) * 31.9 * s.ring.period);
+        s.run_until(s.t + dt);
+        if (s.m->tout) ++cuts;
+        s.at(s.t + 1, [&s] { s.set_sleep(true); });
+        s.run_until(s.t + 2);
+        if (s.m->tout) s.error("TOUT still high right after SLEEP rose");
+        s.run_until(s.t + (int64_t)((0.1 + u(r)) * US));
+        s.at(s.t + 1, [&s] { s.set_sleep(false); });
+        s.run_until(s.t + 3 * US);
+    }
+    s.run_until(s.t + 6 * US);
+    report("sleep_while_tout_high", s, cuts >= 18 && s.tout_cut >= 18,
+           "cut " + std::to_string(s.tout_cut) + " high phases");
+}
+
+// Start from random register state (rand reset 2, fixed seed), SLEEP high at
+// power-up with REFCLK running, then wake.
+static void case_random_init(uint64_t seed) {
+    Sim s(seed, true);
+    s.power_up(100 + 47.3 * seed, (600 + 37 * seed) * NS);
+    s.at(200 * NS, [&s] { s.m->test = 1; });
+    s.run_until(20 * US);
+    report("random_init_seed" + std::to_string(seed), s, s.ncodes >= 6 && s.tout_pulses > 10, "");
+}
+
+// No reset at all (SLEEP never high, outside the datasheet): the window
+// counter must leave any state, also 40..63, and come back to the count.
+static bool case_selfcorrect(uint64_t seed) {
+    Sim s(seed, true);
+    s.ring_stops_in_sleep = false;
+    s.check_first_valid = false;
+    s.skip_code_checks = 2;   // prev and the sync flops hold random words
+    s.gray_skip = 2;          // count and gray start unrelated
+    s.tout_check_from = 130;  // no reset: TOUT and its enable start random (one runt
+                              // possible); judged from the second count wrap on
+    std::uniform_real_distribution<double> u(0, 1);
+    s.ref.start(2 * PS + u(s.rng) * REF_PERIOD_FS, REF_PERIOD_FS, true);
+    s.ring.period = period_fs(177.7);
+    s.ring.start(2 * PS + u(s.rng) * s.ring.period, s.ring.period, true);
+    int w0 = s.m->obs_wcnt;
+    long back = -1;
+    bool ok = true;
+    for (int k = 0; k < 400; ++k) {   // 400 REFCLK cycles
+        s.run_until(s.t + (int64_t)REF_PERIOD_FS);
+        int w = s.m->obs_wcnt;
+        if (w < WIN && back < 0) back = k + 1;
+        if (back >= 0 && w >= WIN) ok = false;
+    }
+    if (back < 0 || back > 25) ok = false;
+    char ex[96];
+    snprintf(ex, sizeof ex, "initial window count %d, in 0..39 after %ld REFCLK cycles", w0, back);
+    report("selfcorrect_seed" + std::to_string(seed), s, ok && s.ncodes >= 6, ex);
+    return w0 >= WIN;
+}
+
+// REFCLK stops (held high or low) and restarts at a random phase.
+static void case_refclk_stop(const char *name, bool hold_high, double stop_us, uint64_t seed) {
+    Sim s(seed, false);
+    double mhz = 410.3;
+    s.power_up(mhz, 500 * NS);
+    s.run_until(12 * US + 333 * NS);
+    // stop at the next REFCLK edge that leaves the wanted level
+    while (s.ref.level != hold_high) s.run_until(s.ref.next_t());
+    s.ref.run = false;
+    s.run_until(s.t + (int64_t)(stop_us * US));
+    std::uniform_real_distribution<double> u(0, 1);
+    s.ref.start((double)s.t + u(s.rng) * REF_PERIOD_FS, REF_PERIOD_FS, !hold_high);
+    s.run_until(s.t + 12 * US);
+    long longest = 0;
+    for (auto &c : s.codes)
+        longest = std::max(longest, (long)(s.nb[c.m - 2] - s.nb[c.m - 42]));
+    report(name, s, s.ncodes >= 9, "most ring edges in one window " + std::to_string(longest));
+}
+
+int main(int argc, char **argv) {
+    Verilated::commandArgs(argc, argv);
+    // steady frequencies 50..600 MHz (most not a multiple of 20 MHz)
+    const double f[] = {50.0, 61.7, 89.9, 123.45, 180.0, 247.3, 300.0, 333.3, 399.99, 470.1, 512.0, 555.5, 600.0};
+    uint64_t seed = 11;
+    for (double mhz : f) case_steady(mhz, seed++);
+    case_steady(300.0, 31, 0.0);   // every 15th ring edge on a REFCLK edge
+    case_steady(600.0, 32, 0.0);
+    case_drift("drift_300mhz_37ppm_jitter", 299.9991, 37, 20, 41, 80);
+    case_drift("drift_599mhz_ppm_jitter", 599.987, -12, 10, 42, 60);
+    case_drift("drift_50mhz_ppm_jitter", 50.00013, 5, 40, 43, 60);
+    case_latency_exact(51);
+    case_gray(61);
+    case_wrap(62);
+    case_test_toggle("test_toggle_437mhz", 437.1, 71);
+    case_test_toggle("test_toggle_50mhz", 50.3, 72);
+    case_test_toggle("test_toggle_600mhz", 600.0, 73);
+    case_sleep_mid_window("sleep_mid_window_ring_stops", true, 81);
+    case_sleep_mid_window("sleep_mid_window_ring_runs", false, 82);
+    case_sleep_tout_high(91);
+    for (uint64_t sd = 1; sd <= 5; ++sd) case_random_init(sd);
+    int unused_starts = 0;
+    for (uint64_t sd = 1; sd <= 12; ++sd) unused_starts += case_selfcorrect(100 + sd);
+    {   // the seeds above must between them start the window counter in 40..63
+        bool ok = unused_starts >= 2;
+        std::string d = std::to_string(unused_starts) + " of 12 seeds started in 40..63";
+        results.push_back({"selfcorrect_covers_40_63", ok, d});
+        printf("case %-28s %s (%s)\n", "selfcorrect_covers_40_63", ok ? "pass" : "FAIL", d.c_str());
+    }
+    case_refclk_stop("refclk_stop_low_1us", false, 1.234, 121);
+    case_refclk_stop("refclk_stop_high_3us", true, 3.1, 122);
+    case_refclk_stop("refclk_stop_low_11us_wraps", false, 11.0, 123);
+
+    int failures = 0;
+    for (auto &r : results) failures += r.pass ? 0 : 1;
+    printf("cases %zu, failed %d\n", results.size(), failures);
+    printf("failures = %d\n", failures);
+    return 0;
+}
