@@ -4,7 +4,8 @@
 #   make synth         Yosys generic synthesis of bazring_logic: cells, latches
 #   make logic-bench   Verilator bench of the logic; last line "failures = N"
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
-#   make dev-cosim     the ngspice demo benches/dev_cosim.sp through signoff
+#   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt, prints the codes
+#   make test          what CI runs: the whole sign-off run, then the open items
 #   make clean         remove build/ outputs of these targets
 #
 # No target builds with -march=native. At most JOBS compiler processes.
@@ -22,10 +23,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench cosim dev-cosim clean
+.PHONY: help lint synth logic-bench cosim sim test clean
 
 help:
-	@sed -n '3,10p' Makefile
+	@sed -n '3,11p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -78,9 +79,17 @@ $(COSIM_SO): $(RTL) sim/bazring_cosim.sv
 	  mv "$(COSIM_DIR)/work/$$so" $@
 	@echo "built $@"
 
-# --- ngspice demo through signoff -------------------------------------------
-dev-cosim: $(COSIM_SO)
-	$(SIGNOFF) sim signoff/wip_logic.toml dev_cosim --corner tt
+# --- the chain through signoff ----------------------------------------------
+# sim: the convert bench at tt, one run for each VIN of the row converts.
+sim: $(COSIM_SO)
+	$(SIGNOFF) sim signoff/bazring.toml convert --corner tt
+
+# test: every check of the configuration; the last line of the run is its
+# verdict (only SIGNOFF PASS is signed off), then the list of open items.
+test: $(COSIM_SO)
+	$(SIGNOFF) run signoff/bazring.toml
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR)

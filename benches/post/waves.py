@@ -21,11 +21,20 @@ class BenchError(Exception):
 
 
 def run_dir():
-    return os.environ.get("SIGNOFF_DIR", ".")
+    if "SIGNOFF_DIR" not in os.environ:
+        raise BenchError("SIGNOFF_DIR is not set: run the bench through signoff")
+    return os.environ["SIGNOFF_DIR"]
+
+
+def corner_volts(name):
+    """A supply of the corner, as signoff sets it; a run without it can't be judged."""
+    if name not in os.environ:
+        raise BenchError(f"{name} is not set: run the bench through signoff")
+    return float(os.environ[name])
 
 
 def vdd():
-    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return corner_volts("SIGNOFF_VDD")
 
 
 def read(name):
@@ -76,6 +85,29 @@ def ring_frequency(name, node="v(ring)"):
 
 def say(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def vddd():
+    return corner_volts("SIGNOFF_VDDD")
+
+
+def value_at(t, v, when):
+    """v at time when, linear between simulator points."""
+    for k in range(1, len(t)):
+        if t[k] >= when:
+            if t[k] == t[k - 1]:
+                return v[k]
+            return v[k - 1] + (v[k] - v[k - 1]) * (when - t[k - 1]) / (t[k] - t[k - 1])
+    raise BenchError(f"no simulated point at {when * 1e9:.3f} ns")
+
+
+def codes(data, half):
+    """(time of VALID rising, CODE read 25 ns later, half a REFCLK cycle) for each VALID pulse."""
+    t = data["time"]
+    found = []
+    for rise in crossings(t, data["v(valid)"], half):
+        found.append((rise, round(value_at(t, data["codev"], rise + 25e-9))))
+    return found
 
 
 def main(body):

@@ -1,11 +1,11 @@
-Bazring logic demo through d_cosim, ideal clocks
+Bazring logic through d_cosim with ideal clocks
 * Measures: the window code (code1, code2) for an ideal 300 MHz ring and a
 * 20 MHz REFCLK (expect 600 +- 1; t_valid1_us, the first VALID, about 4.25),
 * and TOUT = ring / 64 while TEST is high (tout_div, expect 64;
 * tout_high_cycles, expect 32; t_tout_first_us, first TOUT rise, after 8.5).
 * SLEEP high for the first 100 ns, TEST high from 8.5 us.
 * Needs build/cosim/bazring_logic.so (make cosim). No transistor, no cell.
-* Run time at tt: about 4 s (signoff sim signoff/wip_logic.toml dev_cosim --corner tt).
+* Run time at tt: about 4 s (signoff sim signoff/bazring.toml cosim --corner tt).
 * fring (.param) and fr (.control) must agree.
 .include ../sim/bazring_logic.spice
 
@@ -24,13 +24,9 @@ xlogic ring ref sleep test c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 valid tout
 
 .control
 tran 50p 11u
-let th = 0.5*v(vddd)[0]
 let fr = 300e6
-* CODE as a number at every time point, from the 12 bit outputs
-let codev = (v(c0) gt th) + 2*(v(c1) gt th) + 4*(v(c2) gt th) + 8*(v(c3) gt th)
-let codev = codev + 16*(v(c4) gt th) + 32*(v(c5) gt th) + 64*(v(c6) gt th)
-let codev = codev + 128*(v(c7) gt th) + 256*(v(c8) gt th) + 512*(v(c9) gt th)
-let codev = codev + 1024*(v(c10) gt th) + 2048*(v(c11) gt th)
+* CODE as a number at every time point (codev) and half the logic rail (th)
+source $ROOT/benches/lib/codev.ngs
 * the code is held from VALID rising to the next: read it as VALID falls
 meas tran t_valid1 when v(valid)=$&th rise=1
 meas tran t_read1 when v(valid)=$&th fall=1
