@@ -15,6 +15,10 @@ rsrc vsrc vin 10k
 xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
+* Integration: trapezoidal with steps of at most 25 ps (the configuration's gear
+* method damps the ring: 0.7 % low at 225 MHz with 10 ps steps; trapezoidal at
+* 25 ps is within 0.03 % of 5 ps gear).
+.option method=trapezoidal
 .control
 set wr_singlescale
 set wr_vecnames
@@ -24,7 +28,7 @@ foreach vin 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
   alter vvin dc = $vin
   * about 60 periods: 1.3 us * 0.15 V / VIN at typical (90 MHz at 0.15 V)
   let tstop = 0.9e-6 * 0.15 / $vin
-  tran 10p $&tstop 0 10p
+  tran 25p $&tstop 0 25p
   wrdata ring_$vin v(ring)
 end
 .endc

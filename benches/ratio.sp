@@ -18,16 +18,20 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 * the logic's clock input and wire (estimate)
 cring ring 0 20f
 .ic v(xdut.p0)=0
+* Integration: trapezoidal with steps of at most 25 ps (the configuration's gear
+* method damps the ring: 0.7 % low at 225 MHz with 10 ps steps; trapezoidal at
+* 25 ps is within 0.03 % of 5 ps gear).
+.option method=trapezoidal
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ring)
 alter vvin dc = 0.15
-tran 10p 900n 0 10p
+tran 25p 900n 0 25p
 wrdata ring_lo.txt v(ring)
 alter vvin dc = 0.55
-tran 10p 300n 0 10p
+tran 25p 300n 0 25p
 wrdata ring_hi.txt v(ring)
 .endc
 .end

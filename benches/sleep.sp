@@ -16,12 +16,11 @@ rsrc vsrc vin 10k
 xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
-.tran 1n 50u 0 5n
-.meas tran isl_early avg i(vdda) from=30u to=40u
-.meas tran isl avg i(vdda) from=40u to=50u
 .control
 save i(vdda) v(ring)
-run
+tran 1n 50u 0 5n
+meas tran isl_early avg i(vdda) from=30u to=40u
+meas tran isl avg i(vdda) from=40u to=50u
 let sleep_ua = -isl * 1e6
 let sleep_early_ua = -isl_early * 1e6
 print sleep_ua

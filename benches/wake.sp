@@ -24,6 +24,10 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 * p0 low at the start: the sleep state for the wake runs, the kick for the reference run [R7]
 .ic v(xdut.p0)=0
+* Integration: trapezoidal with steps of at most 100 ps: the ring runs within
+* 0.4 % of its converged frequency at 225 MHz, and the wakes and their kicked
+* reference use the same steps.
+.option method=trapezoidal
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,12 +37,12 @@ foreach vin 0.15 0.35 0.55
   alter vvin dc = $vin
   * the four wakes (edges of 100 ps)
   alter @vsl[pwl] = [ 0 1 20n 1 20.1n 0 720n 0 720.1n 1 1720n 1 1720.1n 0 2420n 0 2420.1n 1 2460n 1 2460.1n 0 3160n 0 3160.1n 1 3173n 1 3173.1n 0 ]
-  tran 10p 3873n 0 10p
+  tran 100p 3873n 0 100p
   wrdata wake_$vin v(ring) v(sleep)
   * the reference: awake throughout, kicked; about 60 periods
   alter @vsl[pwl] = [ 0 0 1 0 ]
   let tstop = 0.9e-6 * 0.15 / $vin
-  tran 10p $&tstop 0 10p
+  tran 100p $&tstop 0 100p
   wrdata ref_$vin v(ring)
 end
 .endc
