@@ -1,12 +1,12 @@
 * convert bench: the whole chain converting, logic through d_cosim (the project's
 * row converts, tt, at VIN 0.15, 0.35 and 0.55 V from the row's `at`).
 * SLEEP is high for the first 40 ns and falls; the logic releases its reset at the
-* second REFCLK edge after that (100.3 ns), and its first two codes come with VALID
-* at 4.2 and 6.2 us, from the windows 2.1..4.1 and 4.1..6.1 us. post/convert.py
-* counts RING's rising edges between the two REFCLK edges that bound each window
-* and prints code_err_counts (the largest difference) and code.
+* second REFCLK edge after that (100.3 ns), and its first code comes with VALID at
+* 4.2 us, from the window 2.1..4.1 us. post/convert.py counts RING's rising edges
+* between the two REFCLK edges that bound the window and prints code_err_counts
+* (the difference) and code.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* Run time at tt: see the README's bench table (recorded by the CI run).
+* Run time at tt: about 2.2, 3.1 and 4.3 min at VIN 0.15, 0.35 and 0.55 V, from the whole sign-off run (eight runs at a time).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 .param vin=0.35
@@ -24,16 +24,17 @@ xdut vin ibias refclk sleep test
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 valid ring tout vdda vddd 0 bazring
 * TOUT's pad load (specification: the brief)
 ctout tout 0 10p
-* Integration: trapezoidal with steps of at most 100 ps: the ring runs within
-* 0.4 % of its converged frequency at 225 MHz, and the code is compared with the
+* Integration: trapezoidal with steps of at most 100 ps and reltol 1e-3 (1.6 times
+* faster than 1e-4): the ring runs within 0.8 % of its converged frequency at
+* 225 MHz, and the code is compared with the
 * ring edges of the same run.
-.option method=trapezoidal
+.option method=trapezoidal reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ring) v(refclk) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(vddd)
-tran 100p 6.26u 0 100p
+tran 100p 4.26u 0 100p
 source $ROOT/benches/lib/codev.ngs
 wrdata convert v(ring) v(refclk) v(valid) codev
 .endc

@@ -4,7 +4,7 @@
 * released at t = 0 [R7]; post/inl.py takes each frequency once two 12-period
 * windows agree, fits the line and prints inl_pct and rise_min_pct.
 * The transient at each input lasts about 60 periods of the ring at typical.
-* Run time at tt: see the README's bench table (recorded by the CI run).
+* Run time at tt: about 7 min (nine transients), from the whole sign-off run (eight runs at a time).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

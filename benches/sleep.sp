@@ -5,7 +5,7 @@
 * gated rails have leaked down. The bench's bias source (IBIAS) is its own, so
 * its 10 uA is not in VDDA's current. The average over 30..40 us is printed too,
 * to show that the figure has settled.
-* Run time at tt: see the README's bench table (recorded by the CI run).
+* Run time at ff_hot (its corner): about 45 s, from the whole sign-off run (eight runs at a time).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

@@ -13,7 +13,7 @@
 * at 20 uA, ss_cold, inside the stack budget of 0.705 V); a PMOS diode (8u/1u)
 * stands in for the mirror's ib pin. IBIAS 10 uA is pushed into ibias from vdda
 * (ideal source); SLEEP low.
-* Run time at tt: about 2 s (signoff sim signoff/wip_frontend.toml vtoi --corner tt: 2.1 s wall).
+* Run time at tt: about 2 s (signoff sim signoff/bazring.toml vtoi --corner tt).
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0
 * --- chain 1: VIN 0.15 V ---

@@ -1,7 +1,8 @@
 * divider: 2:1 input divider of the rail sense, rhigh poly (architecture: Blocks, divider)
 * Ports: in out vss
-* 1.8 Mohm total at typical [R1]: rhigh bcs (1020 ohm/sq) and -2300 ppm/K give
-* 1.12 Mohm at ff_hot, still above the 1 Mohm row. Each half is 18 equal unit
+* 1.92 Mohm total at typical [R1] (the plan's 1.8 Mohm of squares plus the bars'
+* heads): rhigh bcs (1020 ohm/sq) and -2300 ppm/K give 1.20 Mohm at ff_hot, still
+* above the 1 Mohm row (2.79 Mohm at ss_cold; divider bench). Each half is 18 equal unit
 * bars in series (same w, l, bend count), so the ratio tracks over corners
 * and the two halves match by construction. No switch in the path.
 .subckt divider in out vss

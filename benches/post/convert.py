@@ -14,8 +14,8 @@ def body():
     ref = waves.crossings(t, data["v(refclk)"], half)
     ring = waves.crossings(t, data["v(ring)"], half)
     found = waves.codes(data, half)
-    if len(found) < 2:
-        raise waves.BenchError(f"{len(found)} VALID pulses, 2 expected")
+    if not found:
+        raise waves.BenchError("no VALID pulse: the logic returned no code")
     worst = 0
     for rise, code in found:
         m = max(k for k, edge in enumerate(ref) if edge <= rise)

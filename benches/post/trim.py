@@ -10,7 +10,8 @@ span that the same gain gives over 0.15 to 0.55 V.
 import waves
 
 WINDOW_S = 2e-6
-PHASES = {"0.2": (0.0, 2.2e-6), "0.5": (2.2e-6, 3.3e-6)}  # VIN steps at 2.2 and 3.3 us (trim.sp)
+PHASES = {"0.5": (0.0, 1.7e-6), "0.2": (4.15e-6, 8.3e-6)}  # TEST high at these inputs (trim.sp)
+CODE_AFTER = (4.1e-6, 4.3e-6)  # the VALID of the window 2.1..4.1 us at 0.35 V
 
 
 def period(edges, start, stop, what):
@@ -27,9 +28,9 @@ def body():
     counts = {vin: 64 / period(tout, a, b, f"VIN {vin} V") * WINDOW_S for vin, (a, b) in PHASES.items()}
     gain = (counts["0.5"] - counts["0.2"]) / 0.3
     predicted = counts["0.2"] + gain * 0.15
-    found = [(rise, code) for rise, code in waves.codes(data, half) if rise > 6.0e-6]
+    found = [(rise, code) for rise, code in waves.codes(data, half) if CODE_AFTER[0] < rise < CODE_AFTER[1]]
     if len(found) != 1:
-        raise waves.BenchError(f"{len(found)} VALID pulses after 6 us, 1 expected (the window 4.1 to 6.1 us)")
+        raise waves.BenchError(f"{len(found)} VALID pulses at 4.1..4.3 us, 1 expected (the window 2.1 to 4.1 us)")
     code = found[0][1]
     span = gain * 0.4
     waves.say("count_0p2", counts["0.2"])

@@ -1,4 +1,4 @@
-dev_ring_op: mirror + ring_core operating points and currents (awake, ideal input current)
+ring_op: mirror + ring_core operating points and currents (awake, ideal input current)
 * Prints mirror node voltages, output currents vs the input at 5.45, 12.7 and 20 uA;
 * static (op) currents only, the ring's own from the kicked transients. Run time at tt: ~2 s.
 xmir iin ibpm ibnm ib slp slpb vdda 0 mirror

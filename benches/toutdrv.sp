@@ -1,4 +1,4 @@
-dev_ring_tout: toutdrv edges into 10 pF (row trim's TOUT, architecture toutdrv: rise/fall <= 5 ns at ss_cold)
+toutdrv: toutdrv edges into 10 pF (row trim's TOUT, architecture toutdrv: rise/fall <= 5 ns at ss_cold)
 * Input: ideal full-swing pulse on vddd with 100 ps edges (a standard cell's output),
 * 10 MHz. Prints rise and fall (10-90%) at out, delay, and input charge per edge -> input C.
 * Run time at tt: ~3 s.

@@ -1,5 +1,5 @@
-* dev_frontend_loop: benches/vtoi.sp with diagnostics (per-input PM, UGB, loop gain,
-* stage gains, cascode/pair/follower Vds, VS - VD error); dev bench, no row.
+* vtoi_loop: benches/vtoi.sp with diagnostics (per-input PM, UGB, loop gain,
+* stage gains, cascode/pair/follower Vds, VS - VD error); a block bench of the front end, no row.
 * Run time at tt: about 2 s.
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0

@@ -1,5 +1,5 @@
-* dev_frontend_vd: VD node time constant, divider alone and divider + awake op-amp
-* in the closed V-to-I loop (ac from VIN to VD, tau = 1/(2 pi f-3dB)); dev bench, no row
+* vd_node: VD node time constant, divider alone and divider + awake op-amp
+* in the closed V-to-I loop (ac from VIN to VD, tau = 1/(2 pi f-3dB)); a block bench, no row
 * Run time at tt: about 1 s.
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0

@@ -1,6 +1,6 @@
-* dev_frontend_wake55: dev_frontend_wake with chain 1 at VIN 0.55 V: sleep current, parked follower gate and wake settling of the
-* front end (divider, bias, opamp, vtoi); dev bench, no row.
-* Chain 1 at VIN 0.55 V (wake), chain 2 at VIN 0.35 V (awake VDDA current, split:
+* frontend_wake: sleep current, parked follower gate and wake settling of the
+* front end (divider, bias, opamp, vtoi); a block bench of the front end, no row.
+* Chain 1 at VIN 0.15 V (wake), chain 2 at VIN 0.35 V (awake VDDA current, split:
 * op-amp on vdda2o, ib_mir copy on vdda2c, bias inverter + follower on vdda2); IBIAS from a separate source so VDDA excludes the bench's bias.
 * Mirror stand-in: PMOS diode on the follower drain behind a PMOS switch that opens
 * in sleep (the mirror cuts iin in sleep); ib_mir loaded by a PMOS diode.
@@ -11,7 +11,7 @@
 * Run time at tt: about 9 s.
 vb vb 0 dc {vdd}
 vsl sleep 0 pulse({vdd} 0 3u 1n 1n 10u 20u)
-.param vin1=0.55 vin2=0.35
+.param vin1=0.15 vin2=0.35
 vdda1 vdda1 0 dc {vdd}
 vdda1m vdda1m 0 dc {vdd}
 vin1 vin1 0 dc {vin1}

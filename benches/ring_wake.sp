@@ -1,11 +1,11 @@
-dev_ring_wake: ring path sleep current and wake (mirror + ring_core + restore)
+ring_wake: ring path sleep current and wake (mirror + ring_core + restore)
 * Follower stand-in: ideal 5.45 uA sink on iin that loses compliance near vss
 * (I*tanh(v/50 mV)), present in sleep and awake. Bias stand-in: 10 uA out of ib while awake,
 * none in sleep. Kick [R7]: .ic to the sleep hold state, awake from t = 0.
 * Three cases: SLEEP rises at tsl (three instants against the ring phase) for tsd (1 us,
 * 100 ns, 30 ns), then falls at tw. After tw: 40 RING periods, one meas each; final f = mean
 * of periods 31..40; wake_ns = end of the last period off final by more than 1%.
-* f_final must equal the kicked run (dev_ring_mf at 5.45 uA): one edge, not three.
+* f_final must equal the kicked run (ring_path at 5.45 uA): one edge, not three.
 * Sleep current per block: mean over the last 100 ns of the 1 us sleep (a transient [tools]).
 * Serves (development of) rows wake and sleep. Run time at tt: 2 min 36 s.
 .param iset = 5.45u tsl = 300n tsd = 1u

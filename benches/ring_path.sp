@@ -1,4 +1,4 @@
-dev_ring_mf: ring path f(I): mirror + ring_core + restore, ideal input current into the mirror
+ring_path: ring path f(I): mirror + ring_core + restore, ideal input current into the mirror
 * Measures: f at the 9 currents of VIN 0.15..0.55 V (I = VIN/2/13.75k), ratio, span,
 * INL of f vs I (% of span, best-fit line), smallest step. Ideal current sources stand in
 * only for the follower (sink on iin) and the bias block (10 uA out of ib).

@@ -2,6 +2,68 @@
 
 Each failure met while designing, with its cause and its fix, a few lines each.
 
+## Front end: bias, op-amp, V-to-I
+
+- **First stage gain too low.** A plain NMOS mirror load gave 24 dB in the first stage
+  and 45 to 50 dB of loop gain. Cause: gm*ro of sg13_lv NMOS is only 25 to 35 at 0.2 to
+  0.3 V of drain voltage, even at L = 4 um. Fix: a cascoded load whose bottom devices sit
+  at 0.17 V (10 dB more). Loop gain is still under the plan's 60 dB at some inputs
+  (signoff/pending, opamp_loop_gain).
+- **Wake kicked VD.** With a 20u/2u input pair VD jumped by 100 % at VIN 0.15 V and VS
+  took 450 ns to settle. Cause: the pair's channel charge lands on the divider node as
+  the tail turns on, and leaves only through the divider. Fix: a 5u/1u pair and a dummy
+  PMOS on inp that gives the charge back; VS settles in 110 to 190 ns.
+- **The charge-compensation dummy tracked the rail.** With its source and drain on the
+  sleep line its charge scaled with vdda: too much at ff_hot, too little at ss_cold (92
+  to 240 ns). Fix: source and drain on the PMOS diode node pb, which swings by Vsg in
+  step with the tail.
+- **Follower too wide.** An 8u/1u follower sat at a 0.23 V gate at ff_hot and VIN
+  0.15 V, and the second stage's gain fell to 18 dB. Fix: 4u/2u, gate at 0.34 V or more.
+- **Nulling resistor too large.** Cc 0.39 pF with 36 kohm gave a 60 MHz UGB and 39 deg at
+  ss_cold. Fix: a sweep of Cc and Rz, settled at 23 kohm: PM 82 deg or more.
+- **Output stage off the mirror's balance point.** An 8u/4u output NMOS left VS - VD at
+  1.3 mV at ff_hot with a 0.12 mV bow. Fix: 8u/3u, now 0.4 mV and a 0.06 mV bow.
+
+## Ring path: mirror, ring core, restore
+
+- **Ring far from the frequency plan, then 4.7 % INL.** Minimum inverters ran the ring
+  at 205 MHz at 5.45 uA (about 3 fF a node); MOS load capacitors brought it to 70 MHz
+  but INL rose to 4.7 % and the ratio fell to 2.94. Cause: each stage's switching
+  threshold grows with the leg current, and the load capacitors made that part
+  dominant. Fix: inverters four times wider whose own gates are the node capacitance,
+  no added load: INL 0.7 % at tt (still over the row; signoff/pending).
+- **More leg current for the 90 MHz plan made INL 3 %.** Cause: the bend grows with the
+  legs' current density. Fix: each leg carries I (replicas of two legs fed 2 I); the
+  ring runs at 56 to 226 MHz at tt (signoff/pending, ring_frequency_plan).
+- **Degenerated replicas made INL worse** (4.7 % and 7.9 % with 2 and 5 kohm). Cause: the
+  extra leg current also raises the threshold bend. Fix: none kept.
+- **Mirror input out of the stack budget.** Vsg was 0.72 V at ss_cold at 20 uA against
+  0.705 V, with the input device in triode. Fix: W/L 20 and wider cascodes: 0.60 V.
+- **Wake of the bias lines took 67 to 82 ns.** Cause: slow nodes in the mirror, the iin
+  gate line (0.8 pF with L = 1 um) and vcn (0.25 pF fed by 2.5 uA). Fix: L = 0.5 um
+  mirror devices, 0.3 um cascodes, vcn fed by 10 uA, two-leg replicas: 45 ns at tt.
+
+## Benches
+
+- **The configuration's gear integration slowed the ring.** At steps of 10 ps gear gave
+  223.6 MHz where 5 ps gear and 10 ps trapezoidal give 225.3 MHz (0.7 % low; 25 ps gear
+  was 0.1 % low, so the error does not even fall steadily with the step). Cause: gear's
+  damping acts on a ring's phase. Fix: the ring benches integrate with the trapezoidal
+  rule, 25 ps steps where the figure is a frequency (within 0.03 %), 100 ps where the
+  ring is compared with itself.
+- **The sleep bench's .meas values were unreachable in .control.** Cause: the deck ran
+  `run` with .meas lines, whose results the later `let` lines could not read. Fix: the
+  transient and its measures are .control commands.
+- **wrdata file names took the loop variable with its suffix.** Cause: ngspice read
+  `$vin.txt` as the variable `vin.txt`. Fix: files are named `ring_$vin`, no suffix.
+- **The trim bench's 0.2 V phase was too short.** At 77 MHz a TOUT period is 0.83 us, so
+  2.2 us held only two TOUT rises after the wait for TEST to take effect. Fix: the 0.2 V
+  phase comes last and lasts 3.55 us (two whole periods after a full wait at 55 MHz,
+  ff_hot), after the code window, which is the first after wake.
+- **Loops of ngspice vectors across analyses.** Cause: a vector made with `let` before
+  `tran` belongs to the plot of that moment and is not found after it. Fix: loops run
+  over `foreach` values.
+
 ## Logic and its d_cosim model
 
 - **vlnggen wrote a library named `.so`.** Cause: ngspice's vlnggen names its output
@@ -22,3 +84,8 @@ Each failure met while designing, with its cause and its fix, a few lines each.
 - **Bench: false "VALID off a REFCLK edge" from a random start.** Cause: the monitor
   began with VALID low while the model's random state had it high. Fix: the monitor
   takes its first levels from the model.
+- **The trim bench ran for over 15 minutes.** Cause: about half a second of simulation
+  for each ring period (some 140 PSP transistors), plus the d_cosim events, over 7.7 us
+  of ring. Fix: the benches that compare the ring only with itself (trim, convert,
+  wake) run with reltol 1e-3, 1.6 times faster; their figures move by less than the
+  run-to-run spread.
