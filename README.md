@@ -24,7 +24,9 @@ Blocks: one SPICE subcircuit a file in `cells/` (divider, bias, opamp, vtoi, mir
 ring_core, restore, toutdrv), wired by `cells/bazring.spice` (the analog chain
 `bazring_analog` and the whole IP `bazring`). Logic: `rtl/*.sv`; its d_cosim model
 for ngspice: `sim/`. Benches: `benches/*.sp` (plain ngspice decks) with their post
-scripts in `benches/post/`. The plan, the specification and the design review are
+scripts in `benches/post/`; the benches that no row names (ring_path, ring_op,
+ring_wake, toutdrv, vtoi_loop, frontend_wake, vd_node) look at one block or one
+part of the chain while designing. The plan, the specification and the design review are
 the project's shared documents; the review table is `doc/review.md`, the design
 failures `doc/failures.md`, the second review's cases `doc/design_review.rst`.
 
