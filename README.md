@@ -69,8 +69,9 @@ p0 alone held) is caught by sleep_edges (faults check: passed).
 Run times, from the same run with eight simulations at a time (each deck's header
 says its own): ratio 2.2 min a run (33 runs: three corners and 30 samples), inl
 7 min, wake 6.2 min, trim 6 min, convert 2.2 to 4.3 min, sleep_state, sleep and
-power under a minute, divider, vtoi, cosim and logic seconds. The whole run took
-21 minutes on 8 cores; CI's own wall time is printed at the end of `.ci/run`.
+power under a minute, divider, vtoi, cosim and logic seconds. On a fresh clone with
+8 cores, `.ci/run` took 1117 s (19 minutes), the sign-off run most of it; `.ci/run`
+prints its wall time at the end.
 
 ## Set-up and use
 
