@@ -8,11 +8,10 @@
 * Loop break at the op-amp's inn (a gate, so the break loads nothing): a 1 GH
 * inductor from VS to inn closes the loop for the operating point and opens it
 * for ac; a 1 F capacitor injects the ac test signal at inn. T = -v(vs)/v(inn).
-* Follower drain load: cells/mirror.spice is still a placeholder with no devices,
-* so a diode-connected PMOS stands in for the mirror's input (10u/1u: Vsg ~0.6 V
-* at 20 uA, ss_cold, inside the stack budget of 0.705 V); a PMOS diode (8u/1u)
-* stands in for the mirror's ib pin. IBIAS 10 uA is pushed into ibias from vdda
-* (ideal source); SLEEP low.
+* Follower drain load: the mirror cell itself, fed its 10 uA on ib by the bias
+* cell; its outputs go into diode stand-ins of the ring core's replicas (the same
+* W/L, two legs each), so the loop sees the real mirror input. IBIAS 10 uA is
+* pushed into ibias from vdda (ideal source); SLEEP low.
 * Run time at tt: about 2 s (signoff sim signoff/bazring.toml vtoi --corner tt).
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0
@@ -24,10 +23,10 @@ ib1 vdda ibias1 dc 10u
 xbias1 ibias1 ib_op1 ib_mir1 sleep sleepb1 vdda 0 bias
 xop1 vd1 inn1 vg1 ib_op1 sleep sleepb1 vdda 0 opamp
 xvi1 vg1 vs1 d1 0 vtoi
-* mirror stand-in: diode-connected PMOS on the follower drain (the mirror's iin)
-xmi1 d1 d1 vdda vdda sg13_lv_pmos w=10u l=1u ng=1 m=1
-* ib_mir load stand-in: the mirror's PMOS diode on its ib pin
-xmb1 ib_mir1 ib_mir1 vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1
+* the mirror on the follower drain; ring replica stand-ins on its outputs
+xmir1 d1 ibp1 ibn1 ib_mir1 sleep sleepb1 vdda 0 mirror
+xrp1 ibp1 ibp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
+xrn1 ibn1 ibn1 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 * loop break at inn: 1 GH from VS (dc closed, ac open), 1 F from the test source
 lb1 vs1 inn1 1e9
 cb1 nac1 inn1 1
@@ -40,10 +39,10 @@ ib2 vdda ibias2 dc 10u
 xbias2 ibias2 ib_op2 ib_mir2 sleep sleepb2 vdda 0 bias
 xop2 vd2 inn2 vg2 ib_op2 sleep sleepb2 vdda 0 opamp
 xvi2 vg2 vs2 d2 0 vtoi
-* mirror stand-in: diode-connected PMOS on the follower drain (the mirror's iin)
-xmi2 d2 d2 vdda vdda sg13_lv_pmos w=10u l=1u ng=1 m=1
-* ib_mir load stand-in: the mirror's PMOS diode on its ib pin
-xmb2 ib_mir2 ib_mir2 vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1
+* the mirror on the follower drain; ring replica stand-ins on its outputs
+xmir2 d2 ibp2 ibn2 ib_mir2 sleep sleepb2 vdda 0 mirror
+xrp2 ibp2 ibp2 vdda vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
+xrn2 ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 * loop break at inn: 1 GH from VS (dc closed, ac open), 1 F from the test source
 lb2 vs2 inn2 1e9
 cb2 nac2 inn2 1
@@ -56,10 +55,10 @@ ib3 vdda ibias3 dc 10u
 xbias3 ibias3 ib_op3 ib_mir3 sleep sleepb3 vdda 0 bias
 xop3 vd3 inn3 vg3 ib_op3 sleep sleepb3 vdda 0 opamp
 xvi3 vg3 vs3 d3 0 vtoi
-* mirror stand-in: diode-connected PMOS on the follower drain (the mirror's iin)
-xmi3 d3 d3 vdda vdda sg13_lv_pmos w=10u l=1u ng=1 m=1
-* ib_mir load stand-in: the mirror's PMOS diode on its ib pin
-xmb3 ib_mir3 ib_mir3 vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1
+* the mirror on the follower drain; ring replica stand-ins on its outputs
+xmir3 d3 ibp3 ibn3 ib_mir3 sleep sleepb3 vdda 0 mirror
+xrp3 ibp3 ibp3 vdda vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
+xrn3 ibn3 ibn3 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 * loop break at inn: 1 GH from VS (dc closed, ac open), 1 F from the test source
 lb3 vs3 inn3 1e9
 cb3 nac3 inn3 1
@@ -69,7 +68,9 @@ op
 let headroom_v = v(vdda) - v(vg3)
 let pair_vsd_v = min(v(xop1.tail) - v(xop1.x), v(xop1.tail) - v(xop1.y))
 let tail_vds_v = v(vdda) - v(xop3.tail)
-print headroom_v pair_vsd_v tail_vds_v
+* follower drain-source voltage at VIN 0.55 V, against the mirror's input
+let follower_vds_v = v(d3) - v(vs3)
+print headroom_v pair_vsd_v tail_vds_v follower_vds_v
 ac dec 50 0.1 1e9
 let t1 = -v(vs1)/v(inn1)
 let t2 = -v(vs2)/v(inn2)

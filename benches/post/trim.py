@@ -2,7 +2,7 @@
 TOUT period at VIN 0.2 V and one at 0.5 V predict the code at 0.35 V.
 
 TOUT is the ring divided by 64, so a period T gives f = 64 / T and a window count
-f * 2 us. The period used at each input is the last whole one before VIN steps;
+f * 2 us. The period used at each input is the last whole one of its phase;
 the first period after TEST rises or VIN steps is never used [R8], so each phase
 must hold at least two whole periods. The error is |code - prediction| in % of the
 span that the same gain gives over 0.15 to 0.55 V.

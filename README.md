@@ -32,8 +32,10 @@ failures `doc/failures.md`, the second review's cases `doc/design_review.rst`.
 
 ## Results
 
-From the whole sign-off run, `signoff run signoff/bazring.toml` (what `make test`
-runs), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold: ss,
+Every figure below is from one run: `.ci/run` on a fresh clone
+(`d=$(mktemp -d); git clone . "$d"; cd "$d"; CI=true bash .ci/run`), whose test
+command `make test` runs the whole sign-off, `signoff run signoff/bazring.toml`, at
+the three corners of the specification (tt: 1.2 V, 27 C; ss_cold: ss,
 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C), on the schematics with estimated wire
 loads (no block is drawn yet). One row at one corner comes from
 `signoff sim signoff/bazring.toml BENCH --corner CORNER`. Open rows and unbuilt
