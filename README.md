@@ -45,7 +45,7 @@ SIGNOFF OPEN.
 | row | limit | value at tt | worst (corner) | status | bench |
 |---|---|---|---|---|---|
 | divider_r | >= 1 Mohm | 1.92 | 1.20 (ff_hot) | met | divider |
-| follower_headroom | >= 0.1 V | 0.429 | 0.269 (ss_cold) | met | vtoi |
+| follower_headroom | >= 0.1 V | 0.431 | 0.271 (ss_cold) | met | vtoi |
 | vtoi_pm | >= 60 deg | 93.2 | 82.6 (ff_hot) | met | vtoi |
 | ratio | >= 3 x | 4.02 | 3.18 (ss_cold) | met | ratio |
 | ratio_mismatch (30 samples, tt) | >= 3 x | | 3.75 (sample 19) | met | ratio |
@@ -72,7 +72,7 @@ Run times, from the same run with eight simulations at a time (each deck's heade
 says its own): ratio 2.2 min a run (33 runs: three corners and 30 samples), inl
 7 min, wake 6.2 min, trim 6 min, convert 2.2 to 4.3 min, sleep_state, sleep and
 power under a minute, divider, vtoi, cosim and logic seconds. On a fresh clone with
-8 cores, `.ci/run` took 1117 s (19 minutes), the sign-off run most of it; `.ci/run`
+8 cores, `.ci/run` took 1190 s (20 minutes), the sign-off run most of it; `.ci/run`
 prints its wall time at the end.
 
 ## Set-up and use
