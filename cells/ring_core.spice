@@ -29,167 +29,23 @@ xsln ibn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 cwbp ibp vss 20f
 cwbn ibn vss 20f
 
-* stage 0: p0 -> p1
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp0 ap0 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip0 p1 p0 ap0 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin0 p1 p0 an0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn0 an0 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* stage 1: p1 -> p2
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp1 ap1 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip1 p2 p1 ap1 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin1 p2 p1 an1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn1 an1 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* stage 2: p2 -> p3
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp2 ap2 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip2 p3 p2 ap2 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin2 p3 p2 an2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn2 an2 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* stage 3: p3 -> p4
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp3 ap3 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip3 p4 p3 ap3 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin3 p4 p3 an3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn3 an3 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* stage 4: p4 -> p5
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp4 ap4 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip4 p5 p4 ap4 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin4 p5 p4 an4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn4 an4 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* stage 5: p5 -> p6
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp5 ap5 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip5 p6 p5 ap5 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin5 p6 p5 an5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn5 an5 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* stage 6: p6 -> p0
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp6 ap6 ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip6 p0 p6 ap6 vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin6 p0 p6 an6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn6 an6 ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* sleep hold pair on p0 (identical on every phase): NMOS active, holds low; minimum size, leakage-bounded
-xhn0 p0 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp0 p0 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* sleep hold pair on p1 (identical on every phase): PMOS active, holds high; minimum size, leakage-bounded
-xhn1 p1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp1 p1 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* sleep hold pair on p2 (identical on every phase): NMOS active, holds low; minimum size, leakage-bounded
-xhn2 p2 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp2 p2 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* sleep hold pair on p3 (identical on every phase): PMOS active, holds high; minimum size, leakage-bounded
-xhn3 p3 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp3 p3 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* sleep hold pair on p4 (identical on every phase): NMOS active, holds low; minimum size, leakage-bounded
-xhn4 p4 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp4 p4 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* sleep hold pair on p5 (identical on every phase): PMOS active, holds high; minimum size, leakage-bounded
-xhn5 p5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp5 p5 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* sleep hold pair on p6 (identical on every phase): NMOS active, holds low; minimum size, leakage-bounded
-xhn6 p6 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xhp6 p6 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* load trim on p0: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn0 vss p0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp0 vdda p0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* load trim on p1: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn1 vss p1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp1 vdda p1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* load trim on p2: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn2 vss p2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp2 vdda p2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* load trim on p3: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn3 vss p3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp3 vdda p3 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* load trim on p4: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn4 vss p4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp4 vdda p4 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* load trim on p5: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn5 vss p5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp5 vdda p5 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* load trim on p6: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn6 vss p6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp6 vdda p6 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* dummy load on p0: a copy of restore's first stage (NAND2 with sleepb, same devices, same order)
-xdpa0 dy0 p0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdpb0 dy0 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdna0 dy0 p0 dm0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdnb0 dm0 sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* the restore NAND drives its second stage (0.3u+0.6u gate, ~1.5 fF with wire): same load here, estimate
-cdy0 dy0 vss 1.5f
-* dummy load on p1: a copy of restore's first stage (NAND2 with sleepb, same devices, same order)
-xdpa1 dy1 p1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdpb1 dy1 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdna1 dy1 p1 dm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdnb1 dm1 sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* the restore NAND drives its second stage (0.3u+0.6u gate, ~1.5 fF with wire): same load here, estimate
-cdy1 dy1 vss 1.5f
-* dummy load on p2: a copy of restore's first stage (NAND2 with sleepb, same devices, same order)
-xdpa2 dy2 p2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdpb2 dy2 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdna2 dy2 p2 dm2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdnb2 dm2 sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* the restore NAND drives its second stage (0.3u+0.6u gate, ~1.5 fF with wire): same load here, estimate
-cdy2 dy2 vss 1.5f
-* dummy load on p3: a copy of restore's first stage (NAND2 with sleepb, same devices, same order)
-xdpa3 dy3 p3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdpb3 dy3 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdna3 dy3 p3 dm3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdnb3 dm3 sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* the restore NAND drives its second stage (0.3u+0.6u gate, ~1.5 fF with wire): same load here, estimate
-cdy3 dy3 vss 1.5f
-* dummy load on p4: a copy of restore's first stage (NAND2 with sleepb, same devices, same order)
-xdpa4 dy4 p4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdpb4 dy4 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdna4 dy4 p4 dm4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdnb4 dm4 sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* the restore NAND drives its second stage (0.3u+0.6u gate, ~1.5 fF with wire): same load here, estimate
-cdy4 dy4 vss 1.5f
-* dummy load on p5: a copy of restore's first stage (NAND2 with sleepb, same devices, same order)
-xdpa5 dy5 p5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdpb5 dy5 sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xdna5 dy5 p5 dm5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdnb5 dm5 sleepb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* the restore NAND drives its second stage (0.3u+0.6u gate, ~1.5 fF with wire): same load here, estimate
-cdy5 dy5 vss 1.5f
+* seven identical stages, each placed once (ring_stage below); stage k drives p(k+1).
+* Hold pairs: even phases (p0 p2 p4 p6) held low (NMOS gate sleep, PMOS gate off at vdda),
+* odd phases (p1 p3 p5) held high (NMOS gate off at vss, PMOS gate sleepb)
+xs0 p0 p1 ibp ibn vddr vssr vss   sleepb vdda vss ring_stage
+xs1 p1 p2 ibp ibn vddr vssr sleep vdda   vdda vss ring_stage
+xs2 p2 p3 ibp ibn vddr vssr vss   sleepb vdda vss ring_stage
+xs3 p3 p4 ibp ibn vddr vssr sleep vdda   vdda vss ring_stage
+xs4 p4 p5 ibp ibn vddr vssr vss   sleepb vdda vss ring_stage
+xs5 p5 p6 ibp ibn vddr vssr sleep vdda   vdda vss ring_stage
+xs6 p6 p0 ibp ibn vddr vssr sleep vdda   vdda vss ring_stage
+* dummy loads on p0..p5, each a copy of what restore puts on p6
+xd0 p0 sleepb vdda vss ring_dummy
+xd1 p1 sleepb vdda vss ring_dummy
+xd2 p2 sleepb vdda vss ring_dummy
+xd3 p3 sleepb vdda vss ring_dummy
+xd4 p4 sleepb vdda vss ring_dummy
+xd5 p5 sleepb vdda vss ring_dummy
 * estimated wire loads on the phases (short local wires, ~1 fF each)
 cwp0 p0 vss 1f
 cwp1 p1 vss 1f
@@ -199,3 +55,38 @@ cwp4 p4 vss 1f
 cwp5 p5 vss 1f
 cwp6 p6 vss 1f
 .ends ring_core
+
+* ring_stage: one current-starved inverter stage with its sleep hold pair and load trim.
+* Ports: in out ibp ibn vddr vssr gn gp vdda vss
+*   gn, gp  gates of the hold pair on out: (sleep, vdda) holds out low in sleep,
+*           (vss, sleepb) holds it high; the inactive device of the pair is off
+.subckt ring_stage in out ibp ibn vddr vssr gn gp vdda vss
+* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
+* times 8 sets the ibp line charge time at wake [R6]
+xsp a ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
+* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
+* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
+xip out in a vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
+xin out in b vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
+xsn b ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+* sleep hold pair on out (the same on every phase); minimum size, leakage-bounded
+xhn out gn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xhp out gp vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* load trim on out: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
+xcn vss out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xcp vdda out vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+.ends ring_stage
+
+* ring_dummy: the load that restore puts on p6, copied onto p0..p5 so every phase drives
+* an equal load: restore's NAND2 with sleepb (same devices, same order) and its second
+* stage (0.6u/0.3u inverter), whose output drives nothing here.
+.subckt ring_dummy in sleepb vdda vss
+xpa y in     vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xpb y sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xna y in     m    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xnb m sleepb vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xp2 z y vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xn2 z y vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends ring_dummy
