@@ -3,7 +3,9 @@
 * Each input: operating point with the chain awake and p0 held low by .ic, kick
 * released at t = 0 [R7]; post/inl.py takes each frequency once two 12-period
 * windows agree, fits the line and prints inl_pct and rise_min_pct.
-* The transient at each input lasts about 60 periods of the ring at typical.
+* Run length in periods: each input's run lasts NPER periods of the slowest ring this
+* bench expects (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm, below every corner);
+* post/inl.py fails when fewer than the settling windows ran.
 * Run time at tt: about 7 min (nine transients), from the whole sign-off run (eight runs at a time).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
@@ -17,8 +19,11 @@ cring ring 0 20f
 .ic v(xdut.p0)=0
 * Integration: trapezoidal with steps of at most 25 ps (the configuration's gear
 * method damps the ring: 0.7 % low at 225 MHz with 10 ps steps; trapezoidal at
-* 25 ps is within 0.03 % of 5 ps gear).
+* 25 ps is within 0.03 % of 5 ps gear at 225 MHz, and 0.056 % below 5 ps trapezoidal
+* at 267 MHz, the fastest ring (ff, 1.08 V, 27 C, VIN 0.55 V): under the 0.1 % asked).
 .option method=trapezoidal
+.csparam fpa_min = 7e12
+.csparam nper = 34
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,8 +31,7 @@ option numdgt=9
 save v(ring)
 foreach vin 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
   alter vvin dc = $vin
-  * about 60 periods: 1.3 us * 0.15 V / VIN at typical (90 MHz at 0.15 V)
-  let tstop = 0.9e-6 * 0.15 / $vin
+  let tstop = nper / (fpa_min * $vin / 2 / 13.75e3)
   tran 25p $&tstop 0 25p
   wrdata ring_$vin v(ring)
 end

@@ -3,6 +3,11 @@
 * Each run: the operating point with the chain awake and p0 held low by .ic, then
 * the kick is released at t = 0 and the ring runs with one edge; post/ratio.py takes
 * the frequency of RING after SKIP periods, once two 12-period windows agree.
+* Run length in periods: each run lasts NPER periods of the slowest ring this bench
+* expects (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm, below every corner and
+* sample); post/ratio.py fails when fewer than the settling windows ran.
+* Also prints, for the mismatch samples: span_counts and the op-amp's offset
+* (opamp_vos_mv: VS - VD at VIN 0.15 V, averaged over the settled part of that run).
 * Run time at tt: about 2.2 min (each of the 30 mismatch samples the same), from the whole sign-off run (eight runs at a time).
 .include ../cells/bazring.spice
 
@@ -20,18 +25,28 @@ cring ring 0 20f
 .ic v(xdut.p0)=0
 * Integration: trapezoidal with steps of at most 25 ps (the configuration's gear
 * method damps the ring: 0.7 % low at 225 MHz with 10 ps steps; trapezoidal at
-* 25 ps is within 0.03 % of 5 ps gear).
+* 25 ps is within 0.03 % of 5 ps gear at 225 MHz, and 0.056 % below 5 ps trapezoidal
+* at 267 MHz, the fastest ring (ff, 1.08 V, 27 C, VIN 0.55 V): under the 0.1 % asked).
 .option method=trapezoidal
+.csparam fpa_min = 7e12
+.csparam nper = 34
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(ring)
+save v(ring) v(xdut.vs) v(xdut.vd)
 alter vvin dc = 0.15
-tran 25p 900n 0 25p
+let tstop = nper / (fpa_min * 0.15 / 2 / 13.75e3)
+tran 25p $&tstop 0 25p
 wrdata ring_lo.txt v(ring)
+let tfrom = tstop / 2
+meas tran vs_lo avg v(xdut.vs) from=$&tfrom to=$&tstop
+meas tran vd_lo avg v(xdut.vd) from=$&tfrom to=$&tstop
+let opamp_vos_mv = (vs_lo - vd_lo) * 1000
+print opamp_vos_mv
 alter vvin dc = 0.55
-tran 25p 300n 0 25p
+let tstop = nper / (fpa_min * 0.55 / 2 / 13.75e3)
+tran 25p $&tstop 0 25p
 wrdata ring_hi.txt v(ring)
 .endc
 .end

@@ -29,6 +29,9 @@ cring ring 0 20f
 * 225 MHz, and the wakes and their kicked
 * reference use the same steps.
 .option method=trapezoidal reltol=1e-3
+* slowest expected Hz for each A of I = VIN/2/13.75 kohm, and the periods of a reference run
+.csparam fpa_min = 7e12
+.csparam nper = 34
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,9 +43,9 @@ foreach vin 0.15 0.35 0.55
   alter @vsl[pwl] = [ 0 1 20n 1 20.1n 0 720n 0 720.1n 1 1720n 1 1720.1n 0 2420n 0 2420.1n 1 2460n 1 2460.1n 0 3160n 0 3160.1n 1 3173n 1 3173.1n 0 ]
   tran 100p 3873n 0 100p
   wrdata wake_$vin v(ring) v(sleep)
-  * the reference: awake throughout, kicked; about 60 periods
+  * the reference: awake throughout, kicked; NPER periods of the slowest expected ring
   alter @vsl[pwl] = [ 0 0 1 0 ]
-  let tstop = 0.9e-6 * 0.15 / $vin
+  let tstop = nper / (fpa_min * $vin / 2 / 13.75e3)
   tran 100p $&tstop 0 100p
   wrdata ref_$vin v(ring)
 end
