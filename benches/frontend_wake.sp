@@ -18,10 +18,10 @@ vin1 vin1 0 dc {vin1}
 rs1 vin1 a1 10k
 xdiv1 a1 vd1 0 divider
 ib1 vb ibias1 dc 10u
-xbias1 ibias1 ib_op1 ib_mir1 sleep sleepb1 vdda1 0 bias
-xop1 vd1 vs1 vg1 ib_op1 sleep sleepb1 vdda1 0 opamp
+xbias1 ibias1 ib_op1 ib_mir1 sleep sleepa1 sleepb1 vdda1 0 bias
+xop1 vd1 vs1 vg1 ib_op1 sleepa1 sleepb1 vdda1 0 opamp
 xvi1 vg1 vs1 d1 0 vtoi
-xsw1 dm1 sleep vdda1m vdda1m sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xsw1 dm1 sleepa1 vdda1m vdda1m sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmi1 d1 d1 dm1 vdda1m sg13_lv_pmos w=10u l=1u ng=1 m=1
 xmb1 ib_mir1 ib_mir1 vdda1m vdda1m sg13_lv_pmos w=8u l=1u ng=1 m=1
 vdda2 vdda2 0 dc {vdd}
@@ -31,10 +31,10 @@ vin2 vin2 0 dc {vin2}
 rs2 vin2 a2 10k
 xdiv2 a2 vd2 0 divider
 ib2 vb ibias2 dc 10u
-xbias2 ibias2 ib_op2 ib_mir2 sleep sleepb2 vdda2 0 bias
-xop2 vd2 vs2 vg2 ib_op2 sleep sleepb2 vdda2o 0 opamp
+xbias2 ibias2 ib_op2 ib_mir2 sleep sleepa2 sleepb2 vdda2 0 bias
+xop2 vd2 vs2 vg2 ib_op2 sleepa2 sleepb2 vdda2o 0 opamp
 xvi2 vg2 vs2 d2 0 vtoi
-xsw2 dm2 sleep vdda2 vdda2 sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xsw2 dm2 sleepa2 vdda2 vdda2 sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmi2 d2 d2 dm2 vdda2 sg13_lv_pmos w=10u l=1u ng=1 m=1
 xmb2 ib_mir2 ib_mir2 vdda2c vdda2c sg13_lv_pmos w=8u l=1u ng=1 m=1
 .control

@@ -21,15 +21,15 @@ vin vsrc 0 dc 0.35
 rs vsrc a 10k
 xdiv a vd 0 divider
 ib vdda ibias dc 10u
-xbias ibias ib_op ib_mir sleep sleepb vdda 0 bias
-xop vd vs vg ib_op sleep sleepb vdda 0 opamp
+xbias ibias ib_op ib_mir sleep sleepa sleepb vdda 0 bias
+xop vd vs vg ib_op sleepa sleepb vdda 0 opamp
 xvi vg vs d 0 vtoi
 * ammeters: iin into the follower's drain, ibn into the NMOS replica, ibp out of the PMOS replica
 vmi iin d 0
-xmir iin ibp ibn ib_mir sleep sleepb vdda 0 mirror
+xmir iin ibp ibn ib_mir sleepa sleepb vdda 0 mirror
 vmn ibn rn 0
 vmp rp ibp 0
-xdut rp rn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda 0 ring_core
+xdut rp rn sleepa sleepb p0 p1 p2 p3 p4 p5 p6 vdda 0 ring_core
 .control
 dc vin 0.15 0.55 0.01
 let x = v(vsrc)

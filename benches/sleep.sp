@@ -5,12 +5,16 @@
 * gated rails have leaked down. The bench's bias source (IBIAS) is its own, so
 * its 10 uA is not in VDDA's current. The average over 30..40 us is printed too,
 * to show that the figure has settled.
+* sleep_hi: SLEEP's high level. SLEEP comes at VDDD's level, which may sit anywhere in
+* 1.08..1.32 V whatever VDDA is; the default is the corner's rail (row sleep), and the
+* project's row sleep_split sets 1.08 V with VDDA at the corner's rail [F3].
 * Run time at ff_hot (its corner): about 45 s, from the whole sign-off run (eight runs at a time).
 .include ../cells/bazring.spice
+.param sleep_hi={vdd}
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
 ibias vb ibias dc 10u
-vsleep sleep 0 dc 0 pwl(0 0 300n 0 300.1n {vdd})
+vsleep sleep 0 dc 0 pwl(0 0 300n 0 300.1n {sleep_hi})
 vvin vsrc 0 dc 0.35
 rsrc vsrc vin 10k
 xdut vin ibias sleep ring vdda 0 bazring_analog

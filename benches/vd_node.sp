@@ -10,8 +10,8 @@ vin1 vin1 0 dc 0.15 ac 1
 rs1 vin1 a1 10k
 xdiv1 a1 vd1 0 divider
 ib1 vdda ibias1 dc 10u
-xbias1 ibias1 ib_op1 ib_mir1 sleep sleepb1 vdda 0 bias
-xop1 vd1 vs1 vg1 ib_op1 sleep sleepb1 vdda 0 opamp
+xbias1 ibias1 ib_op1 ib_mir1 sleep sleepa1 sleepb1 vdda 0 bias
+xop1 vd1 vs1 vg1 ib_op1 sleepa1 sleepb1 vdda 0 opamp
 xvi1 vg1 vs1 d1 0 vtoi
 xmi1 d1 d1 vdda vdda sg13_lv_pmos w=10u l=1u ng=1 m=1
 xmb1 ib_mir1 ib_mir1 vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1

@@ -20,11 +20,11 @@ vin1 vin1 0 dc 0.15
 rs1 vin1 a1 10k
 xdiv1 a1 vd1 0 divider
 ib1 vdda ibias1 dc 10u
-xbias1 ibias1 ib_op1 ib_mir1 sleep sleepb1 vdda 0 bias
-xop1 vd1 inn1 vg1 ib_op1 sleep sleepb1 vdda 0 opamp
+xbias1 ibias1 ib_op1 ib_mir1 sleep sleepa1 sleepb1 vdda 0 bias
+xop1 vd1 inn1 vg1 ib_op1 sleepa1 sleepb1 vdda 0 opamp
 xvi1 vg1 vs1 d1 0 vtoi
 * the mirror on the follower drain; ring replica stand-ins on its outputs
-xmir1 d1 ibp1 ibn1 ib_mir1 sleep sleepb1 vdda 0 mirror
+xmir1 d1 ibp1 ibn1 ib_mir1 sleepa1 sleepb1 vdda 0 mirror
 xrp1 ibp1 ibp1 vdda vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
 xrn1 ibn1 ibn1 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 * loop break at inn: 1 GH from VS (dc closed, ac open), 1 F from the test source
@@ -36,11 +36,11 @@ vin2 vin2 0 dc 0.35
 rs2 vin2 a2 10k
 xdiv2 a2 vd2 0 divider
 ib2 vdda ibias2 dc 10u
-xbias2 ibias2 ib_op2 ib_mir2 sleep sleepb2 vdda 0 bias
-xop2 vd2 inn2 vg2 ib_op2 sleep sleepb2 vdda 0 opamp
+xbias2 ibias2 ib_op2 ib_mir2 sleep sleepa2 sleepb2 vdda 0 bias
+xop2 vd2 inn2 vg2 ib_op2 sleepa2 sleepb2 vdda 0 opamp
 xvi2 vg2 vs2 d2 0 vtoi
 * the mirror on the follower drain; ring replica stand-ins on its outputs
-xmir2 d2 ibp2 ibn2 ib_mir2 sleep sleepb2 vdda 0 mirror
+xmir2 d2 ibp2 ibn2 ib_mir2 sleepa2 sleepb2 vdda 0 mirror
 xrp2 ibp2 ibp2 vdda vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
 xrn2 ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 * loop break at inn: 1 GH from VS (dc closed, ac open), 1 F from the test source
@@ -52,11 +52,11 @@ vin3 vin3 0 dc 0.55
 rs3 vin3 a3 10k
 xdiv3 a3 vd3 0 divider
 ib3 vdda ibias3 dc 10u
-xbias3 ibias3 ib_op3 ib_mir3 sleep sleepb3 vdda 0 bias
-xop3 vd3 inn3 vg3 ib_op3 sleep sleepb3 vdda 0 opamp
+xbias3 ibias3 ib_op3 ib_mir3 sleep sleepa3 sleepb3 vdda 0 bias
+xop3 vd3 inn3 vg3 ib_op3 sleepa3 sleepb3 vdda 0 opamp
 xvi3 vg3 vs3 d3 0 vtoi
 * the mirror on the follower drain; ring replica stand-ins on its outputs
-xmir3 d3 ibp3 ibn3 ib_mir3 sleep sleepb3 vdda 0 mirror
+xmir3 d3 ibp3 ibn3 ib_mir3 sleepa3 sleepb3 vdda 0 mirror
 xrp3 ibp3 ibp3 vdda vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
 xrn3 ibn3 ibn3 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 * loop break at inn: 1 GH from VS (dc closed, ac open), 1 F from the test source

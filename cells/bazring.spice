@@ -12,15 +12,16 @@
 .subckt bazring_analog vin ibias sleep ring vdda vss
 * VIN/2 onto the op-amp's input: VD = 0.075 .. 0.275 V
 xdiv  vin vd vss divider
-* 10 uA from the bench; copies to the op-amp and the mirror, cut in sleep; makes sleepb
-xbias ibias ib_op ib_mir sleep sleepb vdda vss bias
+* 10 uA from the bench; copies to the op-amp and the mirror, cut in sleep. Takes SLEEP at
+* VDDD's level and makes sleepa and sleepb at VDDA's: every other cell on VDDA gets those [F3]
+xbias ibias ib_op ib_mir sleep sleepa sleepb vdda vss bias
 * the V-to-I loop: op-amp drives the follower gate vg, the follower source vs feeds back
-xop   vd vs vg ib_op sleep sleepb vdda vss opamp
+xop   vd vs vg ib_op sleepa sleepb vdda vss opamp
 xvi   vg vs id vss vtoi
 * the follower's drain current id = VD/Rvi into the mirror; cascode copies to the ring's replicas
-xmir  id ibp ibn ib_mir sleep sleepb vdda vss mirror
+xmir  id ibp ibn ib_mir sleepa sleepb vdda vss mirror
 * power-gated, current-starved seven-stage ring
-xring ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss ring_core
+xring ibp ibn sleepa sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss ring_core
 * p6 to a full-swing clock; low in sleep
 xrst  p6 ring sleepb vdda vss restore
 .ends bazring_analog
