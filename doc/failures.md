@@ -64,6 +64,45 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   `tran` belongs to the plot of that moment and is not found after it. Fix: loops run
   over `foreach` values.
 
+## Mirror and sleep input (issue 6)
+
+Figures from `signoff sim signoff/bazring.toml mirror_lin --corner C` (INL of each output
+against VIN in % of its own span, 41 points; saturation margin Vds - Vdsat from the PSP
+operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]` and
+`... wake --corner ss_cold`. Order: tt / ss_cold / ff_hot.
+
+- **First cut: the copies bent with VIN [F5].** ibn INL 0.10 / 0.24 / 0.24 %, ibp 0.20 /
+  0.25 / 0.56 %; ff_hot ibp/I 2.180 at VIN 0.15 V, 2.068 at 0.55 V. Margins at ss_cold:
+  M4 -0.018 V, M5 -0.019 V, and the PMOS M1..M3 0.06..0.08 V under Vdsat at every corner.
+  Cause: both sides' bottom devices sat at or below Vdsat (vcp too high, vcn too low), so
+  the short cascodes' drain differences (iin against ibn; nd against ibp) moved the copies.
+- **Attempt 1: weaker bias diodes, M4/M5 at W/L 2, L = 2u.** mb 2u/2u, vcn diode 1u/2u:
+  ibn 0.017 / 0.023 / 0.097 %, ibp 0.025 / 0.20 / 0.19 %. Cause: mb now too weak, M1c in
+  triode at ff_hot (-0.11 V, M1's Vsg is smallest there), M4/M5 still -0.01 V at ss_cold.
+- **Attempt 2: mb 4u/2u, vcn diode 1u/3u.** ibn 0.011 / 0.047 / 0.083 %, ibp 0.12 / 0.086 /
+  0.099 %; every device saturated at ss_cold but M4c 0.10 V in triode at ff_hot. Cause: a
+  fixed vcn gives M4/M5 a drain voltage that does not follow I, while Vgs(M4) and M4's
+  Vdsat both do: at low current M4c is squeezed (tt), at high current M4 is (ff_hot). A
+  diode-plus-rppd vcn (flat over corners) gave ibp 0.52 % at ff_hot; an ideal vcn swept
+  0.45..0.75 V found no value under 0.1 % at all three corners (tt best at 0.55 V, ss_cold
+  needs >= 0.65 V, ff_hot >= 0.7 V).
+- **Attempt 3 (kept): self-biased NMOS cascode.** The M3 copy enters vcn and reaches nd
+  through rsb (rppd 1u x 21u, ~5.5 kohm), so vcn = nd + I*rsb and M4's Vds rises with I;
+  the vcn diode and its 10 uA are gone. rsb swept 2..8 kohm: 5..6.5 kohm holds all three
+  corners. ibn 0.011 / 0.047 / 0.083 %, ibp 0.018 / 0.073 / 0.031 %; margins at ss_cold,
+  VIN 0.55 V: M4 +0.028, M5 +0.022, M4c +0.21, M5c +0.085, M1..M3 >= +0.012 V (M4c
+  -0.009 V at ff_hot, not a limit there). Copy ratios ibn 2.003..2.004 / 2.002..1.999 /
+  2.015..2.007, ibp 2.051..2.005 / 2.019..1.990 / 2.091..2.019 (VIN 0.15..0.55 V).
+- **SLEEP below VDDA drew 1.1 uA [F3].** ff_hot, SLEEP high at 1.08 V, VDDA 1.32 V: 1.125
+  uA (sleep_split; 0.25 uA with SLEEP at VDDA). Cause: the sleepb inverter (1u/0.13u PMOS)
+  and the ring's header saw Vsg 0.24 V from the raw SLEEP. Fix: SLEEP drives one input
+  stage in the bias cell, an NMOS and a stack of two 0.3u/1u PMOS, restored by two
+  inverters into sleepa and sleepb at VDDA's levels; every cell on VDDA takes those.
+  sleep_split 0.268 uA, sleep 0.247 uA.
+- **Wake with the self-biased NMOS side.** vcn and nd now charge from the M3 copy alone
+  (no 10 uA vcn source): wake at ss_cold 211 ns worst over the twelve wakes (first cut
+  215 ns), wake_mode 0.012 %; the row's 500 ns holds.
+
 ## Logic and its d_cosim model
 
 - **vlnggen wrote a library named `.so`.** Cause: ngspice's vlnggen names its output
