@@ -3,18 +3,24 @@ mirror_lin: the mirror's output currents against VIN, front end and ring replica
 * Load: ring_core itself, awake (SLEEP low). Its bias replicas are diodes on vddr and vssr,
 * so the mirror's outputs see the real replica voltages, the header and footer drop
 * included. The run is a DC sweep: the ring has no stable swing at DC and sits with every
-* inverter at its midpoint, where each stage passes about its leg current I, close to the
-* mean that the running ring draws through header and footer (so vddr and vssr sit within
-* a few mV of where they run). 0 V sources measure iin (into the follower's drain), ibn
-* (into the NMOS replica) and ibp (out of the PMOS replica).
+* inverter at its midpoint, where each stage passes its leg current I, so header and footer
+* carry 7 I besides the replicas' 2 I each, more than the running ring's mean: vddr and vssr
+* sit a little further from the rails than when running (vddr 1.179 V at tt, VIN 0.55 V),
+* which leaves the outputs slightly less headroom than in operation. 0 V sources measure
+* iin (into the follower's drain), ibn (into the NMOS replica) and ibp (out of the PMOS
+* replica). Device operating points are read by schematic name (xmir.xm5...): the mirror
+* has no layout, so its devices are not renumbered.
 * Prints:
 *   ibn_inl_pct, ibp_inl_pct  largest deviation of each output current from its least-squares
 *                             line over VIN 0.15..0.55 V (41 points), in % of that output's span
 *   ibn_k_lo, ibn_k_hi, ibp_k_lo, ibp_k_hi  copy ratio I(out)/I(iin) at VIN 0.15 and 0.55 V
 *   m4_sat_v, m5_sat_v, m4c_sat_v, m5c_sat_v  Vds - Vdsat of the NMOS diode M4, the ibp sink
 *                             M5 and their cascodes, from the PSP operating point (vds, vdss),
-*                             at VIN 0.55 V; m2c_sat_v, m3_sat_v.. likewise (PMOS: Vsd - |Vdsat|)
-* Run time at tt: a few seconds (signoff sim signoff/bazring.toml mirror_lin --corner tt).
+*                             at VIN 0.55 V; m1_sat_v..m3c_sat_v likewise for the PMOS side
+*                             (PSP gives a PMOS's vds and vdss as magnitudes)
+*   k_pmos3, k_nmos           I(M3)/I(M1) and I(M5)/I(M4) at VIN 0.55 V; vsg_in_v: vdda - v(iin)
+*                             there (stack budget: <= 0.705 V at ss_cold)
+* Run time at tt: about 5 s (signoff sim signoff/bazring.toml mirror_lin --corner tt).
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0
 vin vsrc 0 dc 0.35

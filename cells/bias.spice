@@ -1,5 +1,4 @@
 * bias: 10 uA reference and its sleep-cut copies (architecture: Blocks, bias)
-* Ports: ibias ib_op ib_mir sleep sleepb vdda vss
 * The bench pushes 10 uA into ibias: an NMOS diode to vss that stays on in sleep,
 * so the bench's current always has a path. Awake, two 1:1 NMOS copies sink 10 uA
 * out of the op-amp's ib pin (ib_op) and the mirror's (ib_mir) through series
