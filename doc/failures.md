@@ -100,8 +100,9 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   inverters into sleepa and sleepb at VDDA's levels; every cell on VDDA takes those.
   sleep_split 0.268 uA, sleep 0.247 uA.
 - **Wake with the self-biased NMOS side.** vcn and nd now charge from the M3 copy alone
-  (no 10 uA vcn source): wake at ss_cold 211 ns worst over the twelve wakes (first cut
-  215 ns), wake_mode 0.012 %; the row's 500 ns holds.
+  (no 10 uA vcn source): wake 145 / 211 / 148 ns worst over the twelve wakes (first cut
+  215 ns worst), wake_mode 0.010 / 0.012 / 0.010 %; the row's 500 ns holds. Power at tt
+  0.189 mW.
 
 ## Logic and its d_cosim model
 
