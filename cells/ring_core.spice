@@ -1,33 +1,39 @@
 * ring_core: seven-stage current-starved ring behind a shared PMOS header and NMOS footer
-* (architecture: Blocks, ring_core; design review R2, R6, R7)
+* (architecture: Blocks, ring_core; design review R2, R6, R7, F1, M1)
 * Ports: ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss
-*   ibp   PMOS replica diode (on vddr); the mirror sinks the leg current out of it
-*   ibn   NMOS replica diode (on vssr); the mirror sources the leg current into it
+*   ibp   PMOS replica diode (on vddr); the mirror sinks 2*I out of it
+*   ibn   NMOS replica diode (on vssr); the mirror sources 2*I into it
 *   p0..p6 ring phases; p6 feeds restore, p0..p5 carry dummy loads equal to it
-* Stage k: PMOS starve leg (vddr) - inverter pair (in p(k), out p(k+1)) - NMOS starve leg (vssr).
+* Stage k (ring_stage): PMOS source leg (vddr -> out, always on, 2*I) and an NMOS switch
+* (gate p(k), drain p(k+1)) starved by an NMOS sink leg (vssr, 4*I). Output high: switch
+* off, the source leg charges out with 2*I. Output low: the switch sinks 4*I - 2*I = 2*I.
+* Both edges run at the same current and cross the next stage at the same switch point, so
+* the period is 7*C*(vddr - vlow)/(2*I) and the switch point's I-dependence (overdrive,
+* leg Vdsat) cancels; a CMOS starved pair trips its two edges on different devices, whose
+* overdrives add (slow, cold) or subtract (fast, hot) and bent f(I) by 2.4 % each way (M1).
+* Cost: half the stages carry 2*I at any time (~3.5*2*I static, ~90 uA at VIN 0.35 V).
 * The leg gates come from diode replicas that sit on vddr and vssr, behind the same
-* header and footer as the legs, so the header/footer drop cancels [R2].
+* header and footer as the legs, so the header/footer drop cancels in the bias [R2].
 * Sleep: header and footer off; ibp pulled to vdda, ibn to vss (legs off); every phase
 * held through an identical switch pair (NMOS to vss + PMOS to vdda; one of the pair
 * active): p0 p2 p4 p6 low, p1 p3 p5 high. Only the stage p6 -> p0 is in conflict, so the
 * ring wakes with exactly one edge.
-* Wire loads are estimates until drawn.
 .subckt ring_core ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss
-* header 10u/0.13u (2 fingers): ~10 mV drop at the mean ring current, the same for legs and replica [R2];
-* off in sleep, in series with the off legs: ~0.1 uA at ff_hot with the footer
-xhdr vddr sleep vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 m=1
-* footer: 4u/0.13u NMOS (~2.5x stronger per um than PMOS); same role as the header
-xftr vssr sleepb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-* replicas: two legs each (2 fingers of the leg's W and L, drawn beside the legs); the mirror feeds
-* each 2*I, so every leg carries I (5.45..20 uA) and each bias line charges with 2*I at wake [R2, R6]
-xrp ibp ibp vddr vdda sg13_lv_pmos w=12u l=1u ng=2 m=1
-xrn ibn ibn vssr vss sg13_lv_nmos w=4u l=1u ng=2 m=1
+* header 16u/0.13u (4 fingers): carries the static ring current (up to ~5.5*2*I with the replicas);
+* its drop lowers the swing vddr - vssr in proportion to I (expansive), set against the stage's
+* own compressive bend: with a 2.5x narrower footer, 10u bent f(I) by -0.5 %, 20u by +0.3 %,
+* 40u by +0.4 % at ss_cold (3 points); 16u sits near zero. Off in sleep in series with off
+* legs (leakage-bounded)
+xhdr vddr sleep vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+* footer 6.4u/0.13u NMOS (2 fingers, ~2.5x stronger per um than PMOS): same drop as the header
+xftr vssr sleepb vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2 m=1
+* replicas: PMOS one source leg (fed 2*I: each source leg carries 2*I), NMOS half a sink leg
+* (fed 2*I: each sink leg carries 4*I); drawn in the row beside the legs [R2, R6]
+xrp ibp ibp vddr vdda sg13_lv_pmos w=16u l=0.5u ng=4 m=1
+xrn ibn ibn vssr vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 * sleep pulls on the bias lines: legs hard off in sleep; small, leakage-bounded
 xslp ibp sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xsln ibn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* estimated wire loads: bias lines run along the row (~20 fF), rails (~30 fF)
-cwbp ibp vss 20f
-cwbn ibn vss 20f
 
 * seven identical stages, each placed once (ring_stage below); stage k drives p(k+1).
 * Hold pairs: even phases (p0 p2 p4 p6) held low (NMOS gate sleep, PMOS gate off at vdda),
@@ -46,38 +52,48 @@ xd2 p2 sleepb vdda vss ring_dummy
 xd3 p3 sleepb vdda vss ring_dummy
 xd4 p4 sleepb vdda vss ring_dummy
 xd5 p5 sleepb vdda vss ring_dummy
-* estimated wire loads on the phases (short local wires, ~1 fF each)
-cwp0 p0 vss 1f
-cwp1 p1 vss 1f
-cwp2 p2 vss 1f
-cwp3 p3 vss 1f
-cwp4 p4 vss 1f
-cwp5 p5 vss 1f
-cwp6 p6 vss 1f
+* Estimated wire loads (removed once the core is drawn and extracted). Layout plan: stages
+* side by side in the order 0 6 1 5 2 4 3, a dummy stage at each end, replicas in the row.
+* Stage pitch: widest finger 4 um (source leg 4 fingers of 4u, sink leg 2 of 4u) + 2 um = 6 um.
+* Phase p(k+1) runs on Metal2 from stage k to stage k+1: 2 pitches (p1 p2 p3 p5 p6) or
+* 1 pitch (p4, and the return p0 from stage 6 beside stage 0); p6 also runs ~2 pitches
+* more to restore at the row's end. Per phase: 0.12 fF/um of Metal2 along the row, ~8 um of
+* Metal1 down the stage column (~0.8 fF), vias and gate contacts (~0.4 fF):
+* 2 pitches 1.44 + 1.2 = 2.6 fF; 1 pitch 0.72 + 1.2 = 1.9 fF; p6 4 pitches 2.9 + 1.2 = 4.1 fF.
+cwp0 p0 vss 1.9f
+cwp1 p1 vss 2.6f
+cwp2 p2 vss 2.6f
+cwp3 p3 vss 2.6f
+cwp4 p4 vss 1.9f
+cwp5 p5 vss 2.6f
+cwp6 p6 vss 4.1f
+* bias lines ibp, ibn along the row: ~11 pitches (7 stages, 2 dummies, replicas) = 66 um of
+* Metal2 (8 fF) plus 8 gate taps (~2 fF)
+cwbp ibp vss 10f
+cwbn ibn vss 10f
 .ends ring_core
 
-* ring_stage: one current-starved inverter stage with its sleep hold pair and load trim.
+* ring_stage: one stage: PMOS source leg, NMOS switch, NMOS sink leg, sleep hold pair.
 * Ports: in out ibp ibn vddr vssr gn gp vdda vss
 *   gn, gp  gates of the hold pair on out: (sleep, vdda) holds out low in sleep,
 *           (vss, sleepb) holds it high; the inactive device of the pair is off
 .subckt ring_stage in out ibp ibn vddr vssr gn gp vdda vss
-* PMOS starve leg 6u/1u: L = 1u for output resistance and matching, Vov ~0.2 V at 20 uA; its gate C (~50 fF)
-* times 8 sets the ibp line charge time at wake [R6]
-xsp a ibp vddr vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-* inverter PMOS 2.4u/0.13u: wide so its overdrive at the leg current is small (the I-dependent part of the
-* switching threshold compresses f(I): 0.6u gave 3.6 % INL, 2.4u 0.7 %); its gate is most of the node C
-xip out in a vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-* inverter NMOS 1.2u/0.13u: same role (half the PMOS width)
-xin out in b vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* NMOS starve leg 2u/1u: Vov ~0.2 V at 20 uA, L = 1u as the PMOS leg
-xsn b ibn vssr vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+* PMOS source leg 16u/0.5u (4 fingers of 4u, shared drains: half the drain C on out):
+* carries 2*I (11..40 uA); wide so its Vdsat stays small: the fall starts with the leg in
+* triode, and the charge it withholds grows with Vdsat(I) (expansive: 4u gave -0.35 %,
+* 8u -0.15 % at ff_hot, 1*I); L = 0.5u, the shortest the plan allows for matching
+xsp out ibp vddr vdda sg13_lv_pmos w=16u l=0.5u ng=4 m=1
+* NMOS switch 4.8u/0.13u (2 fingers): strong against the 4*I sink leg so out falls to a low
+* level near vssr; its gate is most of the phase C, so no wider (span)
+xin out in b vss sg13_lv_nmos w=4.8u l=0.13u ng=2 m=1
+* NMOS sink leg 8u/0.5u (2 fingers): carries 4*I when the switch is on, twice the source
+* leg, so the fall runs at 2*I like the rise; L = 0.5u as the source leg
+xsn b ibn vssr vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1
 * sleep hold pair on out (the same on every phase); minimum size, leakage-bounded
 xhn out gn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xhp out gp vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* load trim on out: minimum MOS gate pair (NMOS to vss, PMOS to vdda), ~0.3 fF: a place to trim node C
-xcn vss out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcp vdda out vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 .ends ring_stage
+
 
 * ring_dummy: the load that restore puts on p6, copied onto p0..p5 so every phase drives
 * an equal load: restore's NAND2 with sleepb (same devices, same order) and its second

@@ -43,6 +43,40 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   gate line (0.8 pF with L = 1 um) and vcn (0.25 pF fed by 2.5 uA). Fix: L = 0.5 um
   mirror devices, 0.3 um cascodes, vcn fed by 10 uA, two-leg replicas: 45 ns at tt.
 
+### Ring stage linearity (issue 6)
+
+Figures from the ring alone on ideal leg currents (mirror feeds 2*I into each replica).
+"3 pt" is a screening run at VIN 0.15, 0.35, 0.55 V whose middle residual (signed,
++ compressive) is about 1.1 times the nine-point inl_pct; 9 pt is benches/ring_lin.sp.
+Screening decks were made from cells/ring_core.spice with sizes swapped (not kept).
+
+- **Attempt 1: CMOS starved stage, resized.** First cut (legs P 6u/1u, N 2u/1u at I;
+  pair 2.4u/1.2u): 9 pt +0.72 tt, +2.40 ss_cold, -2.43 ff_hot; ratio 4.02, 3.15, 4.59;
+  span 336, 268, 275. Resizing (3 pt, ss_cold / ff_hot): pair 4x wider at the same
+  current +1.05 / -1.23 (span 80); legs at L 0.5u, same W/L, +2.23 / -0.79 (span 211);
+  legs W/L 4x at L 0.5u, 2*I, pair 2x: +2.30 / -1.66; everything 4x at 4*I +1.86 / -5.5.
+  Cause: the two edges of a CMOS starved stage trip on different devices. Rising input:
+  the output moves once the NMOS path conducts I (when the pair has a dead zone, slow and
+  cold) or once the PMOS path stops (when both conduct, fast and hot); falling input the
+  other way round. The swing per period is vdd + |vdd - Vtn - Vtp - overdrives(I)|, so the
+  overdrives (pair and leg Vdsat) compress f at ss_cold and expand it at ff_hot, and only
+  a lower current density (and span) shrinks both. Leg drain C on the nodes between the
+  legs and the pair adds an expansive term (v. big legs at ff_hot). Missed: INL, by 4x at
+  the ends. Fix: attempt 2.
+- **Attempt 2: NMOS switch with an always-on PMOS source leg (I) and an NMOS sink leg
+  (2*I).** Both edges run at I and cross the next stage at the same switch point, so the
+  switch point cancels: 3 pt -0.04 ss_cold, -0.35 ff_hot (source leg 4u/0.5u, span 320
+  at ss_cold with 1 fF wires); source leg 8u/0.5u -0.04 / -0.15 (span 254); with the
+  wiring estimate (2.5 fF a phase) -0.11 / -0.22, span 258. Missed: span at ss_cold.
+  Cause of the remaining expansive bend: the fall starts with the source leg in triode
+  and withholds charge growing with its Vdsat(I); and the static ring current drops
+  across the header and footer, lowering the swing in proportion to I.
+- **Attempt 3: the same stage at 2*I (legs 16u/0.5u and 8u/0.5u, switch 4.8u), header
+  and footer sized against the stage's own compressive bend.** 3 pt, ss_cold / ff_hot,
+  wiring estimate on: header 10u/footer 4u -0.49 / -0.51 (span 338); 40u/20u +0.42 /
+  +0.20 (span 310); 20u/8u +0.27 / +0.11 (span 310); kept 16u/6.4u (nine-point figures
+  below).
+
 ## Benches
 
 - **The configuration's gear integration slowed the ring.** At steps of 10 ps gear gave
