@@ -19,14 +19,14 @@
 * active): p0 p2 p4 p6 low, p1 p3 p5 high. Only the stage p6 -> p0 is in conflict, so the
 * ring wakes with exactly one edge.
 .subckt ring_core ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss
-* header 16u/0.13u (4 fingers): carries the static ring current (up to ~5.5*2*I with the replicas);
+* header 13u/0.13u (4 fingers): carries the static ring current (up to ~5.5*2*I with the replicas);
 * its drop lowers the swing vddr - vssr in proportion to I (expansive), set against the stage's
-* own compressive bend: with a 2.5x narrower footer, 10u bent f(I) by -0.5 %, 20u by +0.3 %,
-* 40u by +0.4 % at ss_cold (3 points); 16u sits near zero. Off in sleep in series with off
-* legs (leakage-bounded)
-xhdr vddr sleep vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-* footer 6.4u/0.13u NMOS (2 fingers, ~2.5x stronger per um than PMOS): same drop as the header
-xftr vssr sleepb vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2 m=1
+* own compressive bend (strongest at 1.08 V): with a 2.5x narrower footer, ring_lin 9 points,
+* 16u gave +0.29 % tt, +0.17 % ss_cold, 0.07 % ff_hot, +0.44 % ff 1.08 V -40 C; 10u gave
+* -0.5 % at ss_cold and ff_hot (3 points). Off in sleep in series with off legs (leakage-bounded)
+xhdr vddr sleep vdda vdda sg13_lv_pmos w=13u l=0.13u ng=4 m=1
+* footer 5.2u/0.13u NMOS (2 fingers, ~2.5x stronger per um than PMOS): same drop as the header
+xftr vssr sleepb vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2 m=1
 * replicas: PMOS one source leg (fed 2*I: each source leg carries 2*I), NMOS half a sink leg
 * (fed 2*I: each sink leg carries 4*I); drawn in the row beside the legs [R2, R6]
 xrp ibp ibp vddr vdda sg13_lv_pmos w=16u l=0.5u ng=4 m=1
