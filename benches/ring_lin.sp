@@ -1,17 +1,21 @@
 * ring_lin: the ring's own f(I): ring_core and restore on ideal leg currents, nine points
 * (issue: corners and mismatch, part 1; plan: Linearity). The mirror and the front end are
-* left out: ideal sources feed each replica K*I, K = 2 (the replicas are two legs, so each
-* leg carries I), with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
+* left out: ideal sources feed each replica K*I, K = 2 (each source leg carries 2*I, each sink
+* leg 4*I: see ring_core), with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
 * Prints (post/ring_lin.py): inl_pct (% of span, best-fit line), inl_mid_pct (the residual
 * at VIN 0.35 V, signed: + is compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
 * Kick [R7]: .ic puts every phase at its sleep-hold level, so the ring starts with one edge.
 * Run length in periods: each run lasts NPER periods of the slowest ring this bench
 * expects (FPA_MIN Hz for each A of I); post/ring_lin.py fails when fewer than the
 * settling windows ran (29 periods: 4 skipped, two windows of 12). Steps of at most 20 ps,
-* trapezoidal (gear damps the ring). Run time at tt: about 6 min (nine transients).
+* trapezoidal (gear damps the ring). Run time at tt: about 5 min (nine transients).
+* FPA_MIN: the slowest ring seen is 9.5e12 Hz/A (ff_hot and ss, 1.32 V, 105 C, on the
+* schematic with wire estimates); 8e12 leaves 34 * 9.5/8 = 40 periods there, and 34 periods
+* if extraction slows the ring by 16 %. Steps: at the fastest point (ff, 1.08 V, 27 C,
+* VIN 0.55 V, 220 MHz) 20 ps and 5 ps agree within the figure given in doc/failures.md.
 * K, the slowest expected Hz per A of I (over the corners) and the periods a run
 .csparam k_rep = 2
-.csparam fpa_min = 7e12
+.csparam fpa_min = 8e12
 .csparam nper = 34
 vdda vdda 0 {vdd}
 vslp slp 0 0
