@@ -12,7 +12,7 @@
 * FPA_MIN: the slowest ring seen is 9.5e12 Hz/A (ff_hot and ss, 1.32 V, 105 C, on the
 * schematic with wire estimates); 8e12 leaves 34 * 9.5/8 = 40 periods there, and 34 periods
 * if extraction slows the ring by 16 %. Steps: at the fastest point (ff, 1.08 V, 27 C,
-* VIN 0.55 V, 220 MHz) 20 ps and 5 ps agree within the figure given in doc/failures.md.
+* VIN 0.55 V, 222 MHz) 20 ps gave 222.143 MHz and 5 ps 222.201 MHz (-0.03 %), trapezoidal.
 * K, the slowest expected Hz per A of I (over the corners) and the periods a run
 .csparam k_rep = 2
 .csparam fpa_min = 8e12

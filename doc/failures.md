@@ -74,8 +74,23 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
 - **Attempt 3: the same stage at 2*I (legs 16u/0.5u and 8u/0.5u, switch 4.8u), header
   and footer sized against the stage's own compressive bend.** 3 pt, ss_cold / ff_hot,
   wiring estimate on: header 10u/footer 4u -0.49 / -0.51 (span 338); 40u/20u +0.42 /
-  +0.20 (span 310); 20u/8u +0.27 / +0.11 (span 310); kept 16u/6.4u (nine-point figures
-  below).
+  +0.20 (span 310); 20u/8u +0.27 / +0.11 (span 310). Header 16u/footer 6.4u, 9 pt
+  (`signoff sim signoff/bazring.toml ring_lin --corner C`): inl 0.29 % tt (+0.20 mid),
+  0.17 % ss_cold (+0.10), 0.07 % ff_hot (0.00); ratio 3.52, 3.55, 3.44; span 290, 313,
+  254; at ff, 1.08 V (`--corner ff_hot --at vdd=1.08 --at temp=27,-40`) 0.32 % (+0.21) at
+  27 C and 0.44 % (+0.28) at -40 C. Missed: INL at tt and at ff, 1.08 V. Cause: the
+  stage's own compressive bend grows as the rail falls (the fall's current ramps in over
+  Vgs(4*I) - Vgs(2*I) of the switch plus the sink leg's Vdsat), while the header's
+  expansive drop is smallest where the PMOS header is strongest (ff, cold). Fix: header
+  13u, footer 5.2u (3 pt: tt +0.22, ss_cold +0.01, ff_hot -0.11, ss 1.32 V 105 C +0.01,
+  tt 1.08 V +0.27, tt 1.32 V +0.05). Nine points: inl 0.21 % tt (+0.14 mid), 0.04 %
+  ss_cold (+0.01), 0.13 % ff_hot (-0.08); ratio 3.54, 3.57, 3.47; span 293, 318, 257;
+  ff 1.08 V -40 C 0.36 % (+0.23), ff 1.08 V 27 C about 0.22 % (3 pt +0.24), highest ring
+  frequency there 222 MHz. Still missed: the 0.25 % budget at ff, 1.08 V, -40 C (the
+  row's 0.5 % holds). Cause: as above; the header drop cannot track the stage's bend
+  across both process and temperature. Next: reduce the stage's own compressive bend
+  (a wider switch and sink leg shorten the fall's current ramp, at some span) rather than
+  balance it with the header.
 
 ## Benches
 
