@@ -91,6 +91,13 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   across both process and temperature. Next: reduce the stage's own compressive bend
   (a wider switch and sink leg shorten the fall's current ramp, at some span) rather than
   balance it with the header.
+- **Ring sleep current and supply current over their budgets.** ring_wake at ff_hot:
+  ring_core draws 0.27 uA in sleep (budget 0.2 uA; mirror 0.06, restore 0.03); ring_path
+  at tt, VIN 0.35 V: ring 157 uA (budget ~150 uA; restore 7.5 uA, whole ring path INL
+  0.12 %, span 296 with the first-cut mirror). Cause: the source legs (16u, always on
+  when awake) join the held-high and held-low phases through vddr in sleep, and each stage
+  now carries 2*I statically when its output is low. Not fixed yet: a longer header and
+  narrower source legs, or a 1.6*I leg current, are the next things to try.
 
 ## Benches
 
