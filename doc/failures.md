@@ -43,6 +43,62 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   gate line (0.8 pF with L = 1 um) and vcn (0.25 pF fed by 2.5 uA). Fix: L = 0.5 um
   mirror devices, 0.3 um cascodes, vcn fed by 10 uA, two-leg replicas: 45 ns at tt.
 
+### Ring stage linearity (issue 6)
+
+Figures from the ring alone on ideal leg currents (mirror feeds 2*I into each replica).
+"3 pt" is a screening run at VIN 0.15, 0.35, 0.55 V whose middle residual (signed,
++ compressive) is about 1.1 times the nine-point inl_pct; 9 pt is benches/ring_lin.sp.
+Screening decks were made from cells/ring_core.spice with sizes swapped (not kept).
+
+- **Attempt 1: CMOS starved stage, resized.** First cut (legs P 6u/1u, N 2u/1u at I;
+  pair 2.4u/1.2u): 9 pt +0.72 tt, +2.40 ss_cold, -2.43 ff_hot; ratio 4.02, 3.15, 4.59;
+  span 336, 268, 275. Resizing (3 pt, ss_cold / ff_hot): pair 4x wider at the same
+  current +1.05 / -1.23 (span 80); legs at L 0.5u, same W/L, +2.23 / -0.79 (span 211);
+  legs W/L 4x at L 0.5u, 2*I, pair 2x: +2.30 / -1.66; everything 4x at 4*I +1.86 / -5.5.
+  Cause: the two edges of a CMOS starved stage trip on different devices. Rising input:
+  the output moves once the NMOS path conducts I (when the pair has a dead zone, slow and
+  cold) or once the PMOS path stops (when both conduct, fast and hot); falling input the
+  other way round. The swing per period is vdd + |vdd - Vtn - Vtp - overdrives(I)|, so the
+  overdrives (pair and leg Vdsat) compress f at ss_cold and expand it at ff_hot, and only
+  a lower current density (and span) shrinks both. Leg drain C on the nodes between the
+  legs and the pair adds an expansive term (v. big legs at ff_hot). Missed: INL, by 4x at
+  the ends. Fix: attempt 2.
+- **Attempt 2: NMOS switch with an always-on PMOS source leg (I) and an NMOS sink leg
+  (2*I).** Both edges run at I and cross the next stage at the same switch point, so the
+  switch point cancels: 3 pt -0.04 ss_cold, -0.35 ff_hot (source leg 4u/0.5u, span 320
+  at ss_cold with 1 fF wires); source leg 8u/0.5u -0.04 / -0.15 (span 254); with the
+  wiring estimate (2.5 fF a phase) -0.11 / -0.22, span 258. Missed: span at ss_cold.
+  Cause of the remaining expansive bend: the fall starts with the source leg in triode
+  and withholds charge growing with its Vdsat(I); and the static ring current drops
+  across the header and footer, lowering the swing in proportion to I.
+- **Attempt 3: the same stage at 2*I (legs 16u/0.5u and 8u/0.5u, switch 4.8u), header
+  and footer sized against the stage's own compressive bend.** 3 pt, ss_cold / ff_hot,
+  wiring estimate on: header 10u/footer 4u -0.49 / -0.51 (span 338); 40u/20u +0.42 /
+  +0.20 (span 310); 20u/8u +0.27 / +0.11 (span 310). Header 16u/footer 6.4u, 9 pt
+  (`signoff sim signoff/bazring.toml ring_lin --corner C`): inl 0.29 % tt (+0.20 mid),
+  0.17 % ss_cold (+0.10), 0.07 % ff_hot (0.00); ratio 3.52, 3.55, 3.44; span 290, 313,
+  254; at ff, 1.08 V (`--corner ff_hot --at vdd=1.08 --at temp=27,-40`) 0.32 % (+0.21) at
+  27 C and 0.44 % (+0.28) at -40 C. Missed: INL at tt and at ff, 1.08 V. Cause: the
+  stage's own compressive bend grows as the rail falls (the fall's current ramps in over
+  Vgs(4*I) - Vgs(2*I) of the switch plus the sink leg's Vdsat), while the header's
+  expansive drop is smallest where the PMOS header is strongest (ff, cold). Fix: header
+  13u, footer 5.2u (3 pt: tt +0.22, ss_cold +0.01, ff_hot -0.11, ss 1.32 V 105 C +0.01,
+  tt 1.08 V +0.27, tt 1.32 V +0.05). Nine points: inl 0.21 % tt (+0.14 mid), 0.04 %
+  ss_cold (+0.01), 0.13 % ff_hot (-0.08); ratio 3.54, 3.57, 3.47; span 293, 318, 257;
+  ff 1.08 V -40 C 0.36 % (+0.23), ff 1.08 V 27 C about 0.22 % (3 pt +0.24), highest ring
+  frequency there 222 MHz. Still missed: the 0.25 % budget at ff, 1.08 V, -40 C (the
+  row's 0.5 % holds). Cause: as above; the header drop cannot track the stage's bend
+  across both process and temperature. Next: reduce the stage's own compressive bend
+  (a wider switch and sink leg shorten the fall's current ramp, at some span) rather than
+  balance it with the header.
+- **Ring sleep current and supply current over their budgets.** ring_wake at ff_hot:
+  ring_core draws 0.27 uA in sleep (budget 0.2 uA; mirror 0.06, restore 0.03); ring_path
+  at tt, VIN 0.35 V: ring 157 uA (budget ~150 uA; restore 7.5 uA, whole ring path INL
+  0.12 %, span 296 with the first-cut mirror). Cause: the source legs (16u, always on
+  when awake) join the held-high and held-low phases through vddr in sleep, and each stage
+  now carries 2*I statically when its output is low. Not fixed yet: a longer header and
+  narrower source legs, or a 1.6*I leg current, are the next things to try.
+
 ## Benches
 
 - **The configuration's gear integration slowed the ring.** At steps of 10 ps gear gave
