@@ -26,8 +26,6 @@ xrn ibn ibn vssr vss sg13_lv_nmos w=4u l=1u ng=2 m=1
 xslp ibp sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xsln ibn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * estimated wire loads: bias lines run along the row (~20 fF), rails (~30 fF)
-cwbp ibp vss 20f
-cwbn ibn vss 20f
 
 * seven identical stages, each placed once (ring_stage below); stage k drives p(k+1).
 * Hold pairs: even phases (p0 p2 p4 p6) held low (NMOS gate sleep, PMOS gate off at vdda),
@@ -47,13 +45,6 @@ xd3 p3 sleepb vdda vss ring_dummy
 xd4 p4 sleepb vdda vss ring_dummy
 xd5 p5 sleepb vdda vss ring_dummy
 * estimated wire loads on the phases (short local wires, ~1 fF each)
-cwp0 p0 vss 1f
-cwp1 p1 vss 1f
-cwp2 p2 vss 1f
-cwp3 p3 vss 1f
-cwp4 p4 vss 1f
-cwp5 p5 vss 1f
-cwp6 p6 vss 1f
 .ends ring_core
 
 * ring_stage: one current-starved inverter stage with its sleep hold pair and load trim.
