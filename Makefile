@@ -6,6 +6,7 @@
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt, prints the codes
 #   make test          what CI runs: the whole sign-off run, then the open items
+#   make layout        the drawn ring core: build/gds/ring_core.gds and doc/ring_core.png
 #   make clean         remove build/ outputs of these targets
 #
 # No target builds with -march=native. At most JOBS compiler processes.
@@ -23,10 +24,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench cosim sim test clean
+.PHONY: help lint synth logic-bench cosim sim test clean layout
 
 help:
-	@sed -n '3,11p' Makefile
+	@sed -n '3,12p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -91,5 +92,12 @@ test: $(COSIM_SO)
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
+# --- layout of the ring core (KLayout with the kit's PCells) -----------------------
+KLAYOUT ?= klayout
+
+# always redrawn (2 s), so a patched script in a copied tree never meets a stale GDS
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ring_core.py
+
 clean:
-	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR)
+	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR) $(BUILD)/gds

@@ -1,0 +1,442 @@
+# ring_core layout: the kit's PCells (library SG13_dev) placed and wired with klayout.db.
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
+# (make layout). Writes build/gds/ring_core.gds and doc/ring_core.png (generated, committed).
+#
+# Plan (architecture, Layout; design review F1): one row. PMOS above, NMOS below, a gap
+# between them that carries the shared gate polys and the phase tracks (Metal3).
+#   | service | replicas | dummy slot | slots of stages 0 6 1 5 2 4 3 | dummy slot | service |
+# A slot is one ring_stage cell (columns A legs, B inverter, D hold pair, C trim) and one
+# ring_dummy cell (E sleepb, F in, G second stage) on the same input. Stage 6's slot and the
+# two end slots hold the same devices with every terminal strapped to its rail: shorted
+# devices, which LVS drops, so the schematic needs no line for them.
+# Horizontal lines: ibp / ibn (Metal2) over the legs' gate taps, vddr / vssr rails (Metal1)
+# fed by the header and footer strips (PCells turned 90 degrees, along the row), vdda / vss
+# rails (Metal1) with the well and substrate ties; vdda_l, sleepb (Metal2) in the PMOS row,
+# vss_l, sleep (Metal2) in the NMOS row.
+import os
+import klayout.db as db
+
+# --- device sizes: the one table to edit (cells/ring_core.spice) -------------------------
+# name: (kind, w, l, ng). Stage and dummy devices need ng = 1 (one source and one drain strip).
+SIZES = {
+    "hdr": ("pmos", "10u", "0.13u", 2),   # xhdr header, vdda -> vddr, gate sleep
+    "ftr": ("nmos", "4u", "0.13u", 1),    # xftr footer, vssr -> vss, gate sleepb
+    "rp":  ("pmos", "12u", "1u", 2),      # xrp PMOS replica diode (ibp), on vddr
+    "rn":  ("nmos", "4u", "1u", 2),       # xrn NMOS replica diode (ibn), on vssr
+    "slp": ("pmos", "0.3u", "0.13u", 1),  # xslp ibp pull to vdda, gate sleepb
+    "sln": ("nmos", "0.3u", "0.13u", 1),  # xsln ibn pull to vss, gate sleep
+    # ring_stage
+    "sp":  ("pmos", "6u", "1u", 1),       # PMOS starve leg (ibp), vddr -> a
+    "ip":  ("pmos", "2.4u", "0.13u", 1),  # inverter PMOS a -> out
+    "in":  ("nmos", "1.2u", "0.13u", 1),  # inverter NMOS out -> b
+    "sn":  ("nmos", "2u", "1u", 1),       # NMOS starve leg (ibn), b -> vssr
+    "hp":  ("pmos", "0.3u", "0.13u", 1),  # hold PMOS out -> vdda, gate gp
+    "hn":  ("nmos", "0.3u", "0.13u", 1),  # hold NMOS out -> vss, gate gn
+    "cp":  ("pmos", "0.15u", "0.13u", 1), # trim PMOS gate out, vdda
+    "cn":  ("nmos", "0.15u", "0.13u", 1), # trim NMOS gate out, vss
+    # ring_dummy
+    "pa":  ("pmos", "0.3u", "0.13u", 1),
+    "pb":  ("pmos", "0.3u", "0.13u", 1),
+    "na":  ("nmos", "0.3u", "0.13u", 1),
+    "nb":  ("nmos", "0.3u", "0.13u", 1),
+    "p2":  ("pmos", "0.6u", "0.13u", 1),
+    "n2":  ("nmos", "0.3u", "0.13u", 1),
+}
+ORDER = [0, 6, 1, 5, 2, 4, 3]   # stage in each slot, left to right [F1]
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+L = {n: ly.layer(a, b) for n, (a, b) in {
+    "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
+    "nw": (31, 0), "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25)}.items()}
+
+_pc = {}
+def pcell(name, **p):
+    key = (name, tuple(sorted(p.items())))
+    if key not in _pc:   # one PCell variant at a time
+        _pc[key] = ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else str(v)) for k, v in p.items()})
+    return _pc[key]
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+def via(cell, x, y, b="Metal1", t="Metal2", m2dy=0.0):
+    c = pcell("via_stack", b_layer=b, t_layer=t, vn_columns=1, vn_rows=1)
+    cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, y)))
+    if b == "Metal1" and t == "Metal3":       # the Metal2 landing alone: M2.d 0.144 um2
+        box(cell, "m2", x - 0.15, y + m2dy - 0.24, x + 0.15, y + m2dy + 0.24)
+
+class Dev:
+    """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
+    def __init__(self, cell, key, x, y, top=False, rot=False):
+        kind, w, l, ng = SIZES[key]
+        c = pcell(kind, w=w, l=l, ng=ng)
+        a = db.DBox()
+        for s in c.begin_shapes_rec(ly.layer(1, 0)).each():
+            a += s.shape().dbbox().transformed(s.dtrans())
+        self.h = a.height()
+        t = db.DCplxTrans(1, 90, False, x + a.height(), y) if rot else \
+            db.DCplxTrans(x, y - a.height() if top else y)
+        cell.insert(db.DCellInstArray(c.cell_index(), t))
+        def get(layer):
+            out = []
+            for s in c.begin_shapes_rec(ly.layer(*layer)).each():
+                b = s.shape().dbbox().transformed(s.dtrans()).transformed(t)
+                if b not in out:
+                    out.append(b)
+            return out
+        m1 = get((8, 0))
+        k = (lambda b: b.center().y) if rot else (lambda b: b.center().x)
+        self.strips = sorted({(round(k(b), 3)): b for b in m1}.values(), key=k)
+        self.gates = sorted({round(k(b), 3): b for b in get((5, 0))}.values(), key=k)
+        ab = a.transformed(t)
+        self.x0, self.x1, self.y0, self.y1 = ab.left, ab.right, ab.bottom, ab.top
+        self.w = ab.width()
+        self.L = self.strips[0]
+        self.R = self.strips[-1]
+        self.g = self.gates[0]
+        self.gx = self.g.center().x
+
+def gate_pad(cell, gate, yc, xc=None):
+    """Poly from the gate end to a contact at (xc, yc), with its Metal1 pad (0.16 x 0.26)."""
+    xc = gate.center().x if xc is None else xc
+    ye = gate.top if yc > gate.top else gate.bottom
+    box(cell, "poly", gate.left, ye, gate.right, yc)
+    box(cell, "poly", min(gate.left, xc - 0.15), yc - 0.15, max(gate.right, xc + 0.15), yc + 0.15)
+    box(cell, "cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    box(cell, "m1", xc - 0.13, yc - 0.18, xc + 0.13, yc + 0.18)   # M1.d: 0.09 um2
+    return xc
+
+def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y1
+    box(cell, layer, s.left, y0, s.right, y1)
+
+# --- vertical plan (um); y = 0 is the top of the NMOS devices -----------------------------
+GAP_SP = 0.30                     # active to active between columns
+Y_A, Y_B = 0.45, 0.95             # gap contacts: out / y bars, in pads
+TRK0, TRK_P = 1.45, 0.8             # Metal3 phase tracks
+NTRK = 3
+YP = TRK0 + (NTRK - 1) * TRK_P + 0.65   # bottom of the PMOS devices
+Y_VDL, Y_SLB = YP + 0.70, YP + 1.25     # vdda_l, sleepb lines (Metal2)
+Y_VSL, Y_SL = -0.70, -1.25              # vss_l, sleep lines (Metal2)
+Y_PAD_SMALL_P, Y_PAD_SMALL_N = YP + 0.70, -0.70
+hP = max(float(SIZES[k][1][:-1]) / SIZES[k][3] for k in ("sp", "rp"))
+hN = max(float(SIZES[k][1][:-1]) / SIZES[k][3] for k in ("sn", "rn"))
+Y_IBP, Y_IBN = YP + hP + 0.33, -hN - 0.33
+W_LINE = 0.30
+
+def shared(cell, d, p, n, tied, yc=None, xc=None):
+    """A column's gate: one poly across the gap with a pad at (xc, yc), or, in a tied copy,
+    one pad for each device just outside its row (so every terminal sits on its rail)."""
+    if tied:
+        gate_pad(cell, d[p].g, YP - 0.40)
+        gate_pad(cell, d[n].g, 0.40)
+        return
+    box(cell, "poly", d[n].g.left, d[n].g.top, d[n].g.right, d[p].g.bottom)
+    if yc is not None:
+        gate_pad(cell, d[p].g, yc, xc)
+
+def stage_devices(cell, tied=False):
+    """Columns A (legs) B (inverter) D (hold) C (trim) with their gate contacts."""
+    d = {}
+    x = 0.0
+    for p, n in (("sp", "sn"), ("ip", "in"), ("hp", "hn"), ("cp", "cn")):
+        d[p] = Dev(cell, p, x, YP)
+        d[n] = Dev(cell, n, x, 0.0, top=True)
+        x += max(d[p].w, d[n].w) + GAP_SP
+    for k in ("sp", "sn"):
+        for g in d[k].gates:
+            gate_pad(cell, g, Y_IBP if k == "sp" else Y_IBN)
+    shared(cell, d, "ip", "in", tied, Y_B, d["ip"].L.center().x)   # in: pad offset left
+    shared(cell, d, "cp", "cn", tied, Y_A)                         # out: pad centred
+    gate_pad(cell, d["hp"].g, Y_PAD_SMALL_P, d["hp"].L.center().x)
+    gate_pad(cell, d["hn"].g, Y_PAD_SMALL_N, d["hn"].L.center().x)
+    return d, x
+
+def dummy_devices(cell, tied=False):
+    """Columns E (sleepb: pb/nb), F (in: pa/na), G (y: p2/n2) with their gate contacts."""
+    d = {}
+    x = 0.0
+    for p, n in (("pb", "nb"), ("pa", "na"), ("p2", "n2")):
+        d[p] = Dev(cell, p, x, YP)
+        d[n] = Dev(cell, n, x, 0.0, top=True)
+        x += max(d[p].w, d[n].w) + GAP_SP
+    shared(cell, d, "pb", "nb", tied)
+    if not tied:
+        gate_pad(cell, d["pb"].g, Y_PAD_SMALL_P, d["pb"].R.center().x)
+    shared(cell, d, "pa", "na", tied, Y_B)
+    shared(cell, d, "p2", "n2", tied, Y_A, d["p2"].L.center().x)
+    return d, x
+
+def up(cell, s, y, net_via=True):     # a PMOS strip up to a Metal2 line at y, with its via
+    vbar(cell, s, s.bottom, y + 0.105)
+    if net_via:
+        via(cell, s.center().x, y)
+
+def down(cell, s, y):
+    vbar(cell, s, y - 0.105, s.top)
+    via(cell, s.center().x, y)
+
+def plate(cell, s0, s1, y0, y1):
+    box(cell, "m1", s0.left, y0, s1.right, y1)
+
+# ring_stage: devices and the stage's own wiring (drawn once, placed seven times)
+stage = ly.create_cell("ring_stage")
+sd, STAGE_W = stage_devices(stage)
+plate(stage, sd["sp"].R, sd["ip"].L, YP, YP + min(sd["sp"].h, sd["ip"].h))          # a
+plate(stage, sd["sn"].R, sd["in"].L, -min(sd["sn"].h, sd["in"].h), 0)               # b
+plate(stage, sd["ip"].R, sd["hp"].L, YP, YP + min(sd["ip"].h, sd["hp"].h))          # out
+plate(stage, sd["in"].R, sd["hn"].L, -min(sd["in"].h, sd["hn"].h), 0)
+vbar(stage, sd["ip"].R, 0, YP)                                                       # out across the gap
+box(stage, "m1", sd["ip"].R.left, Y_A - 0.08, sd["cp"].g.center().x + 0.08, Y_A + 0.08)
+for g in sd["sp"].gates:
+    via(stage, g.center().x, Y_IBP)
+for g in sd["sn"].gates:
+    via(stage, g.center().x, Y_IBN)
+for s in (sd["hp"].R, sd["cp"].L, sd["cp"].R):
+    up(stage, s, Y_VDL)
+for s in (sd["hn"].R, sd["cn"].L, sd["cn"].R):
+    down(stage, s, Y_VSL)
+
+# ring_dummy: restore's NAND2 and second inverter as a load on the slot's input
+dummy = ly.create_cell("ring_dummy")
+dd, DUMMY_W = dummy_devices(dummy)
+up(dummy, dd["pb"].L, Y_VDL); up(dummy, dd["pa"].R, Y_VDL); up(dummy, dd["p2"].L, Y_VDL)
+down(dummy, dd["nb"].L, Y_VSL); down(dummy, dd["n2"].L, Y_VSL)
+plate(dummy, dd["pb"].R, dd["pa"].L, YP, YP + min(dd["pb"].h, dd["pa"].h))          # y
+plate(dummy, dd["nb"].R, dd["na"].L, -min(dd["nb"].h, dd["na"].h), 0)               # m
+vbar(dummy, dd["pb"].R, Y_A - 0.08, YP)                                              # y down
+vbar(dummy, dd["na"].R, 0, Y_A + 0.08)                                               # y up
+box(dummy, "m1", dd["pb"].R.left, Y_A - 0.08, dd["p2"].L.right, Y_A + 0.08)          # y to G
+vbar(dummy, dd["p2"].R, 0, YP)                                                       # z
+xe = dd["pb"].R.center().x                                                           # sleepb
+box(dummy, "m1", xe - 0.08, Y_PAD_SMALL_P, xe + 0.08, Y_SLB + 0.105)
+via(dummy, xe, Y_SLB)
+
+# tied copies: the same devices, every terminal on its rail (shorted, dropped by LVS)
+def tied(name, devfn):
+    c = ly.create_cell(name)
+    d, w = devfn(c, tied=True)
+    ps = [v for k, v in d.items() if SIZES[k][0] == "pmos"]
+    ns = [v for k, v in d.items() if SIZES[k][0] == "nmos"]
+    x0, x1 = min(v.L.left for v in ps + ns), max(v.R.right for v in ps + ns)
+    box(c, "m1", x0, YP - 0.60, x1, Y_IBP + 0.13 if "sp" in d else Y_PAD_SMALL_P + 0.18)
+    box(c, "m1", x0, Y_IBN - 0.13 if "sn" in d else Y_PAD_SMALL_N - 0.18, x1, 0.60)
+    via(c, (x0 + x1) / 2, Y_VDL)
+    via(c, (x0 + x1) / 2, Y_VSL)
+    return c
+stage_t = tied("ring_stage_tied", stage_devices)
+dummy_t = tied("ring_dummy_tied", dummy_devices)
+
+# --- top cell --------------------------------------------------------------------------------
+top = ly.create_cell("ring_core")
+def place(c, x):
+    top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, 0)))
+
+SLOT = STAGE_W + DUMMY_W
+SVC = 2.6                                   # service column: the Metal3 risers
+x = SVC
+# replicas (same row and orientation as the legs) and the sleep pulls
+rp = Dev(top, "rp", x, YP); rn = Dev(top, "rn", x, 0.0, top=True)
+x += max(rp.w, rn.w) + GAP_SP
+slp = Dev(top, "slp", x, YP); sln = Dev(top, "sln", x, 0.0, top=True)
+x += max(slp.w, sln.w) + GAP_SP + 0.4   # pSD.b
+X_ROW0 = SVC
+for dv, yl in ((rp, Y_IBP), (rn, Y_IBN)):
+    for g in dv.gates:
+        gate_pad(top, g, yl)
+        via(top, g.center().x, yl)
+    for i, s in enumerate(dv.strips):
+        if i % 2:       # drains: the diode, on the gate line
+            if dv is rp:
+                vbar(top, s, s.bottom, yl + 0.105)
+            else:
+                vbar(top, s, yl - 0.105, s.top)
+            via(top, s.center().x, yl)
+RP, RN = rp, rn
+# sleep pulls: drain on the bias line through Metal3, source on vdda_l / vss_l, gate on sleepb / sleep
+for dv, ysm, yl, ygl, ypad in ((slp, YP + 0.15, Y_IBP, Y_SLB, Y_PAD_SMALL_P),
+                               (sln, -0.15, Y_IBN, Y_SL, Y_PAD_SMALL_N)):
+    xd, xs = dv.L.center().x, dv.R.center().x
+    via(top, xd, ysm, "Metal1", "Metal3", 0.09 if dv is sln else -0.09)
+    via(top, xd, yl, "Metal2", "Metal3")
+    for xv in (xd, xs):     # M1.d around the strip's via
+        box(top, "m1", xv - 0.145, dv.y0 - 0.02, xv + 0.145, dv.y1 + 0.02)
+    box(top, "m3", xd - 0.1, min(ysm, yl), xd + 0.1, max(ysm, yl))
+    via(top, xs, ysm)
+    yl2 = Y_VDL if dv is slp else Y_VSL
+    box(top, "m2", xs - 0.1, min(ysm, yl2), xs + 0.1, max(ysm, yl2))
+    gate_pad(top, dv.g, ypad)
+    box(top, "m1", dv.gx - 0.08, min(ypad, ygl), dv.gx + 0.08, max(ypad, ygl))
+    via(top, dv.gx, ygl)
+
+slots = []
+place(stage_t, x); place(dummy_t, x + STAGE_W); x += SLOT
+for s in ORDER:
+    slots.append((s, x))
+    place(stage, x)
+    place(dummy if s != 6 else dummy_t, x + STAGE_W)   # p6's load is restore itself
+    x += SLOT
+place(stage_t, x); place(dummy_t, x + STAGE_W); x += SLOT
+X_ROW1 = x - GAP_SP
+X_END = X_ROW1 + SVC
+
+# hold gates: odd phases held high (gp = sleepb, gn = vss), even ones low (gn = sleep)
+for s, x0 in slots:
+    gx, rx = x0 + sd["hp"].L.center().x, x0 + sd["hp"].R.center().x
+    if (s + 1) % 7 % 2 == 1:
+        box(top, "m1", gx - 0.08, Y_PAD_SMALL_P, gx + 0.08, Y_SLB + 0.105); via(top, gx, Y_SLB)
+        box(top, "m1", gx - 0.08, Y_PAD_SMALL_N - 0.08, rx, Y_PAD_SMALL_N + 0.08)
+    else:
+        box(top, "m1", gx - 0.08, Y_PAD_SMALL_P - 0.08, rx, Y_PAD_SMALL_P + 0.08)
+        box(top, "m1", gx - 0.08, Y_SL - 0.105, gx + 0.08, Y_PAD_SMALL_N); via(top, gx, Y_SL)
+
+# phase tracks (Metal3): each phase from its driver's out (B's drain column) to its
+# receiver's in (B's pad and the dummy's F pad); tracks assigned by interval colouring
+taps = {k: [] for k in range(7)}     # phase -> [(x, kind)]
+for s, x0 in slots:
+    taps[(s + 1) % 7].append((x0 + sd["ip"].R.center().x, "out"))
+    taps[s].append((x0 + sd["ip"].L.center().x, "in"))
+    if s != 6:
+        taps[s].append((x0 + STAGE_W + dd["pa"].g.center().x, "in"))
+track_end = [-1e9] * NTRK
+track = {}
+for k in sorted(taps, key=lambda k: min(t[0] for t in taps[k])):
+    lo = min(t[0] for t in taps[k])
+    i = next(i for i in range(NTRK) if track_end[i] + 0.6 < lo)
+    track[k] = i
+    track_end[i] = max(t[0] for t in taps[k])
+for k, ts in taps.items():
+    y = TRK0 + track[k] * TRK_P
+    xs = [t[0] for t in ts]
+    box(top, "m3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+    for xt, kind in ts:
+        if kind == "in":
+            box(top, "m1", xt - 0.08, Y_B, xt + 0.08, y + 0.105)
+        via(top, xt, y, "Metal1", "Metal3")
+    top.shapes(L["m3t"]).insert(db.DText(f"p{k}", db.DTrans(min(xs), y)))
+
+# legs' sources to the rails
+Y_VDDR = Y_IBP + 0.45            # vddr rail bottom
+Y_VSSR = Y_IBN - 0.45            # vssr rail top
+RAIL = 0.5
+for s, x0 in slots:
+    vbar(top, sd["sp"].L.moved(db.DVector(x0, 0)), YP, Y_VDDR + 0.01)
+    vbar(top, sd["sn"].L.moved(db.DVector(x0, 0)), Y_VSSR - 0.01, 0)
+for i, s in enumerate(RP.strips):
+    if i % 2 == 0:
+        vbar(top, s, YP, Y_VDDR + 0.01)
+for i, s in enumerate(RN.strips):
+    if i % 2 == 0:
+        vbar(top, s, Y_VSSR - 0.01, 0)
+box(top, "m1", X_ROW0, Y_VDDR, X_ROW1, Y_VDDR + RAIL)
+box(top, "m1", X_ROW0, Y_VSSR - RAIL, X_ROW1, Y_VSSR)
+
+# header and footer: strips along the row (PCells turned 90 degrees), Metal2 straps to the rails
+def act_h(key):      # height of a turned PCell: its active's width
+    kind, w, l, ng = SIZES[key]
+    c = pcell(kind, w=w, l=l, ng=ng)
+    return c.dbbox_per_layer(L["act"]).width()
+
+def strip_dev(key, ybase, y_lo, y_hi, even_lo, dx):
+    """Strips sorted by y; even ones go to the rail at y_lo if even_lo, else to y_hi."""
+    dv = Dev(top, key, X_ROW0 + dx, ybase, rot=True)
+    xg = dv.x0 - 0.33
+    for g in dv.gates:     # the gate fingers run along x; contacts at their left ends
+        box(top, "poly", xg - 0.15, g.bottom, g.left, g.top)
+        box(top, "poly", xg - 0.15, g.center().y - 0.15, xg + 0.15, g.center().y + 0.15)
+        box(top, "cont", xg - 0.08, g.center().y - 0.08, xg + 0.08, g.center().y + 0.08)
+    ys = [g.center().y for g in dv.gates]
+    box(top, "m1", xg - 0.13, min(ys) - 0.18, xg + 0.13, max(ys) + 0.18)
+    n, xx = 0, dv.x0 + 0.4
+    while xx < dv.x1 - 0.3:
+        lo = n % 2 == 0
+        picks = [s for i, s in enumerate(dv.strips) if (i % 2 == 0) == (lo == even_lo)]
+        yr = y_lo if lo else y_hi
+        for s in picks:
+            via(top, xx, s.center().y)
+        via(top, xx, yr)
+        yy = [s.center().y for s in picks] + [yr]
+        box(top, "m2", xx - 0.1, min(yy) - 0.1, xx + 0.1, max(yy) + 0.1)
+        xx += 0.9
+        n += 1
+    return xg, (min(ys) + max(ys)) / 2
+
+Y_HDR = Y_VDDR + RAIL + 0.5
+Y_VDDA = Y_HDR + act_h("hdr") + 0.9          # vdda rail bottom (ntap row on it)
+xgh, ygh = strip_dev("hdr", Y_HDR, Y_VDDR + RAIL / 2, Y_VDDA + 0.39, False, 0.6)
+Y_FTR = Y_VSSR - RAIL - 0.5 - act_h("ftr")
+Y_VSS = Y_FTR - 0.9                          # vss rail top (ptap row on it)
+xgf, ygf = strip_dev("ftr", Y_FTR, Y_VSS - 0.39, Y_VSSR - RAIL / 2, True, 1.3)   # its riser apart from the header's
+
+# vdda / vss rails with the well and substrate ties, all along the row
+box(top, "m1", 0, Y_VDDA, X_END, Y_VDDA + 0.78)
+box(top, "m1", 0, Y_VSS - 0.78, X_END, Y_VSS)
+nt = pcell("ntap1", w="1u", l="0.78u")       # 1 um wide for NBL.a
+pt = pcell("ptap1", w="0.78u", l="0.78u")
+xx = 0.3
+while xx + 1.0 < X_END - 0.2:
+    top.insert(db.DCellInstArray(nt.cell_index(), db.DTrans(xx, Y_VDDA)))
+    xx += 1.4
+xx = 0.3
+while xx + 0.78 < X_END - 0.2:
+    top.insert(db.DCellInstArray(pt.cell_index(), db.DTrans(xx, Y_VSS - 0.78)))
+    xx += 1.2
+box(top, "nw", -0.3, YP - 0.4, X_END + 0.3, Y_VDDA + 0.78 + 0.3)
+
+# Metal2 lines along the row
+for y, name in ((Y_IBP, "ibp"), (Y_IBN, "ibn"), (Y_SLB, "sleepb"), (Y_SL, "sleep"),
+                (Y_VDL, None), (Y_VSL, None)):
+    box(top, "m2", 0.3, y - W_LINE / 2, X_END - 0.3, y + W_LINE / 2)
+    if name:
+        top.shapes(L["m2t"]).insert(db.DText(name, db.DTrans(0.5, y)))
+top.shapes(L["m1t"]).insert(db.DText("vdda", db.DTrans(0.5, Y_VDDA + 0.39)))
+top.shapes(L["m1t"]).insert(db.DText("vss", db.DTrans(0.5, Y_VSS - 0.39)))
+
+# service column risers (Metal3): header gate to sleep, footer gate to sleepb,
+# vdda rail to vdda_l, vss rail to vss_l (both ends for the rails)
+def riser(xr, y0, y1, b0="Metal1", b1="Metal2"):
+    via(top, xr, y0, b0, "Metal3"); via(top, xr, y1, b1, "Metal3")
+    box(top, "m3", xr - 0.1, min(y0, y1) - 0.1, xr + 0.1, max(y0, y1) + 0.1)
+riser(xgh, ygh, Y_SL)
+riser(xgf, ygf, Y_SLB)
+for xr in (0.7, X_END - 0.7):
+    riser(xr, Y_VDDA + 0.39, Y_VDL)
+for xr in (1.2, X_END - 1.2):
+    riser(xr, Y_VSS - 0.39, Y_VSL)
+
+# --- write ---------------------------------------------------------------------------------
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+os.makedirs(os.path.join(root, "build/gds"), exist_ok=True)
+for c in [c for c in ly.each_cell() if c.name == "ring_core"]:
+    pass
+bb = top.dbbox()
+print(f"ring_core: {bb.width():.2f} x {bb.height():.2f} um, slot pitch {SLOT:.2f} um, "
+      f"tracks {sorted(set(track.values()))}")
+ly.write(os.path.join(root, "build/gds/ring_core.gds"))
+
+# a small picture of the cell for the datasheet (doc/ring_core.png, generated here)
+try:
+    import klayout.lay as lay
+except ImportError:
+    import pya as lay
+view = lay.LayoutView()
+view.load_layout(os.path.join(root, "build/gds/ring_core.gds"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+shown = {(1, 0): "#40a040", (5, 0): "#d03030", (8, 0): "#3060d0", (10, 0): "#c0a000",
+         (30, 0): "#a040c0", (31, 0): "#d0d0d0", (14, 0): None}
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    key = (lp.source_layer, lp.source_datatype)
+    lp.visible = key in shown and shown[key] is not None
+    if lp.visible:
+        lp.fill_color = lp.frame_color = int(shown[key][1:], 16)
+        lp.dither_pattern = 5 if key != (31, 0) else 1
+    view.set_layer_properties(it, lp)
+    it.next()
+view.zoom_fit()
+view.save_image(os.path.join(root, "doc/ring_core.png"), 1400, int(1400 * bb.height() / bb.width()) + 40)
