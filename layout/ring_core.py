@@ -49,7 +49,7 @@ ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 L = {n: ly.layer(a, b) for n, (a, b) in {
     "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-    "nw": (31, 0), "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25)}.items()}
+    "m4": (50, 0), "nw": (31, 0), "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25), "m4t": (50, 25)}.items()}
 
 _pc = {}
 def pcell(name, **p):
@@ -66,6 +66,8 @@ def via(cell, x, y, b="Metal1", t="Metal2", m2dy=0.0):
     cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, y)))
     if b == "Metal1" and t == "Metal3":       # the Metal2 landing alone: M2.d 0.144 um2
         box(cell, "m2", x - 0.15, y + m2dy - 0.24, x + 0.15, y + m2dy + 0.24)
+    if b == "Metal2" and t == "Metal4":       # the Metal3 landing alone: M3.d
+        box(cell, "m3", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
@@ -113,10 +115,12 @@ def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y
 
 # --- vertical plan (um); y = 0 is the top of the NMOS devices -----------------------------
 GAP_SP = 0.30                     # active to active between columns
-Y_A, Y_B = 0.45, 0.95             # gap contacts: out / y bars, in pads
-TRK0, TRK_P = 1.45, 0.8             # Metal3 phase tracks
-NTRK = 3
-YP = TRK0 + (NTRK - 1) * TRK_P + 0.65   # bottom of the PMOS devices
+# The gap is as low as its two rows of gate contacts allow: each um of it costs every phase
+# ~0.7 fF (four crossings: the in polys of B and F, the out strip of B and the trim poly).
+# The phase tracks run in it, on Metal3 and Metal4 by turns, as far apart as it allows.
+YP = 1.40                           # bottom of the PMOS devices
+Y_A, Y_B = 0.40, YP - 0.40          # gap contacts: out / y bars; in pads
+TRACKS = [(0.15, "3"), (0.70, "4"), (1.25, "3")]   # (y, Metal layer) of each phase track
 Y_VDL, Y_SLB = YP + 0.70, YP + 1.25     # vdda_l, sleepb lines (Metal2)
 Y_VSL, Y_SL = -0.70, -1.25              # vss_l, sleep lines (Metal2)
 Y_PAD_SMALL_P, Y_PAD_SMALL_N = YP + 0.70, -0.70
@@ -220,8 +224,8 @@ def tied(name, devfn):
     ps = [v for k, v in d.items() if SIZES[k][0] == "pmos"]
     ns = [v for k, v in d.items() if SIZES[k][0] == "nmos"]
     x0, x1 = min(v.L.left for v in ps + ns), max(v.R.right for v in ps + ns)
-    box(c, "m1", x0, YP - 0.60, x1, Y_IBP + 0.13 if "sp" in d else Y_PAD_SMALL_P + 0.18)
-    box(c, "m1", x0, Y_IBN - 0.13 if "sn" in d else Y_PAD_SMALL_N - 0.18, x1, 0.60)
+    box(c, "m1", x0, YP - 0.58, x1, Y_IBP + 0.13 if "sp" in d else Y_PAD_SMALL_P + 0.18)
+    box(c, "m1", x0, Y_IBN - 0.13 if "sn" in d else Y_PAD_SMALL_N - 0.18, x1, 0.58)
     via(c, (x0 + x1) / 2, Y_VDL)
     via(c, (x0 + x1) / 2, Y_VSL)
     return c
@@ -299,22 +303,27 @@ for s, x0 in slots:
     taps[s].append((x0 + sd["ip"].L.center().x, "in"))
     if s != 6:
         taps[s].append((x0 + STAGE_W + dd["pa"].g.center().x, "in"))
+NTRK = len(TRACKS)
 track_end = [-1e9] * NTRK
 track = {}
 for k in sorted(taps, key=lambda k: min(t[0] for t in taps[k])):
     lo = min(t[0] for t in taps[k])
-    i = next(i for i in range(NTRK) if track_end[i] + 0.6 < lo)
+    i = next(i for i in range(NTRK) if track_end[i] + 0.8 < lo)
     track[k] = i
     track_end[i] = max(t[0] for t in taps[k])
 for k, ts in taps.items():
-    y = TRK0 + track[k] * TRK_P
+    y, m = TRACKS[track[k]]
     xs = [t[0] for t in ts]
-    box(top, "m3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
-    for xt, kind in ts:
-        if kind == "in":
-            box(top, "m1", xt - 0.08, Y_B, xt + 0.08, y + 0.105)
-        via(top, xt, y, "Metal1", "Metal3")
-    top.shapes(L["m3t"]).insert(db.DText(f"p{k}", db.DTrans(min(xs), y)))
+    box(top, "m" + m, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+    for xt, kind in ts:          # a Metal2 riser from the pad (in) or the out bar
+        y0 = Y_B if kind == "in" else Y_A
+        via(top, xt, y0)
+        via(top, xt, y, "Metal2", "Metal" + m)
+        lo, hi = min(y0, y) - 0.1, max(y0, y) + 0.1
+        if hi - lo < 0.5:        # M2.d
+            lo, hi = (lo + hi) / 2 - 0.25, (lo + hi) / 2 + 0.25
+        box(top, "m2", xt - 0.145, lo, xt + 0.145, hi)   # as wide as the via pads: no notch
+    top.shapes(L[f"m{m}t"]).insert(db.DText(f"p{k}", db.DTrans(min(xs), y)))
 
 # legs' sources to the rails
 Y_VDDR = Y_IBP + 0.45            # vddr rail bottom
@@ -440,3 +449,9 @@ while not it.at_end():
     it.next()
 view.zoom_fit()
 view.save_image(os.path.join(root, "doc/ring_core.png"), 1400, int(1400 * bb.height() / bb.width()) + 40)
+if os.environ.get("RING_DEBUG"):
+    print("slots", [(s, round(x0, 3)) for s, x0 in slots])
+    print({k: round(getattr(v, a).center().x, 3) for k, v in sd.items() for a in ("L",) })
+    print({k: (round(v.L.center().x, 3), round(v.gx, 3), round(v.R.center().x, 3)) for k, v in sd.items()})
+    print({k: (round(v.L.center().x, 3), round(v.gx, 3), round(v.R.center().x, 3)) for k, v in dd.items()}, STAGE_W)
+    print("tracks", track)
