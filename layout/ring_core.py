@@ -114,7 +114,7 @@ def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y
     box(cell, layer, s.left, y0, s.right, y1)
 
 # --- vertical plan (um); y = 0 is the top of the NMOS devices -----------------------------
-GAP_SP = 0.30                     # active to active between columns
+GAP_SP = 0.21                     # active to active between columns
 # The gap is as low as its two rows of gate contacts allow: each um of it costs every phase
 # ~0.7 fF (four crossings: the in polys of B and F, the out strip of B and the trim poly).
 # The phase tracks run in it, on Metal3 and Metal4 by turns, as far apart as it allows.
@@ -244,7 +244,7 @@ x = SVC
 rp = Dev(top, "rp", x, YP); rn = Dev(top, "rn", x, 0.0, top=True)
 x += max(rp.w, rn.w) + GAP_SP
 slp = Dev(top, "slp", x, YP); sln = Dev(top, "sln", x, 0.0, top=True)
-x += max(slp.w, sln.w) + GAP_SP + 0.4   # pSD.b
+x += max(slp.w, sln.w) + GAP_SP + 0.5   # pSD.b
 X_ROW0 = SVC
 for dv, yl in ((rp, Y_IBP), (rn, Y_IBN)):
     for g in dv.gates:
