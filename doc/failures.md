@@ -89,3 +89,39 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   of ring. Fix: the benches that compare the ring only with itself (trim, convert,
   wake) run with reltol 1e-3, 1.6 times faster; their figures move by less than the
   run-to-run spread.
+
+## Ring core layout (issue 6)
+
+- **via_stack would not build.** Cause: its row and column counts went in as strings, like
+  the MOS sizes; the PCell compares them with integers. Fix: integers for via_stack,
+  strings for w, l, ng.
+- **M1.d / M2.d / M3.d: pads under the minimum area.** Cause: 0.16 x 0.26 um contact pads,
+  and the lone Metal2 (Metal3) landing inside a Metal1-to-Metal3 (Metal2-to-Metal4) via
+  stack. Fix: 0.26 x 0.36 um contact pads, 0.30 x 0.48 um Metal2 and 0.42 x 0.36 um Metal3
+  landings.
+- **M2.b: sleep and vss_l 0.20 um apart.** Cause: 0.3 um lines on a 0.5 um pitch. Fix:
+  0.55 um pitch.
+- **M1.b / M2.b / M3.b notches at the phase taps.** Cause: a via pad on the out strip a
+  little above the out plate (0.045 um of notch), 0.24 um risers under 0.29 um via pads,
+  and 0.62 um tall Metal3 landings next to the Metal3 tracks. Fix: the out tap lands on the
+  out bar, risers as wide as the pads, landings 0.36 um tall.
+- **pSD.b between the ibp sleep pull and the end slot.** Cause: 0.61 um of active spacing
+  leaves 0.25 um between their pSD. Fix: 0.71 um there.
+- **LVS: sleep shorted to sleepb.** Cause: the header's and the footer's gate risers
+  (Metal3) drawn at the same x, one from the top and one from the bottom. Fix: the
+  footer 0.7 um to the right.
+- **LVS: one stage's hold pair on the wrong gates.** Cause: hold-low chosen from the stage
+  number's parity; stage 6 drives p0 and holds it low although 6 is even. Fix: the parity
+  of the phase it drives, (s + 1) mod 7.
+- **LVS: tied end-slot devices counted.** Cause: a PMOS and an NMOS sharing one gate poly
+  across the gap cannot both have their gate on their own rail; a device with its gate on
+  the other rail is not a shorted dummy, so LVS kept it. Fix: in the tied copies each
+  device gets its own gate contact inside its row's strap, so all four terminals sit on
+  one rail and LVS drops them; the schematic needs no line for them.
+- **Phase wiring 4 to 9 fF against the schematic's 1 fF estimate.** Cause: three Metal3
+  tracks 0.25 um apart (2 to 5 fF of phase-to-phase coupling) and a 3.7 um gap crossed
+  four times by every phase (in polys of B and F, out strip of B, trim poly), 0.68 fF for
+  each um of gap. Fix: the gap cut to 1.4 um (two rows of gate contacts), the tracks on
+  Metal3 and Metal4 by turns, 0.55 um apart: 3.6 to 5.0 fF (layout/wire_caps.py on the
+  pex netlist). Still 3.6 to 5 times the estimate: the slot (one stage, one dummy load) is
+  8.07 um wide, so a two-pitch phase track is 16 to 21 um long; see the report of issue 6.
