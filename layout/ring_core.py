@@ -3,7 +3,7 @@
 # (make layout). Writes build/gds/ring_core.gds and doc/ring_core.png (generated, committed).
 #
 # Plan (architecture, Layout; design review F1): one row. PMOS above, NMOS below, a gap
-# between them that carries the shared gate polys and the phase tracks (Metal3).
+# between them that carries the shared gate polys and the phase tracks (Metal3, Metal4).
 #   | service | replicas | dummy slot | slots of stages 0 6 1 5 2 4 3 | dummy slot | service |
 # A slot is one ring_stage cell (columns A legs, B inverter, D hold pair, C trim) and one
 # ring_dummy cell (E sleepb, F in, G second stage) on the same input. Stage 6's slot and the
@@ -43,6 +43,8 @@ SIZES = {
     "n2":  ("nmos", "0.3u", "0.13u", 1),
 }
 ORDER = [0, 6, 1, 5, 2, 4, 3]   # stage in each slot, left to right [F1]
+assert all(SIZES[k][3] == 1 for k in SIZES if k not in ("hdr", "ftr", "rp", "rn")), \
+    "stage and dummy devices are drawn with one finger"
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -417,8 +419,6 @@ for xr in (1.2, X_END - 1.2):
 # --- write ---------------------------------------------------------------------------------
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 os.makedirs(os.path.join(root, "build/gds"), exist_ok=True)
-for c in [c for c in ly.each_cell() if c.name == "ring_core"]:
-    pass
 bb = top.dbbox()
 print(f"ring_core: {bb.width():.2f} x {bb.height():.2f} um, slot pitch {SLOT:.2f} um, "
       f"tracks {sorted(set(track.values()))}")
@@ -449,9 +449,3 @@ while not it.at_end():
     it.next()
 view.zoom_fit()
 view.save_image(os.path.join(root, "doc/ring_core.png"), 1400, int(1400 * bb.height() / bb.width()) + 40)
-if os.environ.get("RING_DEBUG"):
-    print("slots", [(s, round(x0, 3)) for s, x0 in slots])
-    print({k: round(getattr(v, a).center().x, 3) for k, v in sd.items() for a in ("L",) })
-    print({k: (round(v.L.center().x, 3), round(v.gx, 3), round(v.R.center().x, 3)) for k, v in sd.items()})
-    print({k: (round(v.L.center().x, 3), round(v.gx, 3), round(v.R.center().x, 3)) for k, v in dd.items()}, STAGE_W)
-    print("tracks", track)
