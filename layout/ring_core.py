@@ -436,7 +436,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 shown = {(1, 0): "#40a040", (5, 0): "#d03030", (8, 0): "#3060d0", (10, 0): "#c0a000",
-         (30, 0): "#a040c0", (31, 0): "#d0d0d0", (14, 0): None}
+         (30, 0): "#a040c0", (50, 0): "#20a0a0", (31, 0): "#d0d0d0", (14, 0): None}
 it = view.begin_layers()
 while not it.at_end():
     lp = it.current()
