@@ -388,11 +388,24 @@ pt = pcell("ptap1", w="0.78u", l="0.78u")
 xx = 0.3
 while xx + 1.0 < X_END - 0.2:
     top.insert(db.DCellInstArray(nt.cell_index(), db.DTrans(xx, Y_VDDA)))
+    x_last_nt = xx
     xx += 1.4
 xx = 0.3
 while xx + 0.78 < X_END - 0.2:
     top.insert(db.DCellInstArray(pt.cell_index(), db.DTrans(xx, Y_VSS - 0.78)))
     xx += 1.2
+for xs in (0.3, x_last_nt):   # tie columns at both ends, under a rail ntap (nmosi.d), strapped
+    yy = Y_VDDA - 0.3 - 0.78
+    while yy > YP + 0.5:
+        top.insert(db.DCellInstArray(nt.cell_index(), db.DTrans(xs, yy)))
+        ytop_n = yy
+        yy -= 1.2                               # nBuLay of neighbours overlaps (NBL.b)
+    box(top, "m1", xs + 0.08, ytop_n, xs + 0.92, Y_VDDA + 0.01)
+    yy = Y_VSS + 0.45                           # pSD.b to the rail's ptaps
+    while yy + 0.78 < -0.2:
+        top.insert(db.DCellInstArray(pt.cell_index(), db.DTrans(xs, yy)))
+        yy += 1.2
+    box(top, "m1", xs + 0.14, Y_VSS - 0.01, xs + 0.64, yy - 1.2 + 0.78)
 box(top, "nw", -0.3, YP - 0.4, X_END + 0.3, Y_VDDA + 0.78 + 0.3)
 
 # Metal2 lines along the row

@@ -107,6 +107,10 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   out bar, risers as wide as the pads, landings 0.36 um tall.
 - **pSD.b between the ibp sleep pull and the end slot.** Cause: 0.61 um of active spacing
   leaves 0.25 um between their pSD. Fix: 0.71 um there.
+- **pSD.b and nmosi.d at the end tie columns.** Cause: side ptaps 0.30 um above the rail's
+  ptaps (0.24 um of pSD between them), and a column of ntaps off the rail's ntap pitch,
+  whose nBuLay met the rail's in a narrow ring. Fix: side ptaps 0.45 um up, side ntaps
+  under a rail ntap.
 - **LVS: sleep shorted to sleepb.** Cause: the header's and the footer's gate risers
   (Metal3) drawn at the same x, one from the top and one from the bottom. Fix: the
   footer 0.7 um to the right.
