@@ -3,7 +3,7 @@
 # (make layout). Writes build/gds/ring_core.gds and doc/ring_core.png (generated, committed).
 #
 # Plan (architecture, Layout; design review F1): one row. PMOS above, NMOS below, a gap
-# between them that carries the shared gate polys and the phase tracks (Metal3, Metal4).
+# between them that carries the shared gate polys and the phase tracks (Metal3, Metal5).
 #   | service | replicas | dummy slot | slots of stages 0 6 1 5 2 4 3 | dummy slot | service |
 # A slot is one ring_stage cell (columns A legs, B inverter, D hold pair, C trim) and one
 # ring_dummy cell (E sleepb, F in, G second stage) on the same input. Stage 6's slot and the
@@ -51,7 +51,7 @@ ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 L = {n: ly.layer(a, b) for n, (a, b) in {
     "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-    "m4": (50, 0), "nw": (31, 0), "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25), "m4t": (50, 25)}.items()}
+    "m4": (50, 0), "m5": (67, 0), "m5t": (67, 25), "nw": (31, 0), "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25), "m4t": (50, 25)}.items()}
 
 _pc = {}
 def pcell(name, **p):
@@ -68,8 +68,10 @@ def via(cell, x, y, b="Metal1", t="Metal2", m2dy=0.0):
     cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, y)))
     if b == "Metal1" and t == "Metal3":       # the Metal2 landing alone: M2.d 0.144 um2
         box(cell, "m2", x - 0.15, y + m2dy - 0.24, x + 0.15, y + m2dy + 0.24)
-    if b == "Metal2" and t == "Metal4":       # the Metal3 landing alone: M3.d
+    if b == "Metal2" and t in ("Metal4", "Metal5"):   # the Metal3 (Metal4) landings alone
         box(cell, "m3", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
+    if b == "Metal2" and t == "Metal5":
+        box(cell, "m4", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
@@ -119,10 +121,11 @@ def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y
 GAP_SP = 0.21                     # active to active between columns
 # The gap is as low as its two rows of gate contacts allow: each um of it costs every phase
 # ~0.7 fF (four crossings: the in polys of B and F, the out strip of B and the trim poly).
-# The phase tracks run in it, on Metal3 and Metal4 by turns, as far apart as it allows.
+# The phase tracks run in it, on Metal3 and Metal5 by turns, as far apart as it allows
+# (Metal5 in the middle: 0.1 to 0.2 fF less on each phase than Metal4).
 YP = 1.40                           # bottom of the PMOS devices
 Y_A, Y_B = 0.40, YP - 0.40          # gap contacts: out / y bars; in pads
-TRACKS = [(0.15, "3"), (0.70, "4"), (1.25, "3")]   # (y, Metal layer) of each phase track
+TRACKS = [(0.15, "3"), (0.70, "5"), (1.25, "3")]   # (y, Metal layer) of each phase track
 Y_VDL, Y_SLB = YP + 0.70, YP + 1.25     # vdda_l, sleepb lines (Metal2)
 Y_VSL, Y_SL = -0.70, -1.25              # vss_l, sleep lines (Metal2)
 Y_PAD_SMALL_P, Y_PAD_SMALL_N = YP + 0.70, -0.70
@@ -449,7 +452,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 shown = {(1, 0): "#40a040", (5, 0): "#d03030", (8, 0): "#3060d0", (10, 0): "#c0a000",
-         (30, 0): "#a040c0", (50, 0): "#20a0a0", (31, 0): "#d0d0d0", (14, 0): None}
+         (30, 0): "#a040c0", (67, 0): "#20a0a0", (31, 0): "#d0d0d0", (14, 0): None}
 it = view.begin_layers()
 while not it.at_end():
     lp = it.current()
