@@ -126,6 +126,6 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   tracks 0.25 um apart (2 to 5 fF of phase-to-phase coupling) and a 3.7 um gap crossed
   four times by every phase (in polys of B and F, out strip of B, trim poly), 0.68 fF for
   each um of gap. Fix: the gap cut to 1.4 um (two rows of gate contacts), the tracks on
-  Metal3 and Metal4 by turns, 0.55 um apart: 3.6 to 5.0 fF (layout/wire_caps.py on the
-  pex netlist). Still 3.6 to 5 times the estimate: the slot (one stage, one dummy load) is
+  Metal3 and Metal5 by turns, 0.55 um apart: 3.5 to 4.9 fF (`python3 layout/wire_caps.py`
+  on the pex netlist). Still 3.5 to 5 times the estimate: the slot (one stage, one dummy load) is
   8.07 um wide, so a two-pitch phase track is 16 to 21 um long; see the report of issue 6.
