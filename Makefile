@@ -5,7 +5,8 @@
 #   make logic-bench   Verilator bench of the logic; last line "failures = N"
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt, prints the codes
-#   make test          what CI runs: the whole sign-off run, then the open items
+#   make test          what CI runs: both sign-off runs (the drawn ring core, then the
+#                      whole IP on its extracted core), then the open items
 #   make layout        the drawn ring core: build/gds/ring_core.gds and doc/ring_core.png
 #   make clean         remove build/ outputs of these targets
 #
@@ -85,12 +86,17 @@ $(COSIM_SO): $(RTL) sim/bazring_cosim.sv
 sim: $(COSIM_SO)
 	$(SIGNOFF) sim signoff/bazring.toml convert --corner tt
 
-# test: every check of the configuration; the last line of the run is its
-# verdict (only SIGNOFF PASS is signed off), then the list of open items.
-test: $(COSIM_SO)
-	$(SIGNOFF) run signoff/bazring.toml
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+# test: every check of both configurations. ring_core.toml signs off the drawn ring
+# core (DRC, LVS, extraction, the ring alone); bazring.toml every row of the
+# specification, with the benches on the extracted core. The last line of each run is
+# its verdict (only SIGNOFF PASS is signed off); both run, and a failing one fails the
+# target. Then the list of open items.
+test: $(COSIM_SO) layout
+	@rc=0; \
+	  $(SIGNOFF) run signoff/ring_core.toml || rc=1; \
+	  $(SIGNOFF) run signoff/bazring.toml || rc=1; \
+	  echo "== open items (signoff/pending)"; cat signoff/pending; \
+	  exit $$rc
 
 # --- layout of the ring core (KLayout with the kit's PCells) -----------------------
 KLAYOUT ?= klayout
