@@ -28,7 +28,7 @@ RTL      := $(sort $(wildcard rtl/*.sv))
 .PHONY: help lint synth logic-bench cosim sim test clean layout
 
 help:
-	@sed -n '3,12p' Makefile
+	@sed -n '3,13p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
