@@ -60,17 +60,8 @@ xd5 p5 sleepb vdda vss ring_dummy
 * more to restore at the row's end. Per phase: 0.12 fF/um of Metal2 along the row, ~8 um of
 * Metal1 down the stage column (~0.8 fF), vias and gate contacts (~0.4 fF):
 * 2 pitches 1.44 + 1.2 = 2.6 fF; 1 pitch 0.72 + 1.2 = 1.9 fF; p6 4 pitches 2.9 + 1.2 = 4.1 fF.
-cwp0 p0 vss 1.9f
-cwp1 p1 vss 2.6f
-cwp2 p2 vss 2.6f
-cwp3 p3 vss 2.6f
-cwp4 p4 vss 1.9f
-cwp5 p5 vss 2.6f
-cwp6 p6 vss 4.1f
 * bias lines ibp, ibn along the row: ~11 pitches (7 stages, 2 dummies, replicas) = 66 um of
 * Metal2 (8 fF) plus 8 gate taps (~2 fF)
-cwbp ibp vss 10f
-cwbn ibn vss 10f
 .ends ring_core
 
 * ring_stage: one stage: PMOS source leg, NMOS switch, NMOS sink leg, sleep hold pair.
