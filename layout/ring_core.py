@@ -17,23 +17,22 @@ import os
 import klayout.db as db
 
 # --- device sizes: the one table to edit (cells/ring_core.spice) -------------------------
-# name: (kind, w, l, ng). Stage and dummy devices need ng = 1 (one source and one drain strip).
+# name: (kind, w, l, ng). The drawing follows w and ng: a device is w/ng tall per finger and
+# its width (so the slot pitch) grows with ng; the rows are as tall as the tallest finger.
+# Minimum-size stage and dummy devices (hp, hn, slp, sln, dummy) need ng = 1.
 SIZES = {
-    "hdr": ("pmos", "10u", "0.13u", 2),   # xhdr header, vdda -> vddr, gate sleep
-    "ftr": ("nmos", "4u", "0.13u", 1),    # xftr footer, vssr -> vss, gate sleepb
-    "rp":  ("pmos", "12u", "1u", 2),      # xrp PMOS replica diode (ibp), on vddr
-    "rn":  ("nmos", "4u", "1u", 2),       # xrn NMOS replica diode (ibn), on vssr
+    "hdr": ("pmos", "13u", "0.13u", 4),   # xhdr header, vdda -> vddr, gate sleep
+    "ftr": ("nmos", "5.2u", "0.13u", 2),  # xftr footer, vssr -> vss, gate sleepb
+    "rp":  ("pmos", "16u", "0.5u", 4),    # xrp PMOS replica diode (ibp), on vddr
+    "rn":  ("nmos", "4u", "0.5u", 1),     # xrn NMOS replica diode (ibn), on vssr
     "slp": ("pmos", "0.3u", "0.13u", 1),  # xslp ibp pull to vdda, gate sleepb
     "sln": ("nmos", "0.3u", "0.13u", 1),  # xsln ibn pull to vss, gate sleep
     # ring_stage
-    "sp":  ("pmos", "6u", "1u", 1),       # PMOS starve leg (ibp), vddr -> a
-    "ip":  ("pmos", "2.4u", "0.13u", 1),  # inverter PMOS a -> out
-    "in":  ("nmos", "1.2u", "0.13u", 1),  # inverter NMOS out -> b
-    "sn":  ("nmos", "2u", "1u", 1),       # NMOS starve leg (ibn), b -> vssr
-    "hp":  ("pmos", "0.3u", "0.13u", 1),  # hold PMOS out -> vdda, gate gp
-    "hn":  ("nmos", "0.3u", "0.13u", 1),  # hold NMOS out -> vss, gate gn
-    "cp":  ("pmos", "0.15u", "0.13u", 1), # trim PMOS gate out, vdda
-    "cn":  ("nmos", "0.15u", "0.13u", 1), # trim NMOS gate out, vss
+    "sp":  ("pmos", "16u", "0.5u", 4),    # xsp source leg (ibp), vddr -> out (odd strips)
+    "in":  ("nmos", "4.8u", "0.13u", 2),  # xin switch (gate in), out (odd strips) -> b
+    "sn":  ("nmos", "8u", "0.5u", 2),     # xsn sink leg (ibn), b (odd strips) -> vssr
+    "hp":  ("pmos", "0.3u", "0.13u", 1),  # xhp hold PMOS out -> vdda, gate gp
+    "hn":  ("nmos", "0.3u", "0.13u", 1),  # xhn hold NMOS out -> vss, gate gn
     # ring_dummy
     "pa":  ("pmos", "0.3u", "0.13u", 1),
     "pb":  ("pmos", "0.3u", "0.13u", 1),
@@ -43,8 +42,11 @@ SIZES = {
     "n2":  ("nmos", "0.3u", "0.13u", 1),
 }
 ORDER = [0, 6, 1, 5, 2, 4, 3]   # stage in each slot, left to right [F1]
-assert all(SIZES[k][3] == 1 for k in SIZES if k not in ("hdr", "ftr", "rp", "rn")), \
-    "stage and dummy devices are drawn with one finger"
+assert all(SIZES[k][3] == 1 for k in SIZES if k not in ("hdr", "ftr", "rp", "rn", "sp", "in", "sn")), \
+    "hold, sleep-pull and dummy devices are drawn with one finger"
+for k, (kind, w, l, ng) in SIZES.items():   # IHP PCell trap: fingers >= 0.3 um, on 10 nm
+    fw = round(float(w[:-1]) / ng * 1000)
+    assert fw >= 300 and fw % 10 == 0, f"{k}: finger width {fw} nm"
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -119,20 +121,26 @@ def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y
 
 # --- vertical plan (um); y = 0 is the top of the NMOS devices -----------------------------
 GAP_SP = 0.21                     # active to active between columns
-# The gap is as low as its two rows of gate contacts allow: each um of it costs every phase
-# ~0.7 fF (four crossings: the in polys of B and F, the out strip of B and the trim poly).
-# The phase tracks run in it, on Metal3 and Metal5 by turns, as far apart as it allows
-# (Metal5 in the middle: 0.1 to 0.2 fF less on each phase than Metal4).
+# The gap is as low as its two rows of contacts allow: each um of it costs a phase ~0.2 fF
+# for each time the phase crosses it. A phase crosses it twice: its driver's out bar (hold
+# pair and switch drain up to the source leg's drains) and the in poly of its dummy load.
+# The phase tracks run in it, on Metal3 and Metal5 by turns, as far apart as it allows.
 YP = 1.40                           # bottom of the PMOS devices
-Y_A, Y_B = 0.40, YP - 0.40          # gap contacts: out / y bars; in pads
+Y_A = 0.40                          # lower contact row: in pads, the dummy's y bar
+Y_OUT = YP - 0.35                   # upper row: the out bar under the source leg's drains
+Y_PB = 0.10, 0.30                   # the in poly bar over the switch's gates (y0, y1)
 TRACKS = [(0.15, "3"), (0.70, "5"), (1.25, "3")]   # (y, Metal layer) of each phase track
 Y_VDL, Y_SLB = YP + 0.70, YP + 1.25     # vdda_l, sleepb lines (Metal2)
 Y_VSL, Y_SL = -0.70, -1.25              # vss_l, sleep lines (Metal2)
 Y_PAD_SMALL_P, Y_PAD_SMALL_N = YP + 0.70, -0.70
 hP = max(float(SIZES[k][1][:-1]) / SIZES[k][3] for k in ("sp", "rp"))
-hN = max(float(SIZES[k][1][:-1]) / SIZES[k][3] for k in ("sn", "rn"))
+hN = max(float(SIZES[k][1][:-1]) / SIZES[k][3] for k in ("sn", "rn", "in"))
 Y_IBP, Y_IBN = YP + hP + 0.33, -hN - 0.33
 W_LINE = 0.30
+# node b (switch source, sink leg drain): a Metal2 bar inside the NMOS row, below sleep
+H_B = min(float(SIZES[k][1][:-1]) / SIZES[k][3] for k in ("sn", "in"))
+Y_BN = -min(1.85, H_B - 0.2)
+assert Y_BN <= Y_SL - 0.51, "switch or sink leg fingers too short for the b bar (>= 2.05 um)"
 
 def shared(cell, d, p, n, tied, yc=None, xc=None):
     """A column's gate: one poly across the gap with a pad at (xc, yc), or, in a tied copy,
@@ -146,34 +154,43 @@ def shared(cell, d, p, n, tied, yc=None, xc=None):
         gate_pad(cell, d[p].g, yc, xc)
 
 def stage_devices(cell, tied=False):
-    """Columns A (legs) B (inverter) D (hold) C (trim) with their gate contacts."""
+    """Column D (hold pair hp over hn), column A (source leg sp over sink leg sn and switch
+    in), with their gate contacts: legs on ibp / ibn outside the rows, hold gates outside
+    the rows, the switch's gates joined by a poly bar in the gap with its in pad over the
+    switch's first strip (b, which stays in the row)."""
     d = {}
-    x = 0.0
-    for p, n in (("sp", "sn"), ("ip", "in"), ("hp", "hn"), ("cp", "cn")):
-        d[p] = Dev(cell, p, x, YP)
-        d[n] = Dev(cell, n, x, 0.0, top=True)
-        x += max(d[p].w, d[n].w) + GAP_SP
+    d["hp"] = Dev(cell, "hp", 0.0, YP)
+    d["hn"] = Dev(cell, "hn", 0.0, 0.0, top=True)
+    x = max(d["hp"].w, d["hn"].w) + GAP_SP
+    d["sp"] = Dev(cell, "sp", x, YP)
+    d["sn"] = Dev(cell, "sn", x, 0.0, top=True)
+    d["in"] = Dev(cell, "in", x + d["sn"].w + GAP_SP, 0.0, top=True)
+    x += max(d["sp"].w, d["sn"].w + GAP_SP + d["in"].w) + GAP_SP
     for k in ("sp", "sn"):
         for g in d[k].gates:
             gate_pad(cell, g, Y_IBP if k == "sp" else Y_IBN)
-    shared(cell, d, "ip", "in", tied, Y_B, d["ip"].L.center().x)   # in: pad offset left
-    shared(cell, d, "cp", "cn", tied, Y_A)                         # out: pad centred
-    gate_pad(cell, d["hp"].g, Y_PAD_SMALL_P, d["hp"].L.center().x)
-    gate_pad(cell, d["hn"].g, Y_PAD_SMALL_N, d["hn"].L.center().x)
+    gate_pad(cell, d["hp"].g, Y_PAD_SMALL_P, d["hp"].R.center().x)
+    gate_pad(cell, d["hn"].g, Y_PAD_SMALL_N, d["hn"].R.center().x)
+    xi = d["in"].L.center().x
+    box(cell, "poly", xi - 0.15, Y_PB[0], d["in"].gates[-1].right, Y_PB[1])
+    box(cell, "poly", xi - 0.15, Y_PB[0], xi + 0.15, Y_A + 0.15)
+    box(cell, "cont", xi - 0.08, Y_A - 0.08, xi + 0.08, Y_A + 0.08)
+    box(cell, "m1", xi - 0.13, Y_A - 0.18, xi + 0.13, Y_A + 0.18)
     return d, x
 
 def dummy_devices(cell, tied=False):
-    """Columns E (sleepb: pb/nb), F (in: pa/na), G (y: p2/n2) with their gate contacts."""
+    """Columns F (in: pa/na), E (sleepb: pb/nb), G (y: p2/n2) with their gate contacts.
+    F has no contact of its own: in reaches it on the stage's poly bar (drawn in the top cell)."""
     d = {}
     x = 0.0
-    for p, n in (("pb", "nb"), ("pa", "na"), ("p2", "n2")):
+    for p, n in (("pa", "na"), ("pb", "nb"), ("p2", "n2")):
         d[p] = Dev(cell, p, x, YP)
         d[n] = Dev(cell, n, x, 0.0, top=True)
         x += max(d[p].w, d[n].w) + GAP_SP
     shared(cell, d, "pb", "nb", tied)
     if not tied:
-        gate_pad(cell, d["pb"].g, Y_PAD_SMALL_P, d["pb"].R.center().x)
-    shared(cell, d, "pa", "na", tied, Y_B)
+        gate_pad(cell, d["pb"].g, Y_PAD_SMALL_P, d["pb"].L.center().x)
+    shared(cell, d, "pa", "na", tied)
     shared(cell, d, "p2", "n2", tied, Y_A, d["p2"].L.center().x)
     return d, x
 
@@ -190,35 +207,43 @@ def plate(cell, s0, s1, y0, y1):
     box(cell, "m1", s0.left, y0, s1.right, y1)
 
 # ring_stage: devices and the stage's own wiring (drawn once, placed seven times)
+# Strips: source leg even = vddr (up to the rail, top cell), odd = out; switch even = b,
+# odd = out; sink leg even = vssr (down to the rail, top cell), odd = b.
 stage = ly.create_cell("ring_stage")
 sd, STAGE_W = stage_devices(stage)
-plate(stage, sd["sp"].R, sd["ip"].L, YP, YP + min(sd["sp"].h, sd["ip"].h))          # a
-plate(stage, sd["sn"].R, sd["in"].L, -min(sd["sn"].h, sd["in"].h), 0)               # b
-plate(stage, sd["ip"].R, sd["hp"].L, YP, YP + min(sd["ip"].h, sd["hp"].h))          # out
-plate(stage, sd["in"].R, sd["hn"].L, -min(sd["in"].h, sd["hn"].h), 0)
-vbar(stage, sd["ip"].R, 0, YP)                                                       # out across the gap
-box(stage, "m1", sd["ip"].R.left, Y_A - 0.08, sd["cp"].g.center().x + 0.08, Y_A + 0.08)
+OUT_STRIPS = [sd["hp"].R] + sd["sp"].strips[1::2] + sd["in"].strips[1::2]
+for s in sd["sp"].strips[1::2]:
+    vbar(stage, s, Y_OUT - 0.08, s.top)                       # leg drains down to the out bar
+for s in sd["in"].strips[1::2]:
+    vbar(stage, s, s.bottom, Y_OUT + 0.08)                    # switch drains up to it
+vbar(stage, sd["hp"].R, sd["hn"].R.bottom, sd["hp"].R.top)    # hold drains across the gap
+X_OUT0 = sd["hp"].R.left
+X_OUT1 = max(s.right for s in OUT_STRIPS)
+box(stage, "m1", X_OUT0, Y_OUT - 0.08, X_OUT1, Y_OUT + 0.08)  # the out bar
+for s in sd["sn"].strips[1::2] + sd["in"].strips[0::2]:       # b on Metal2
+    via(stage, s.center().x, Y_BN)
+B_STRIPS = sd["sn"].strips[1::2] + sd["in"].strips[0::2]
+box(stage, "m2", min(s.center().x for s in B_STRIPS) - 0.145, Y_BN - 0.15,
+    max(s.center().x for s in B_STRIPS) + 0.145, Y_BN + 0.15)
 for g in sd["sp"].gates:
     via(stage, g.center().x, Y_IBP)
 for g in sd["sn"].gates:
     via(stage, g.center().x, Y_IBN)
-for s in (sd["hp"].R, sd["cp"].L, sd["cp"].R):
-    up(stage, s, Y_VDL)
-for s in (sd["hn"].R, sd["cn"].L, sd["cn"].R):
-    down(stage, s, Y_VSL)
+up(stage, sd["hp"].L, Y_VDL)
+down(stage, sd["hn"].L, Y_VSL)
 
 # ring_dummy: restore's NAND2 and second inverter as a load on the slot's input
 dummy = ly.create_cell("ring_dummy")
 dd, DUMMY_W = dummy_devices(dummy)
-up(dummy, dd["pb"].L, Y_VDL); up(dummy, dd["pa"].R, Y_VDL); up(dummy, dd["p2"].L, Y_VDL)
-down(dummy, dd["nb"].L, Y_VSL); down(dummy, dd["n2"].L, Y_VSL)
-plate(dummy, dd["pb"].R, dd["pa"].L, YP, YP + min(dd["pb"].h, dd["pa"].h))          # y
-plate(dummy, dd["nb"].R, dd["na"].L, -min(dd["nb"].h, dd["na"].h), 0)               # m
-vbar(dummy, dd["pb"].R, Y_A - 0.08, YP)                                              # y down
-vbar(dummy, dd["na"].R, 0, Y_A + 0.08)                                               # y up
-box(dummy, "m1", dd["pb"].R.left, Y_A - 0.08, dd["p2"].L.right, Y_A + 0.08)          # y to G
+up(dummy, dd["pa"].L, Y_VDL); up(dummy, dd["pb"].R, Y_VDL); up(dummy, dd["p2"].L, Y_VDL)
+down(dummy, dd["nb"].R, Y_VSL); down(dummy, dd["n2"].L, Y_VSL)
+plate(dummy, dd["pa"].R, dd["pb"].L, YP, YP + min(dd["pa"].h, dd["pb"].h))          # y
+plate(dummy, dd["na"].R, dd["nb"].L, -min(dd["na"].h, dd["nb"].h), 0)               # m
+vbar(dummy, dd["pb"].L, Y_A - 0.08, YP)                                              # y down
+vbar(dummy, dd["na"].L, 0, Y_A + 0.08)                                               # y up
+box(dummy, "m1", dd["na"].L.left, Y_A - 0.08, dd["p2"].L.right, Y_A + 0.08)          # y to G
 vbar(dummy, dd["p2"].R, 0, YP)                                                       # z
-xe = dd["pb"].R.center().x                                                           # sleepb
+xe = dd["pb"].L.center().x                                                           # sleepb
 box(dummy, "m1", xe - 0.08, Y_PAD_SMALL_P, xe + 0.08, Y_SLB + 0.105)
 via(dummy, xe, Y_SLB)
 
@@ -256,12 +281,13 @@ for dv, yl in ((rp, Y_IBP), (rn, Y_IBN)):
         gate_pad(top, g, yl)
         via(top, g.center().x, yl)
     for i, s in enumerate(dv.strips):
-        if i % 2:       # drains: the diode, on the gate line
+        if i % 2:       # drains: the diode, joined to the next gate's pad (too close for a via)
             if dv is rp:
-                vbar(top, s, s.bottom, yl + 0.105)
+                vbar(top, s, s.bottom, yl + 0.18)
             else:
-                vbar(top, s, yl - 0.105, s.top)
-            via(top, s.center().x, yl)
+                vbar(top, s, yl - 0.18, s.top)
+            gx = dv.gates[min(i, len(dv.gates) - 1)].center().x
+            box(top, "m1", s.center().x, yl - 0.18, gx, yl + 0.18)
 RP, RN = rp, rn
 # sleep pulls: drain on the bias line through Metal3, source on vdda_l / vss_l, gate on sleepb / sleep
 for dv, ysm, yl, ygl, ypad in ((slp, YP + 0.15, Y_IBP, Y_SLB, Y_PAD_SMALL_P),
@@ -290,24 +316,35 @@ place(stage_t, x); place(dummy_t, x + STAGE_W); x += SLOT
 X_ROW1 = x - GAP_SP
 X_END = X_ROW1 + SVC
 
-# hold gates: odd phases held high (gp = sleepb, gn = vss), even ones low (gn = sleep)
+# hold gates (pads over the out strips R): odd phases held high (gp = sleepb, gn = vss),
+# even ones low (gn = sleep, gp = vdda); the rail side is the strip L
 for s, x0 in slots:
-    gx, rx = x0 + sd["hp"].L.center().x, x0 + sd["hp"].R.center().x
+    gx, rx = x0 + sd["hp"].R.center().x, x0 + sd["hp"].L.center().x
     if (s + 1) % 7 % 2 == 1:
         box(top, "m1", gx - 0.08, Y_PAD_SMALL_P, gx + 0.08, Y_SLB + 0.105); via(top, gx, Y_SLB)
-        box(top, "m1", gx - 0.08, Y_PAD_SMALL_N - 0.08, rx, Y_PAD_SMALL_N + 0.08)
+        box(top, "m1", rx, Y_PAD_SMALL_N - 0.08, gx + 0.08, Y_PAD_SMALL_N + 0.08)
     else:
-        box(top, "m1", gx - 0.08, Y_PAD_SMALL_P - 0.08, rx, Y_PAD_SMALL_P + 0.08)
+        box(top, "m1", rx, Y_PAD_SMALL_P - 0.08, gx + 0.08, Y_PAD_SMALL_P + 0.08)
         box(top, "m1", gx - 0.08, Y_SL - 0.105, gx + 0.08, Y_PAD_SMALL_N); via(top, gx, Y_SL)
 
-# phase tracks (Metal3): each phase from its driver's out (B's drain column) to its
-# receiver's in (B's pad and the dummy's F pad); tracks assigned by interval colouring
+# in to the dummy's F gate: the stage's poly bar carried on to F (live dummies only)
+for s, x0 in slots:
+    if s != 6:
+        box(top, "poly", x0 + sd["in"].gates[-1].left, Y_PB[0],
+            x0 + STAGE_W + dd["pa"].g.right, Y_PB[1])
+
+# phase tracks: each phase from its driver's out bar to its receiver's in pad (which
+# carries the dummy's in too). The out tap sits at the end of the out bar facing the
+# receiver, so no track runs further than it must; tracks by interval colouring.
+X_IN = sd["in"].L.center().x
+X_OUT_L, X_OUT_R = sd["hp"].R.center().x, OUT_STRIPS[-1].center().x
+pos = {s: i for i, (s, x0) in enumerate(slots)}
 taps = {k: [] for k in range(7)}     # phase -> [(x, kind)]
 for s, x0 in slots:
-    taps[(s + 1) % 7].append((x0 + sd["ip"].R.center().x, "out"))
-    taps[s].append((x0 + sd["ip"].L.center().x, "in"))
-    if s != 6:
-        taps[s].append((x0 + STAGE_W + dd["pa"].g.center().x, "in"))
+    k = (s + 1) % 7
+    right = pos[k] > pos[s]
+    taps[k].append((x0 + (X_OUT_R if right else X_OUT_L), "out"))
+    taps[s].append((x0 + X_IN, "in"))
 NTRK = len(TRACKS)
 track_end = [-1e9] * NTRK
 track = {}
@@ -320,8 +357,8 @@ for k, ts in taps.items():
     y, m = TRACKS[track[k]]
     xs = [t[0] for t in ts]
     box(top, "m" + m, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
-    for xt, kind in ts:          # a Metal2 riser from the pad (in) or the out bar
-        y0 = Y_B if kind == "in" else Y_A
+    for xt, kind in ts:          # a Metal2 riser from the in pad or the out bar
+        y0 = Y_A if kind == "in" else Y_OUT
         via(top, xt, y0)
         via(top, xt, y, "Metal2", "Metal" + m)
         lo, hi = min(y0, y) - 0.1, max(y0, y) + 0.1
@@ -335,8 +372,10 @@ Y_VDDR = Y_IBP + 0.45            # vddr rail bottom
 Y_VSSR = Y_IBN - 0.45            # vssr rail top
 RAIL = 0.5
 for s, x0 in slots:
-    vbar(top, sd["sp"].L.moved(db.DVector(x0, 0)), YP, Y_VDDR + 0.01)
-    vbar(top, sd["sn"].L.moved(db.DVector(x0, 0)), Y_VSSR - 0.01, 0)
+    for st in sd["sp"].strips[0::2]:
+        vbar(top, st.moved(db.DVector(x0, 0)), YP, Y_VDDR + 0.01)
+    for st in sd["sn"].strips[0::2]:
+        vbar(top, st.moved(db.DVector(x0, 0)), Y_VSSR - 0.01, 0)
 for i, s in enumerate(RP.strips):
     if i % 2 == 0:
         vbar(top, s, YP, Y_VDDR + 0.01)
