@@ -125,11 +125,11 @@ GAP_SP = 0.21                     # active to active between columns
 # for each time the phase crosses it. A phase crosses it twice: its driver's out bar (hold
 # pair and switch drain up to the source leg's drains) and the in poly of its dummy load.
 # The phase tracks run in it, on Metal3 and Metal5 by turns, as far apart as it allows.
-YP = 1.40                           # bottom of the PMOS devices
+YP = float(os.environ.get("RC_YP", "1.40"))   # bottom of the PMOS devices
 Y_A = 0.40                          # lower contact row: in pads, the dummy's y bar
 Y_OUT = YP - 0.35                   # upper row: the out bar under the source leg's drains
 Y_PB = 0.10, 0.30                   # the in poly bar over the switch's gates (y0, y1)
-TRACKS = [(0.15, "3"), (0.70, "5"), (1.25, "3")]   # (y, Metal layer) of each phase track
+TRACKS = [(float(a), b) for a, b in (t.split(":") for t in os.environ.get("RC_TRK", "0.15:3,0.70:5,1.25:3").split(","))]
 Y_VDL, Y_SLB = YP + 0.70, YP + 1.25     # vdda_l, sleepb lines (Metal2)
 Y_VSL, Y_SL = -0.70, -1.25              # vss_l, sleep lines (Metal2)
 Y_PAD_SMALL_P, Y_PAD_SMALL_N = YP + 0.70, -0.70
@@ -305,46 +305,67 @@ for dv, ysm, yl, ygl, ypad in ((slp, YP + 0.15, Y_IBP, Y_SLB, Y_PAD_SMALL_P),
     box(top, "m1", dv.gx - 0.08, min(ypad, ygl), dv.gx + 0.08, max(ypad, ygl))
     via(top, dv.gx, ygl)
 
-slots = []
+# Slot orientation: a slot may be mirrored, so that its out tap (an end of the out bar) and
+# its in pad sit where its phases' tracks come shortest; chosen by trying all 2^7, for the
+# shortest longest track and then the shortest sum.
+X_IN = sd["in"].L.center().x
+X_OUTS = (sd["hp"].R.center().x, OUT_STRIPS[-1].center().x)   # the out bar's two ends
+SPAN = SLOT - GAP_SP            # a slot's drawn width: mirrored, u -> SPAN - u
+def trans(x0, m):
+    return db.DTrans(db.DTrans.M90, x0 + SPAN, 0) if m else db.DTrans(x0, 0)
+
+def plan(mirror, x_first):
+    """Slots (stage, x0, mirrored, T) and phase taps {phase: [(x, kind)]} for one choice."""
+    sl = [(s, x_first + i * SLOT, mirror[i], trans(x_first + i * SLOT, mirror[i]))
+          for i, s in enumerate(ORDER)]
+    xin = {s: (T * db.DPoint(X_IN, 0)).x for s, x0, m, T in sl}
+    tp = {k: [(xin[k], "in")] for k in range(7)}
+    for s, x0, m, T in sl:
+        k = (s + 1) % 7
+        ends = [(T * db.DPoint(u, 0)).x for u in X_OUTS]
+        tp[k].append((min(ends, key=lambda e: abs(e - xin[k])), "out"))
+    return sl, tp
+
+def cost(tp):
+    ls = [max(t[0] for t in ts) - min(t[0] for t in ts) for ts in tp.values()]
+    return (round(max(ls), 2), round(sum(ls), 2))
+
 place(stage_t, x); place(dummy_t, x + STAGE_W); x += SLOT
-for s in ORDER:
-    slots.append((s, x))
-    place(stage, x)
-    place(dummy if s != 6 else dummy_t, x + STAGE_W)   # p6's load is restore itself
-    x += SLOT
+X_FIRST = x
+MIRROR = min(([(n >> i) & 1 for i in range(7)] for n in range(128)),
+             key=lambda mm: cost(plan(mm, X_FIRST)[1]))
+slots, taps = plan(MIRROR, X_FIRST)
+for s, x0, m, T in slots:
+    top.insert(db.DCellInstArray(stage.cell_index(), T))
+    top.insert(db.DCellInstArray((dummy if s != 6 else dummy_t).cell_index(),
+                                 T * db.DTrans(STAGE_W, 0)))   # p6's load is restore itself
+x += 7 * SLOT
 place(stage_t, x); place(dummy_t, x + STAGE_W); x += SLOT
 X_ROW1 = x - GAP_SP
 X_END = X_ROW1 + SVC
 
+def tbox(T, layer, x0, y0, x1, y1):     # a box in slot coordinates
+    top.shapes(L[layer]).insert(db.DBox(x0, y0, x1, y1).transformed(T))
+
 # hold gates (pads over the out strips R): odd phases held high (gp = sleepb, gn = vss),
 # even ones low (gn = sleep, gp = vdda); the rail side is the strip L
-for s, x0 in slots:
-    gx, rx = x0 + sd["hp"].R.center().x, x0 + sd["hp"].L.center().x
+for s, x0, m, T in slots:
+    gx, rx = sd["hp"].R.center().x, sd["hp"].L.center().x
+    gxt = (T * db.DPoint(gx, 0)).x
     if (s + 1) % 7 % 2 == 1:
-        box(top, "m1", gx - 0.08, Y_PAD_SMALL_P, gx + 0.08, Y_SLB + 0.105); via(top, gx, Y_SLB)
-        box(top, "m1", rx, Y_PAD_SMALL_N - 0.08, gx + 0.08, Y_PAD_SMALL_N + 0.08)
+        tbox(T, "m1", gx - 0.08, Y_PAD_SMALL_P, gx + 0.08, Y_SLB + 0.105); via(top, gxt, Y_SLB)
+        tbox(T, "m1", rx, Y_PAD_SMALL_N - 0.08, gx + 0.08, Y_PAD_SMALL_N + 0.08)
     else:
-        box(top, "m1", rx, Y_PAD_SMALL_P - 0.08, gx + 0.08, Y_PAD_SMALL_P + 0.08)
-        box(top, "m1", gx - 0.08, Y_SL - 0.105, gx + 0.08, Y_PAD_SMALL_N); via(top, gx, Y_SL)
+        tbox(T, "m1", rx, Y_PAD_SMALL_P - 0.08, gx + 0.08, Y_PAD_SMALL_P + 0.08)
+        tbox(T, "m1", gx - 0.08, Y_SL - 0.105, gx + 0.08, Y_PAD_SMALL_N); via(top, gxt, Y_SL)
 
 # in to the dummy's F gate: the stage's poly bar carried on to F (live dummies only)
-for s, x0 in slots:
+for s, x0, m, T in slots:
     if s != 6:
-        box(top, "poly", x0 + sd["in"].gates[-1].left, Y_PB[0],
-            x0 + STAGE_W + dd["pa"].g.right, Y_PB[1])
+        tbox(T, "poly", sd["in"].gates[-1].left, Y_PB[0], STAGE_W + dd["pa"].g.right, Y_PB[1])
 
 # phase tracks: each phase from its driver's out bar to its receiver's in pad (which
-# carries the dummy's in too). The out tap sits at the end of the out bar facing the
-# receiver, so no track runs further than it must; tracks by interval colouring.
-X_IN = sd["in"].L.center().x
-X_OUT_L, X_OUT_R = sd["hp"].R.center().x, OUT_STRIPS[-1].center().x
-pos = {s: i for i, (s, x0) in enumerate(slots)}
-taps = {k: [] for k in range(7)}     # phase -> [(x, kind)]
-for s, x0 in slots:
-    k = (s + 1) % 7
-    right = pos[k] > pos[s]
-    taps[k].append((x0 + (X_OUT_R if right else X_OUT_L), "out"))
-    taps[s].append((x0 + X_IN, "in"))
+# carries the dummy's in too); tracks by interval colouring
 NTRK = len(TRACKS)
 track_end = [-1e9] * NTRK
 track = {}
@@ -371,11 +392,11 @@ for k, ts in taps.items():
 Y_VDDR = Y_IBP + 0.45            # vddr rail bottom
 Y_VSSR = Y_IBN - 0.45            # vssr rail top
 RAIL = 0.5
-for s, x0 in slots:
+for s, x0, m, T in slots:
     for st in sd["sp"].strips[0::2]:
-        vbar(top, st.moved(db.DVector(x0, 0)), YP, Y_VDDR + 0.01)
+        vbar(top, st.transformed(T), YP, Y_VDDR + 0.01)
     for st in sd["sn"].strips[0::2]:
-        vbar(top, st.moved(db.DVector(x0, 0)), Y_VSSR - 0.01, 0)
+        vbar(top, st.transformed(T), Y_VSSR - 0.01, 0)
 for i, s in enumerate(RP.strips):
     if i % 2 == 0:
         vbar(top, s, YP, Y_VDDR + 0.01)
@@ -476,7 +497,8 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 os.makedirs(os.path.join(root, "build/gds"), exist_ok=True)
 bb = top.dbbox()
 print(f"ring_core: {bb.width():.2f} x {bb.height():.2f} um, slot pitch {SLOT:.2f} um, "
-      f"tracks {sorted(set(track.values()))}")
+      f"mirrored {MIRROR}, track lengths (um) " +
+      " ".join(f"p{k} {max(t[0] for t in ts) - min(t[0] for t in ts):.1f}" for k, ts in sorted(taps.items())))
 ly.write(os.path.join(root, "build/gds/ring_core.gds"))
 
 # a small picture of the cell for the datasheet (doc/ring_core.png, generated here)
