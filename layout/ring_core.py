@@ -5,14 +5,21 @@
 # Plan (architecture, Layout; design review F1): one row. PMOS above, NMOS below, a gap
 # between them that carries the shared gate polys and the phase tracks (Metal3, Metal5).
 #   | service | replicas | dummy slot | slots of stages 0 6 1 5 2 4 3 | dummy slot | service |
-# A slot is one ring_stage cell (columns A legs, B inverter, D hold pair, C trim) and one
-# ring_dummy cell (E sleepb, F in, G second stage) on the same input. Stage 6's slot and the
-# two end slots hold the same devices with every terminal strapped to its rail: shorted
-# devices, which LVS drops, so the schematic needs no line for them.
+# A slot is one ring_stage cell (column D hold pair, column A source leg over sink leg and
+# switch) and one ring_dummy cell (F in, E sleepb, G second stage) on the same input; the
+# switch's gates reach F on one poly bar, so in has one contact per slot and out one gap
+# crossing (the out bar). Slots are mirrored where that shortens their phases' tracks.
+# Stage 6's dummy and the two end slots hold the same devices with every terminal strapped
+# to its rail: shorted devices, which LVS drops, so the schematic needs no line for them.
 # Horizontal lines: ibp / ibn (Metal2) over the legs' gate taps, vddr / vssr rails (Metal1)
 # fed by the header and footer strips (PCells turned 90 degrees, along the row), vdda / vss
 # rails (Metal1) with the well and substrate ties; vdda_l, sleepb (Metal2) in the PMOS row,
 # vss_l, sleep (Metal2) in the NMOS row.
+# SIZES -> drawing: a device is drawn as its PCell with w, l, ng from the table; rows are as
+# tall as the tallest finger (w/ng) of the legs, switch and replicas; column A is as wide as
+# the wider of the source leg and (sink leg + switch), so ng sets the slot pitch; header and
+# footer strips grow along the row with ng and across it with w/ng.
+import math
 import os
 import klayout.db as db
 
@@ -125,11 +132,13 @@ GAP_SP = 0.21                     # active to active between columns
 # for each time the phase crosses it. A phase crosses it twice: its driver's out bar (hold
 # pair and switch drain up to the source leg's drains) and the in poly of its dummy load.
 # The phase tracks run in it, on Metal3 and Metal5 by turns, as far apart as it allows.
-YP = float(os.environ.get("RC_YP", "1.40"))   # bottom of the PMOS devices
+YP = 1.40                           # bottom of the PMOS devices
 Y_A = 0.40                          # lower contact row: in pads, the dummy's y bar
 Y_OUT = YP - 0.35                   # upper row: the out bar under the source leg's drains
 Y_PB = 0.10, 0.30                   # the in poly bar over the switch's gates (y0, y1)
-TRACKS = [(float(a), b) for a, b in (t.split(":") for t in os.environ.get("RC_TRK", "0.15:3,0.70:5,1.25:3").split(","))]
+# (y, Metal layer) of each phase track. Tried (pex): all layers swapped, Metal4/5, a 2.0 um
+# gap with tracks 0.85 um apart, a 1.2 or 1.3 um gap: all within 0.2 fF of this
+TRACKS = [(0.15, "3"), (0.70, "5"), (1.25, "3")]
 Y_VDL, Y_SLB = YP + 0.70, YP + 1.25     # vdda_l, sleepb lines (Metal2)
 Y_VSL, Y_SL = -0.70, -1.25              # vss_l, sleep lines (Metal2)
 Y_PAD_SMALL_P, Y_PAD_SMALL_N = YP + 0.70, -0.70
@@ -342,7 +351,10 @@ for s, x0, m, T in slots:
 x += 7 * SLOT
 place(stage_t, x); place(dummy_t, x + STAGE_W); x += SLOT
 X_ROW1 = x - GAP_SP
-X_END = X_ROW1 + SVC
+# the right tie column stands under the rail's last ntap (1.4 um pitch from x = 0.3), which
+# must clear the row by 0.5 um whatever the slot pitch: the cell ends 1.25 um past it
+X_TIE1 = 0.3 + 1.4 * math.ceil((X_ROW1 + 0.5 - 0.3) / 1.4)
+X_END = X_TIE1 + 1.25
 
 def tbox(T, layer, x0, y0, x1, y1):     # a box in slot coordinates
     top.shapes(L[layer]).insert(db.DBox(x0, y0, x1, y1).transformed(T))
@@ -457,6 +469,7 @@ xx = 0.3
 while xx + 0.78 < X_END - 0.2:
     top.insert(db.DCellInstArray(pt.cell_index(), db.DTrans(xx, Y_VSS - 0.78)))
     xx += 1.2
+assert abs(x_last_nt - X_TIE1) < 1e-6
 for xs in (0.3, x_last_nt):   # tie columns at both ends, under a rail ntap (nmosi.d), strapped
     yy = Y_VDDA - 0.3 - 0.78
     while yy > YP + 0.5:
