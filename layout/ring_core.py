@@ -128,10 +128,10 @@ def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y
 
 # --- vertical plan (um); y = 0 is the top of the NMOS devices -----------------------------
 GAP_SP = 0.21                     # active to active between columns
-# The gap is as low as its two rows of contacts allow: each um of it costs a phase ~0.2 fF
-# for each time the phase crosses it. A phase crosses it twice: its driver's out bar (hold
-# pair and switch drain up to the source leg's drains) and the in poly of its dummy load.
-# The phase tracks run in it, on Metal3 and Metal5 by turns, as far apart as it allows.
+# The gap holds two rows of contacts and the phase tracks (Metal3 and Metal5 by turns). A
+# phase crosses it twice: at its driver (hold drains and the switch's drain up to the out
+# bar under the source leg's drains) and at its dummy load (the in poly); a 1.2, 1.3 or
+# 2.0 um gap came out within 0.2 fF per phase of this one (pex), none lower.
 YP = 1.40                           # bottom of the PMOS devices
 Y_A = 0.40                          # lower contact row: in pads, the dummy's y bar
 Y_OUT = YP - 0.35                   # upper row: the out bar under the source leg's drains

@@ -225,3 +225,33 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   Metal3 and Metal5 by turns, 0.55 um apart: 3.5 to 4.9 fF (`python3 layout/wire_caps.py`
   on the pex netlist). Still 3.5 to 5 times the estimate: the slot (one stage, one dummy load) is
   8.07 um wide, so a two-pitch phase track is 16 to 21 um long; see the report of issue 6.
+
+### Redraw for the new stage (source leg, switch, sink leg, hold pair)
+
+- **M1.b at the replicas' gate row.** Cause: the replicas now have l = 0.5 um (was 1 um),
+  so a drain strip's via pad on the ibp (ibn) line sits 0.165 um from the next gate's
+  contact pad. Fix: each drain strip is joined to the next gate's pad on Metal1 (the same
+  net, the diode), with no via of its own.
+- **pSD.e, Act.b, Cnt.g1 at the right end with 1.5x legs (24u ng=6, 12u ng=3).** Cause:
+  the right tie column stood under the rail's last ntap, on a 1.4 um pitch from the left;
+  at some slot pitches that ntap fell inside the row, on the end slot's devices. Fix: the
+  cell ends where the last rail ntap clears the row by 0.5 um, whatever the slot pitch.
+- **Phase wiring 4.2 to 5.5 fF in the first redraw, against an aim of 3.5 fF.** Cause
+  (`python3 layout/wire_caps.py` on the pex netlist, per net): about 1.9 fF of every phase
+  is the devices' own strips, which Magic counts as wiring: the source leg's two 4 um
+  drain strips beside its source strips (to vddr 0.9 fF) and its gates (to ibp 0.45 fF),
+  and the switch's out strip between its b strips (0.53 fF; moving b's Metal2 bar off the
+  out strip changed it by 0.03 fF). The rest is ~2.3 fF fixed (out bar, one gap crossing,
+  in poly bar to the dummy, risers) and ~0.1 fF per um of track (half to the substrate,
+  half to the other phases). Fix: slots mirrored where that shortens their tracks (all
+  2^7 tried; longest track 15.7 -> 13.4 um): 4.19 to 5.05 fF. Tried and left (each within
+  0.2 fF, most worse): tracks on Metal5/3/5 or Metal4/5/4, a 2.0 um gap with tracks 0.85 um
+  apart, a 1.2 or 1.3 um gap, the out bar 0.15 um lower. Not reached: 3.5 fF. What is left
+  to gain is in the slot pitch (8.11 um; a NAND drawn as two-finger devices saves 0.5 um)
+  and in the legs' strip count, which the sizes set.
+- **Extracted wiring of the redraw** (current sizes; `make layout && signoff run
+  signoff/ring_core.toml --only drc,lvs,pex && python3 layout/wire_caps.py`): p0 4.19,
+  p1 4.93, p2 4.94, p3 4.81, p4 4.22, p5 5.05, p6 4.72 fF; ibp 28.5, ibn 18.1 fF. Cell
+  83.35 x 20.31 um, slot pitch 8.11 um. With the source and sink legs 1.5x (24u ng=6,
+  12u ng=3) and the switch 7.2u ng=3: DRC and LVS clean, slot 9.87 um, phases 5.8 to
+  6.8 fF (the legs' strips grow with W).
