@@ -84,8 +84,8 @@ def via(cell, x, y, b="Metal1", t="Metal2", m2dy=0.0):
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
-    def __init__(self, cell, key, x, y, top=False, rot=False):
-        kind, w, l, ng = SIZES[key]
+    def __init__(self, cell, key, x, y, top=False, rot=False, size=None):
+        kind, w, l, ng = size or SIZES[key]
         c = pcell(kind, w=w, l=l, ng=ng)
         a = db.DBox()
         for s in c.begin_shapes_rec(ly.layer(1, 0)).each():
@@ -187,20 +187,36 @@ def stage_devices(cell, tied=False):
     box(cell, "m1", xi - 0.13, Y_A - 0.18, xi + 0.13, Y_A + 0.18)
     return d, x
 
+def nand_pair(p, q):
+    """Two one-finger devices of a NAND2 side as one two-finger PCell (the middle strip is
+    their common node; the two gate fingers stay apart, so LVS sees the two devices)."""
+    kind, w, l, ng = SIZES[p]
+    assert SIZES[q] == SIZES[p], f"{p} and {q} are drawn as one two-finger device"
+    return (kind, f"{2 * float(w[:-1]):g}u", l, 2)
+
 def dummy_devices(cell, tied=False):
-    """Columns F (in: pa/na), E (sleepb: pb/nb), G (y: p2/n2) with their gate contacts.
-    F has no contact of its own: in reaches it on the stage's poly bar (drawn in the top cell)."""
+    """Column FE: pa+pb over na+nb as two-finger devices (strips vdda y vdda over y m vss;
+    finger 0 in, finger 1 sleepb), and column G (y: p2/n2), with their gate contacts.
+    in has no contact here: it reaches finger 0 on the stage's poly bar (top cell)."""
     d = {}
-    x = 0.0
-    for p, n in (("pa", "na"), ("pb", "nb"), ("p2", "n2")):
-        d[p] = Dev(cell, p, x, YP)
-        d[n] = Dev(cell, n, x, 0.0, top=True)
-        x += max(d[p].w, d[n].w) + GAP_SP
-    shared(cell, d, "pb", "nb", tied)
-    if not tied:
-        gate_pad(cell, d["pb"].g, Y_PAD_SMALL_P, d["pb"].L.center().x)
-    shared(cell, d, "pa", "na", tied)
+    d["pab"] = Dev(cell, "pa", 0.0, YP, size=nand_pair("pa", "pb"))
+    d["nab"] = Dev(cell, "na", 0.0, 0.0, top=True, size=nand_pair("na", "nb"))
+    x = max(d["pab"].w, d["nab"].w) + GAP_SP
+    d["p2"] = Dev(cell, "p2", x, YP)
+    d["n2"] = Dev(cell, "n2", x, 0.0, top=True)
+    x += max(d["p2"].w, d["n2"].w) + GAP_SP
+    P, N = d["pab"], d["nab"]
+    if tied:
+        for g in P.gates:
+            gate_pad(cell, g, YP - 0.40)
+        for g in N.gates:
+            gate_pad(cell, g, 0.40)
+    else:
+        for gp, gn in zip(P.gates, N.gates):
+            box(cell, "poly", gn.left, gn.top, gn.right, gp.bottom)
+        gate_pad(cell, P.gates[1], Y_SLB, P.strips[1].center().x)   # sleepb, clear of finger 0
     shared(cell, d, "p2", "n2", tied, Y_A, d["p2"].L.center().x)
+    d["pa"], d["na"] = P, N          # F: the in finger is gates[0]
     return d, x
 
 def up(cell, s, y, net_via=True):     # a PMOS strip up to a Metal2 line at y, with its via
@@ -244,24 +260,23 @@ down(stage, sd["hn"].L, Y_VSL)
 # ring_dummy: restore's NAND2 and second inverter as a load on the slot's input
 dummy = ly.create_cell("ring_dummy")
 dd, DUMMY_W = dummy_devices(dummy)
-up(dummy, dd["pa"].L, Y_VDL); up(dummy, dd["pb"].R, Y_VDL); up(dummy, dd["p2"].L, Y_VDL)
-down(dummy, dd["nb"].R, Y_VSL); down(dummy, dd["n2"].L, Y_VSL)
-plate(dummy, dd["pa"].R, dd["pb"].L, YP, YP + min(dd["pa"].h, dd["pb"].h))          # y
-plate(dummy, dd["na"].R, dd["nb"].L, -min(dd["na"].h, dd["nb"].h), 0)               # m
-vbar(dummy, dd["pb"].L, Y_A - 0.08, YP)                                              # y down
-vbar(dummy, dd["na"].L, 0, Y_A + 0.08)                                               # y up
-box(dummy, "m1", dd["na"].L.left, Y_A - 0.08, dd["p2"].L.right, Y_A + 0.08)          # y to G
+P, N = dd["pab"], dd["nab"]
+up(dummy, P.strips[0], Y_VDL); up(dummy, P.strips[2], Y_VDL); up(dummy, dd["p2"].L, Y_VDL)
+down(dummy, N.strips[2], Y_VSL); down(dummy, dd["n2"].L, Y_VSL)
+vbar(dummy, P.strips[1], Y_A - 0.08, YP)                                             # y down
+vbar(dummy, N.strips[0], 0, Y_A + 0.08)                                              # y up
+box(dummy, "m1", N.strips[0].left, Y_A - 0.08, dd["p2"].L.right, Y_A + 0.08)         # y to G
 vbar(dummy, dd["p2"].R, 0, YP)                                                       # z
-xe = dd["pb"].L.center().x                                                           # sleepb
-box(dummy, "m1", xe - 0.08, Y_PAD_SMALL_P, xe + 0.08, Y_SLB + 0.105)
-via(dummy, xe, Y_SLB)
+via(dummy, P.strips[1].center().x, Y_SLB)                                           # sleepb
+xm = N.strips[1].center().x                                                          # m: M1.d
+box(dummy, "m1", xm - 0.13, N.strips[1].bottom - 0.05, xm + 0.13, N.strips[1].top + 0.05)
 
 # tied copies: the same devices, every terminal on its rail (shorted, dropped by LVS)
 def tied(name, devfn):
     c = ly.create_cell(name)
     d, w = devfn(c, tied=True)
-    ps = [v for k, v in d.items() if SIZES[k][0] == "pmos"]
-    ns = [v for k, v in d.items() if SIZES[k][0] == "nmos"]
+    ps = list({id(v): v for v in d.values() if v.y0 >= YP - 0.01}.values())
+    ns = list({id(v): v for v in d.values() if v.y1 <= 0.01}.values())
     x0, x1 = min(v.L.left for v in ps + ns), max(v.R.right for v in ps + ns)
     box(c, "m1", x0, YP - 0.58, x1, Y_IBP + 0.13 if "sp" in d else Y_PAD_SMALL_P + 0.18)
     box(c, "m1", x0, Y_IBN - 0.13 if "sn" in d else Y_PAD_SMALL_N - 0.18, x1, 0.58)
@@ -374,7 +389,7 @@ for s, x0, m, T in slots:
 # in to the dummy's F gate: the stage's poly bar carried on to F (live dummies only)
 for s, x0, m, T in slots:
     if s != 6:
-        tbox(T, "poly", sd["in"].gates[-1].left, Y_PB[0], STAGE_W + dd["pa"].g.right, Y_PB[1])
+        tbox(T, "poly", sd["in"].gates[-1].left, Y_PB[0], STAGE_W + dd["na"].gates[0].right, Y_PB[1])
 
 # phase tracks: each phase from its driver's out bar to its receiver's in pad (which
 # carries the dummy's in too); tracks by interval colouring
