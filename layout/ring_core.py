@@ -6,9 +6,10 @@
 # between them that carries the shared gate polys and the phase tracks (Metal3, Metal5).
 #   | service | replicas | dummy slot | slots of stages 0 6 1 5 2 4 3 | dummy slot | service |
 # A slot is one ring_stage cell (column D hold pair, column A source leg over sink leg and
-# switch) and one ring_dummy cell (F in, E sleepb, G second stage) on the same input; the
-# switch's gates reach F on one poly bar, so in has one contact per slot and out one gap
-# crossing (the out bar). Slots are mirrored where that shortens their phases' tracks.
+# switch) and one ring_dummy cell (column FE: the NAND2 as a two-finger PMOS over a
+# two-finger NMOS, finger 0 in, finger 1 sleepb; column G second stage) on the same input;
+# the switch's gates reach finger 0 on one poly bar, so in has one contact per slot and out
+# one gap crossing (the out bar). Slots are mirrored where that shortens their phases' tracks.
 # Stage 6's dummy and the two end slots hold the same devices with every terminal strapped
 # to its rail: shorted devices, which LVS drops, so the schematic needs no line for them.
 # Horizontal lines: ibp / ibn (Metal2) over the legs' gate taps, vddr / vssr rails (Metal1)

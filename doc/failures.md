@@ -244,14 +244,19 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   out strip changed it by 0.03 fF). The rest is ~2.3 fF fixed (out bar, one gap crossing,
   in poly bar to the dummy, risers) and ~0.1 fF per um of track (half to the substrate,
   half to the other phases). Fix: slots mirrored where that shortens their tracks (all
-  2^7 tried; longest track 15.7 -> 13.4 um): 4.19 to 5.05 fF. Tried and left (each within
-  0.2 fF, most worse): tracks on Metal5/3/5 or Metal4/5/4, a 2.0 um gap with tracks 0.85 um
-  apart, a 1.2 or 1.3 um gap, the out bar 0.15 um lower. Not reached: 3.5 fF. What is left
-  to gain is in the slot pitch (8.11 um; a NAND drawn as two-finger devices saves 0.5 um)
-  and in the legs' strip count, which the sizes set.
+  2^7 tried; longest track 15.7 -> 13.4 um): 4.19 to 5.05 fF; the dummy's NAND2 drawn as
+  two two-finger devices (slot 8.11 -> 7.60 um): 4.19 to 4.98 fF. Tried and left (each
+  within 0.2 fF, most worse): tracks on Metal5/3/5 or Metal4/5/4, a 2.0 um gap with tracks
+  0.85 um apart, a 1.2 or 1.3 um gap, the out bar 0.15 um lower. Not reached: 3.5 fF; the
+  legs' and the switch's own strips alone take 1.9 fF of it, and grow with their W.
+- **M1.d and M1.b in the two-finger NAND2.** Cause: the NMOS middle strip (m, the series
+  node) stands alone, 0.16 x 0.30 um; the sleepb contact pad's top 0.015 um under its via's
+  Metal1, a notch each side of the bar between them. Fix: a 0.26 x 0.40 um pad on m; the
+  sleepb contact put on the via itself.
 - **Extracted wiring of the redraw** (current sizes; `make layout && signoff run
-  signoff/ring_core.toml --only drc,lvs,pex && python3 layout/wire_caps.py`): p0 4.19,
-  p1 4.93, p2 4.94, p3 4.81, p4 4.22, p5 5.05, p6 4.72 fF; ibp 28.5, ibn 18.1 fF. Cell
-  83.35 x 20.31 um, slot pitch 8.11 um. With the source and sink legs 1.5x (24u ng=6,
-  12u ng=3) and the switch 7.2u ng=3: DRC and LVS clean, slot 9.87 um, phases 5.8 to
-  6.8 fF (the legs' strips grow with W).
+  signoff/ring_core.toml --only drc,lvs,pex && python3 layout/wire_caps.py`): p0 4.21,
+  p1 4.88, p2 4.90, p3 4.80, p4 4.19, p5 4.98, p6 4.63 fF; ibp 28.2, ibn 17.7 fF. Cell
+  79.15 x 20.31 um, slot pitch 7.60 um. With the source and sink legs 1.5x (24u ng=6,
+  12u ng=3; cells/ring_core.spice edited to match, not committed): DRC and LVS clean,
+  slot 9.36 um, phases 5.21 to 6.15 fF; with the switch also 7.2u ng=3: 5.80 to 6.75 fF
+  (the devices' strips grow with W).
