@@ -52,25 +52,20 @@ xd2 p2 sleepb vdda vss ring_dummy
 xd3 p3 sleepb vdda vss ring_dummy
 xd4 p4 sleepb vdda vss ring_dummy
 xd5 p5 sleepb vdda vss ring_dummy
-* Estimated wire loads (removed once the core is drawn and extracted). Layout plan: stages
-* side by side in the order 0 6 1 5 2 4 3, a dummy stage at each end, replicas in the row.
-* Stage pitch: widest finger 4 um (source leg 4 fingers of 4u, sink leg 2 of 4u) + 2 um = 6 um.
-* Phase p(k+1) runs on Metal2 from stage k to stage k+1: 2 pitches (p1 p2 p3 p5 p6) or
-* 1 pitch (p4, and the return p0 from stage 6 beside stage 0); p6 also runs ~2 pitches
-* more to restore at the row's end. Per phase: 0.12 fF/um of Metal2 along the row, ~8 um of
-* Metal1 down the stage column (~0.8 fF), vias and gate contacts (~0.4 fF):
-* 2 pitches 1.44 + 1.2 = 2.6 fF; 1 pitch 0.72 + 1.2 = 1.9 fF; p6 4 pitches 2.9 + 1.2 = 4.1 fF.
-cwp0 p0 vss 1.9f
-cwp1 p1 vss 2.6f
-cwp2 p2 vss 2.6f
-cwp3 p3 vss 2.6f
-cwp4 p4 vss 1.9f
-cwp5 p5 vss 2.6f
-cwp6 p6 vss 4.1f
-* bias lines ibp, ibn along the row: ~11 pitches (7 stages, 2 dummies, replicas) = 66 um of
-* Metal2 (8 fF) plus 8 gate taps (~2 fF)
-cwbp ibp vss 10f
-cwbn ibn vss 10f
+* Wire loads: they stand for the drawn core's extracted wiring (layout first cut, old stage,
+* 8 um slot pitch: 3.5..4.9 fF a phase, 17..20 fF a bias line; python3 layout/wire_caps.py on
+* its pex netlist) until the extracted netlist replaces the schematic in the benches.
+* Each phase 4.5 fF; p6 also runs to restore at the row's end: 5.5 fF.
+cwp0 p0 vss 4.5f
+cwp1 p1 vss 4.5f
+cwp2 p2 vss 4.5f
+cwp3 p3 vss 4.5f
+cwp4 p4 vss 4.5f
+cwp5 p5 vss 4.5f
+cwp6 p6 vss 5.5f
+* bias lines ibp, ibn along the row (Metal2 over 7 stages, 2 dummies, replicas, gate taps)
+cwbp ibp vss 20f
+cwbn ibn vss 20f
 .ends ring_core
 
 * ring_stage: one stage: PMOS source leg, NMOS switch, NMOS sink leg, sleep hold pair.
