@@ -1,17 +1,19 @@
 * ring_core: seven-stage current-starved ring behind a shared PMOS header and NMOS footer
 * (architecture: Blocks, ring_core; design review R2, R6, R7, F1, M1)
 * Ports: ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss
-*   ibp   PMOS replica diode (on vddr); the mirror sinks 2*I out of it
-*   ibn   NMOS replica diode (on vssr); the mirror sources 2*I into it
+*   ibp   PMOS replica diode (on vddr, 2/3 of a source leg); the mirror sinks 2*I out of it
+*   ibn   NMOS replica diode (on vssr, 1/3 of a sink leg); the mirror sources 2*I into it
 *   p0..p6 ring phases; p6 feeds restore, p0..p5 carry dummy loads equal to it
-* Stage k (ring_stage): PMOS source leg (vddr -> out, always on, 2*I) and an NMOS switch
-* (gate p(k), drain p(k+1)) starved by an NMOS sink leg (vssr, 4*I). Output high: switch
-* off, the source leg charges out with 2*I. Output low: the switch sinks 4*I - 2*I = 2*I.
+* Stage k (ring_stage): PMOS source leg (vddr -> out, always on, 3*I) and an NMOS switch
+* (gate p(k), drain p(k+1)) starved by an NMOS sink leg (vssr, 6*I). Output high: switch
+* off, the source leg charges out with 3*I. Output low: the switch sinks 6*I - 3*I = 3*I.
 * Both edges run at the same current and cross the next stage at the same switch point, so
-* the period is 7*C*(vddr - vlow)/(2*I) and the switch point's I-dependence (overdrive,
+* the period is 7*C*(vddr - vlow)/(3*I) and the switch point's I-dependence (overdrive,
 * leg Vdsat) cancels; a CMOS starved pair trips its two edges on different devices, whose
 * overdrives add (slow, cold) or subtract (fast, hot) and bent f(I) by 2.4 % each way (M1).
-* Cost: half the stages carry 2*I at any time (~3.5*2*I static, ~90 uA at VIN 0.35 V).
+* Legs at 3*I and 6*I (the mirror's 2*I into replicas 2/3 and 1/3 of a leg): span for the
+* drawn core's wiring (4.5 fF a phase) [F1]. Cost: half the stages carry 3*I at any time
+* (~3.5*3*I static plus 2*2*I in the replicas, ~150 uA at VIN 0.35 V).
 * The leg gates come from diode replicas that sit on vddr and vssr, behind the same
 * header and footer as the legs, so the header/footer drop cancels in the bias [R2].
 * Sleep: header and footer off; ibp pulled to vdda, ibn to vss (legs off); every phase
@@ -19,18 +21,20 @@
 * active): p0 p2 p4 p6 low, p1 p3 p5 high. Only the stage p6 -> p0 is in conflict, so the
 * ring wakes with exactly one edge.
 .subckt ring_core ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss
-* header 13u/0.13u (4 fingers): carries the static ring current (up to ~5.5*2*I with the replicas);
-* its drop lowers the swing vddr - vssr in proportion to I (expansive), set against the stage's
-* own compressive bend (strongest at 1.08 V): with a 2.5x narrower footer, ring_lin 9 points,
-* 16u gave +0.29 % tt, +0.17 % ss_cold, 0.07 % ff_hot, +0.44 % ff 1.08 V -40 C; 10u gave
-* -0.5 % at ss_cold and ff_hot (3 points). Off in sleep in series with off legs (leakage-bounded)
-xhdr vddr sleep vdda vdda sg13_lv_pmos w=13u l=0.13u ng=4 m=1
-* footer 5.2u/0.13u NMOS (2 fingers, ~2.5x stronger per um than PMOS): same drop as the header
-xftr vssr sleepb vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2 m=1
-* replicas: PMOS one source leg (fed 2*I: each source leg carries 2*I), NMOS half a sink leg
-* (fed 2*I: each sink leg carries 4*I); drawn in the row beside the legs [R2, R6]
-xrp ibp ibp vddr vdda sg13_lv_pmos w=16u l=0.5u ng=4 m=1
-xrn ibn ibn vssr vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+* header 26u/0.13u (8 fingers of 3.25u): carries the static ring current (~3.5*3*I + 4*I,
+* up to ~290 uA); its drop lowers the swing vddr - vssr in proportion to I (expansive), set
+* against the stage's own compressive bend (strongest at 1.08 V, cold). 3 points, + compressive
+* (doc/failures.md, issue 6, attempt 4): 19.5u gave -0.32 % ff_hot, +0.18 % ff 1.08 V -40 C;
+* 26u -0.17 / +0.31. Off in sleep in series with off legs (leakage-bounded)
+xhdr vddr sleep vdda vdda sg13_lv_pmos w=26u l=0.13u ng=8 m=1
+* footer 10.4u/0.13u NMOS (4 fingers of 2.6u, ~2.5x stronger per um than PMOS): same drop
+* as the header
+xftr vssr sleepb vss vss sg13_lv_nmos w=10.4u l=0.13u ng=4 m=1
+* replicas, fed 2*I each by the mirror, same finger width and L as the legs they bias:
+* PMOS 2 fingers of 4u against the source leg's 3 (leg 3*I), NMOS 1 finger of 3u against the
+* sink leg's 3 (leg 6*I); drawn in the row beside the legs [R2, R6]
+xrp ibp ibp vddr vdda sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+xrn ibn ibn vssr vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1
 * sleep pulls on the bias lines: legs hard off in sleep; small, leakage-bounded
 xslp ibp sleepb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xsln ibn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -73,17 +77,22 @@ cwbn ibn vss 20f
 *   gn, gp  gates of the hold pair on out: (sleep, vdda) holds out low in sleep,
 *           (vss, sleepb) holds it high; the inactive device of the pair is off
 .subckt ring_stage in out ibp ibn vddr vssr gn gp vdda vss
-* PMOS source leg 16u/0.5u (4 fingers of 4u, shared drains: half the drain C on out):
-* carries 2*I (11..40 uA); wide so its Vdsat stays small: the fall starts with the leg in
-* triode, and the charge it withholds grows with Vdsat(I) (expansive: 4u gave -0.35 %,
-* 8u -0.15 % at ff_hot, 1*I); L = 0.5u, the shortest the plan allows for matching
-xsp out ibp vddr vdda sg13_lv_pmos w=16u l=0.5u ng=4 m=1
-* NMOS switch 4.8u/0.13u (2 fingers): strong against the 4*I sink leg so out falls to a low
-* level near vssr; its gate is most of the phase C, so no wider (span)
-xin out in b vss sg13_lv_nmos w=4.8u l=0.13u ng=2 m=1
-* NMOS sink leg 8u/0.5u (2 fingers): carries 4*I when the switch is on, twice the source
-* leg, so the fall runs at 2*I like the rise; L = 0.5u as the source leg
-xsn b ibn vssr vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+* PMOS source leg 12u/0.5u (3 fingers of 4u): carries 3*I (16..60 uA); its drain is on out,
+* so no wider: 16u at 2*I loaded each phase with ~1 fF more (span 239 at ff_hot with the
+* drawn wiring), 18u at 3*I gave span 281 at ff_hot. The fall starts with the leg in triode
+* and withholds charge growing with its Vdsat(I) (expansive, strongest at ff_hot).
+* L = 0.5u, the shortest the plan allows for matching
+xsp out ibp vddr vdda sg13_lv_pmos w=12u l=0.5u ng=3 m=1
+* NMOS switch 7.2u/0.13u (3 fingers of 2.4u): a wide switch takes 6*I at a small overdrive, so
+* the fall's current ramps in over a short step of its input (the stage's compressive bend,
+* strongest at 1.08 V, cold); its gate is most of the phase C. 3 points, tt / ff 1.08 V -40 C:
+* 4.8u +0.45 / +0.53 % (span 436 tt), 7.2u +0.13 / +0.28 (364), 9.6u -0.07 / +0.13 (318)
+xin out in b vss sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
+* NMOS sink leg 9u/0.5u (3 fingers of 3u): carries 6*I when the switch is on, twice the
+* source leg, so the fall runs at 3*I like the rise. Narrow: its drain C on b, shared with out
+* as the switch turns on, adds a compressive term (12u +0.13 %, 18u +0.61 %, 9u +0.05 % at tt,
+* 3 points); L = 0.5u as the source leg
+xsn b ibn vssr vss sg13_lv_nmos w=9u l=0.5u ng=3 m=1
 * sleep hold pair on out (the same on every phase); minimum size, leakage-bounded
 xhn out gn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xhp out gp vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
