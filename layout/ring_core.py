@@ -29,16 +29,16 @@ import klayout.db as db
 # its width (so the slot pitch) grows with ng; the rows are as tall as the tallest finger.
 # Minimum-size stage and dummy devices (hp, hn, slp, sln, dummy) need ng = 1.
 SIZES = {
-    "hdr": ("pmos", "13u", "0.13u", 4),   # xhdr header, vdda -> vddr, gate sleep
-    "ftr": ("nmos", "5.2u", "0.13u", 2),  # xftr footer, vssr -> vss, gate sleepb
-    "rp":  ("pmos", "16u", "0.5u", 4),    # xrp PMOS replica diode (ibp), on vddr
-    "rn":  ("nmos", "4u", "0.5u", 1),     # xrn NMOS replica diode (ibn), on vssr
+    "hdr": ("pmos", "26u", "0.13u", 8),   # xhdr header, vdda -> vddr, gate sleep
+    "ftr": ("nmos", "10.4u", "0.13u", 4),  # xftr footer, vssr -> vss, gate sleepb
+    "rp":  ("pmos", "8u", "0.5u", 2),    # xrp PMOS replica diode (ibp), on vddr
+    "rn":  ("nmos", "3u", "0.5u", 1),     # xrn NMOS replica diode (ibn), on vssr
     "slp": ("pmos", "0.3u", "0.13u", 1),  # xslp ibp pull to vdda, gate sleepb
     "sln": ("nmos", "0.3u", "0.13u", 1),  # xsln ibn pull to vss, gate sleep
     # ring_stage
-    "sp":  ("pmos", "16u", "0.5u", 4),    # xsp source leg (ibp), vddr -> out (odd strips)
-    "in":  ("nmos", "4.8u", "0.13u", 2),  # xin switch (gate in), out (odd strips) -> b
-    "sn":  ("nmos", "8u", "0.5u", 2),     # xsn sink leg (ibn), b (odd strips) -> vssr
+    "sp":  ("pmos", "12u", "0.5u", 3),    # xsp source leg (ibp), vddr -> out (odd strips)
+    "in":  ("nmos", "7.2u", "0.13u", 3),  # xin switch (gate in), out (odd strips) -> b
+    "sn":  ("nmos", "9u", "0.5u", 3),     # xsn sink leg (ibn), b (odd strips) -> vssr
     "hp":  ("pmos", "0.3u", "0.13u", 1),  # xhp hold PMOS out -> vdda, gate gp
     "hn":  ("nmos", "0.3u", "0.13u", 1),  # xhn hold NMOS out -> vss, gate gn
     # ring_dummy
