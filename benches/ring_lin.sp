@@ -9,10 +9,11 @@
 * expects (FPA_MIN Hz for each A of I); post/ring_lin.py fails when fewer than the
 * settling windows ran (29 periods: 4 skipped, two windows of 12). Steps of at most 20 ps,
 * trapezoidal (gear damps the ring). Run time at tt: about 5 min (nine transients).
-* FPA_MIN: the slowest ring seen is 9.5e12 Hz/A (ff_hot and ss, 1.32 V, 105 C, on the
-* schematic with wire estimates); 8e12 leaves 34 * 9.5/8 = 40 periods there, and 34 periods
-* if extraction slows the ring by 16 %. Steps: at the fastest point (ff, 1.08 V, 27 C,
-* VIN 0.55 V, 222 MHz) 20 ps gave 222.143 MHz and 5 ps 222.201 MHz (-0.03 %), trapezoidal.
+* FPA_MIN: the slowest ring seen is 11.0e12 Hz/A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12;
+* legs at 3*I, schematic with the drawn core's wiring); 8e12 leaves 34 * 11.0/8 = 47 periods
+* there, and 29 if extraction slows the ring by 38 %. Steps: at the fastest point (ff, 1.08 V,
+* 27 C, VIN 0.55 V) 20 ps gave 264.400 MHz and 5 ps 264.501 MHz (-0.04 %), trapezoidal
+* (build-local ring-alone deck, reltol 1e-4).
 * K, the slowest expected Hz per A of I (over the corners) and the periods a run
 .csparam k_rep = 2
 .csparam fpa_min = 8e12

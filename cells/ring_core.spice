@@ -13,7 +13,8 @@
 * overdrives add (slow, cold) or subtract (fast, hot) and bent f(I) by 2.4 % each way (M1).
 * Legs at 3*I and 6*I (the mirror's 2*I into replicas 2/3 and 1/3 of a leg): span for the
 * drawn core's wiring (4.5 fF a phase) [F1]. Cost: half the stages carry 3*I at any time
-* (~3.5*3*I static plus 2*2*I in the replicas, ~150 uA at VIN 0.35 V).
+* (~3.5*3*I static plus 2*2*I in the replicas): ring_path at tt, VIN 0.35 V, 216 uA (157 uA
+* with legs at 2*I and 4*I).
 * The leg gates come from diode replicas that sit on vddr and vssr, behind the same
 * header and footer as the legs, so the header/footer drop cancels in the bias [R2].
 * Sleep: header and footer off; ibp pulled to vdda, ibn to vss (legs off); every phase

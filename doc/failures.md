@@ -91,6 +91,37 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   across both process and temperature. Next: reduce the stage's own compressive bend
   (a wider switch and sink leg shorten the fall's current ramp, at some span) rather than
   balance it with the header.
+- **Attempt 4: span for the drawn core's wiring; legs at 3*I and 6*I.** The schematic's
+  wire loads now stand for the drawn first cut (4.5 fF a phase, p6 5.5 fF, bias lines 20 fF).
+  With attempt 3's sizes, 3 pt: span 272 tt, 295 ss_cold, 239 ff_hot (mid +0.16, -0.08,
+  -0.11; ff 1.08 V -40 C +0.29). Missed: span at tt and ff_hot. Fix: the replicas became
+  fractions of a leg (PMOS 2 of the source leg's 3 fingers, NMOS 1 of the sink leg's 3), so
+  the mirror's 2*I gives legs of 3*I and 6*I; the source leg went from 16u to 12u (less drain
+  C on out). 3 pt (mid, + compressive; tt / ss_cold / ff_hot / ff 1.08 V -40 C): switch 4.8u,
+  sink leg 12u, header 19.5u/footer 7.8u: +0.45 / +0.25 / -0.09 / +0.53, span 436 / 466 /
+  392. Cause: the fall's current ramps in over a larger step of the switch's input at 6*I.
+  Switch 7.2u: +0.13 / -0.07 / -0.29 / +0.28 (span 364 / 394 / 317); 9.6u: tt -0.07, ff
+  1.08 V -40 C +0.13 (span 318 tt). Sink leg 18u: +0.61 at tt, 9u: +0.05 / -0.14 / -0.32 /
+  +0.18 (span 355 / 389 / 308): its drain C on b, shared with out as the switch turns on,
+  bends compressively. Source leg 18u (at 3*I): ff_hot -0.18 but span 281 there. Header
+  26u/footer 10.4u (less expansive drop): +0.17 / +0.05 / -0.17 / +0.31; split at ff:
+  1.32 V -40 C +0.05, 1.08 V 105 C -0.01, so supply and temperature each move the bend by
+  about 0.2..0.3 %. Kept: source leg 12u/0.5u ng 3, switch 7.2u/0.13u ng 3, sink leg
+  9u/0.5u ng 3, replicas 8u/0.5u ng 2 and 3u/0.5u ng 1, header 26u/0.13u ng 8, footer
+  10.4u/0.13u ng 4. Nine points (`signoff sim signoff/bazring.toml ring_lin --corner C`):
+  inl 0.164 % tt (+0.110 mid), 0.071 % ss_cold (+0.029), 0.165 % ff_hot (-0.112); ratio
+  3.556, 3.570, 3.515; span 349.7, 381.8, 302.9; ff 1.08 V -40 C (`--corner ff_hot --at
+  vdd=1.08 --at temp=-40`) 0.314 % (+0.197), span 375.7; tt 1.08 V (`--corner tt --at
+  vdd=1.08`) 0.251 % (+0.154), span 384.2. Highest ring frequency, VIN 0.55 V, 1.08 V, 27 C
+  (ring-alone deck, 20 ps): ff 264.4 MHz, but ss 269.1 and tt 267.9 MHz: at 1.08 V the rate
+  barely depends on the process. ring_path at tt, VIN 0.35 V (`signoff sim
+  signoff/bazring.toml ring_path --corner tt`): ring 216 uA (157 uA at 2*I and 4*I: +0.07 mW
+  at 1.2 V). ring_wake at ff_hot: ring_core 0.208 uA in sleep (0.27 before; the 12u source
+  legs leak less than the 16u), mirror 0.058, restore 0.027; wake 39..45 ns. Bias lines at
+  VIN 0.15 V (ac, quasi-static C with the phases held): ibp 401..406 fF, C*Vsg/(2*I) 14.6 /
+  18.0 / 20.3 ns (ff_hot / tt / ss_cold); ibn 319..324 fF, 8.4..13.2 ns. Still open: tt and
+  ff at 1.08 V keep the largest bend (+0.15, +0.20 mid, compressive); the header cannot
+  follow both the rail and the temperature.
 - **Ring sleep current and supply current over their budgets.** ring_wake at ff_hot:
   ring_core draws 0.27 uA in sleep (budget 0.2 uA; mirror 0.06, restore 0.03); ring_path
   at tt, VIN 0.35 V: ring 157 uA (budget ~150 uA; restore 7.5 uA, whole ring path INL
