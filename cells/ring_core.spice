@@ -22,9 +22,9 @@
 * active): p0 p2 p4 p6 low, p1 p3 p5 high. Only the stage p6 -> p0 is in conflict, so the
 * ring wakes with exactly one edge.
 .subckt ring_core ibp ibn sleep sleepb p0 p1 p2 p3 p4 p5 p6 vdda vss
-* header 26u/0.13u (8 fingers of 3.25u): carries the static ring current (~3.5*3*I + 4*I,
-* up to ~290 uA); its drop lowers the swing vddr - vssr in proportion to I (expansive), set
-* against the stage's own compressive bend (strongest at 1.08 V, cold). 3 points, + compressive
+* header 26u/0.13u (8 fingers of 3.25u): carries the ring current (216 uA = 17*I at VIN
+* 0.35 V, tt; ~340 uA at 0.55 V); its drop lowers the swing vddr - vssr in proportion to I
+* (expansive), set against the stage's own compressive bend (strongest at 1.08 V, cold). 3 points, + compressive
 * (doc/failures.md, issue 6, attempt 4): 19.5u gave -0.32 % ff_hot, +0.18 % ff 1.08 V -40 C;
 * 26u -0.17 / +0.31. Off in sleep in series with off legs (leakage-bounded)
 xhdr vddr sleep vdda vdda sg13_lv_pmos w=26u l=0.13u ng=8 m=1
@@ -79,8 +79,8 @@ cwbn ibn vss 20f
 *           (vss, sleepb) holds it high; the inactive device of the pair is off
 .subckt ring_stage in out ibp ibn vddr vssr gn gp vdda vss
 * PMOS source leg 12u/0.5u (3 fingers of 4u): carries 3*I (16..60 uA); its drain is on out,
-* so no wider: 16u at 2*I loaded each phase with ~1 fF more (span 239 at ff_hot with the
-* drawn wiring), 18u at 3*I gave span 281 at ff_hot. The fall starts with the leg in triode
+* so no wider: 16u at 2*I (attempt 3) gave span 239 at ff_hot with the drawn wiring, 18u at
+* 3*I span 281 there (3 points). The fall starts with the leg in triode
 * and withholds charge growing with its Vdsat(I) (expansive, strongest at ff_hot).
 * L = 0.5u, the shortest the plan allows for matching
 xsp out ibp vddr vdda sg13_lv_pmos w=12u l=0.5u ng=3 m=1
@@ -91,8 +91,8 @@ xsp out ibp vddr vdda sg13_lv_pmos w=12u l=0.5u ng=3 m=1
 xin out in b vss sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 * NMOS sink leg 9u/0.5u (3 fingers of 3u): carries 6*I when the switch is on, twice the
 * source leg, so the fall runs at 3*I like the rise. Narrow: its drain C on b, shared with out
-* as the switch turns on, adds a compressive term (12u +0.13 %, 18u +0.61 %, 9u +0.05 % at tt,
-* 3 points); L = 0.5u as the source leg
+* as the switch turns on, adds a compressive term (tt, 3 points: switch 4.8u, 12u +0.45 %,
+* 18u +0.61 %; switch 7.2u, 12u +0.13 %, 9u +0.05 %); L = 0.5u as the source leg
 xsn b ibn vssr vss sg13_lv_nmos w=9u l=0.5u ng=3 m=1
 * sleep hold pair on out (the same on every phase); minimum size, leakage-bounded
 xhn out gn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

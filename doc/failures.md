@@ -101,7 +101,7 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   sink leg 12u, header 19.5u/footer 7.8u: +0.45 / +0.25 / -0.09 / +0.53, span 436 / 466 /
   392. Cause: the fall's current ramps in over a larger step of the switch's input at 6*I.
   Switch 7.2u: +0.13 / -0.07 / -0.29 / +0.28 (span 364 / 394 / 317); 9.6u: tt -0.07, ff
-  1.08 V -40 C +0.13 (span 318 tt). Sink leg 18u: +0.61 at tt, 9u: +0.05 / -0.14 / -0.32 /
+  1.08 V -40 C +0.13 (span 318 tt). Sink leg 18u with the 4.8u switch: +0.61 at tt; 9u with the 7.2u switch: +0.05 / -0.14 / -0.32 /
   +0.18 (span 355 / 389 / 308): its drain C on b, shared with out as the switch turns on,
   bends compressively. Source leg 18u (at 3*I): ff_hot -0.18 but span 281 there. Header
   26u/footer 10.4u (less expansive drop): +0.17 / +0.05 / -0.17 / +0.31; split at ff:
