@@ -22,7 +22,7 @@ cring ring 0 20f
 * 25 ps is within 0.03 % of 5 ps gear at 225 MHz, and 0.056 % below 5 ps trapezoidal
 * at 267 MHz, the fastest ring (ff, 1.08 V, 27 C, VIN 0.55 V): under the 0.1 % asked).
 .option method=trapezoidal
-.csparam fpa_min = 7e12
+.csparam fpa_min = 8e12
 .csparam nper = 34
 .control
 set wr_singlescale

@@ -30,7 +30,7 @@ cring ring 0 20f
 * reference use the same steps.
 .option method=trapezoidal reltol=1e-3
 * slowest expected Hz for each A of I = VIN/2/13.75 kohm, and the periods of a reference run
-.csparam fpa_min = 7e12
+.csparam fpa_min = 8e12
 .csparam nper = 34
 .control
 set wr_singlescale
