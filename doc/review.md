@@ -19,3 +19,17 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R9 | logic undefined at power-up | rtl/reset_sync.sv (SLEEP resets both domains asynchronously, released synchronously), rtl/window.sv (self-correcting window counter, VALID only after a full window since reset) | logic bench cases from random start state, seeds 1 to 5 and 101 to 112 (row logic) |
 | R10 | d_cosim benches overrun the run budget | span taken from the ratio bench; trim the one d_cosim row bench; convert at tt only; each bench's run time in the README | rows span (ratio bench), trim; CI wall time in the README |
 | 2nd review, case 1 | holding only p0 in sleep leaves the ring with three edges | cells/ring_core.spice: every phase held in sleep through matched switches (p0, p2, p4, p6 low; p1, p3, p5 high) | the project's rows sleep_edges (sleep_state bench) and wake_mode (wake bench) at every corner, and the planted fault tests/faults/sleep_holds_p0_only.patch, which sleep_edges catches; the whole run; doc/design_review.rst |
+
+Findings of the review of the first cut (F1 to F5, M1), each with where its fix lives and
+the run that covers it. "The two whole runs" are `signoff run signoff/ring_core.toml` and
+`signoff run signoff/bazring.toml` (what `make test` and CI run); since this issue every
+bench of bazring.toml that holds the ring simulates the drawn core's extracted netlist.
+
+| # | finding | fix lives in | covered by |
+|---|---|---|---|
+| F1 | span had no margin for the drawn core | cells/ring_core.spice: the stage's legs at 3*I and 6*I (replicas a fraction of a leg), no trim pairs; the core drawn (layout/ring_core.py, interleaved order 0 6 1 5 2 4 3) and its extracted netlist in every ring bench | row span (ratio bench) on the extracted core at every corner and over 30 mismatch samples, and ring_lin's span_counts, in the two whole runs |
+| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the ratio bench at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three) | row ring_fmax (measured), bazring.toml whole run; the flow that uses it is the next issue's |
+| F3 | sleep current over 1 uA when SLEEP's high level is below VDDA | cells/bias.spice: a SLEEP input stage with a stacked long PMOS pull-up that makes sleepa/sleepb at VDDA's level, and every cell on VDDA driven from them (cells/bazring.spice) | the project's row sleep_split (sleep bench, SLEEP high at 1.08 V, VDDA at the corner's rail, ff_hot), bazring.toml whole run |
+| F4 | a window across a REFCLK gap raises VALID with a wrong code | not in this issue: the logic's REFCLK-gap repair is the next issue's (signoff/pending, refclk_gap) | pending |
+| F5 | the mirror's NMOS side copied with an input-dependent error | cells/mirror.spice: a self-biased NMOS wide-swing cascode (vcn = nd + I*Rsb), so M4/M5's drains rise with I as their Vdsat does; a weaker vcp diode so M1..M3 keep Vsd 0.2..0.3 V | block bench mirror_lin (`signoff sim signoff/bazring.toml mirror_lin --corner CORNER`): each output's INL against VIN and the saturation margins of M4, M5 and their cascodes at VIN 0.55 V; rows inl and trim in the whole run |
+| M1 | the ring alone bent 2.4 % each way at the extreme corners | cells/ring_core.spice: each stage an NMOS switch starved by an NMOS sink leg (6*I) under an always-on PMOS source leg (3*I), so both edges run at 3*I and cross the next stage at one switch point; header and footer sized against the stage's remaining bend (doc/failures.md, Ring stage linearity, attempts 1 to 4) | the ring alone on ideal leg currents: row ring_inl (ring_lin bench on the extracted core) in ring_core.toml's whole run; the whole chain: rows inl and trim in bazring.toml's whole run |
