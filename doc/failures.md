@@ -151,6 +151,19 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   `tran` belongs to the plot of that moment and is not found after it. Fix: loops run
   over `foreach` values.
 
+- **The planted sleep fault no longer applied, and would have been invisible.** Cause:
+  the patch edited the hold-pair lines of the first-cut ring_core, which the ring_stage
+  subcircuit replaced; and once the benches simulate the drawn core's extracted netlist, a
+  patch on the schematic alone no longer reaches the simulation. Fix:
+  tests/faults/sleep_holds_p0_only.patch ties off the hold gates of p1 to p6 in the
+  ring_stage instances and in layout/ring_core.py alike (LVS still matches), and its
+  [[fault]] entry rebuilds the core with `make layout`.
+- **Fixed run lengths would have cut the settling windows after extraction.** Cause: the
+  ratio, inl and wake benches ran a fixed time (0.9 us at VIN 0.15 V), about 44 periods at
+  ss_cold on the first cut. Fix: each run lasts 34 periods of the slowest ring the bench
+  expects (`fpa_min` Hz for each A of I), and the post scripts fail when fewer than the
+  29 settling periods ran.
+
 ## Mirror and sleep input (issue 6)
 
 Figures from `signoff sim signoff/bazring.toml mirror_lin --corner C` (INL of each output
