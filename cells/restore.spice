@@ -21,8 +21,4 @@ xn3  n3 n2 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 xp4  out n3 vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 xn4  out n3 vss  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 * estimated wire loads
-cw1 n1 vss 0.5f
-cw2 n2 vss 0.5f
-cw3 n3 vss 1f
-cwo out vss 5f
 .ends restore
