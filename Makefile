@@ -7,7 +7,8 @@
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt, prints the codes
 #   make test          what CI runs: both sign-off runs (the drawn ring core, then the
 #                      whole IP on its extracted core), then the open items
-#   make layout        the drawn ring core: build/gds/ring_core.gds and doc/ring_core.png
+#   make layout        the drawn cells: build/gds/ring_core.gds, doc/ring_core.png and
+#                      build/gds/restore.gds
 #   make clean         remove build/ outputs of these targets
 #
 # No target builds with -march=native. At most JOBS compiler processes.
@@ -28,7 +29,7 @@ RTL      := $(sort $(wildcard rtl/*.sv))
 .PHONY: help lint synth logic-bench cosim sim test clean layout
 
 help:
-	@sed -n '3,13p' Makefile
+	@sed -n '3,14p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -98,12 +99,13 @@ test: $(COSIM_SO) layout
 	  echo "== open items (signoff/pending)"; cat signoff/pending; \
 	  exit $$rc
 
-# --- layout of the ring core (KLayout with the kit's PCells) -----------------------
+# --- layout of the ring core and restore (KLayout with the kit's PCells) -----------
 KLAYOUT ?= klayout
 
 # always redrawn (2 s), so a patched script in a copied tree never meets a stale GDS
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ring_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/restore.py
 
 clean:
 	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR) $(BUILD)/gds
