@@ -291,3 +291,15 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   12u ng=3; cells/ring_core.spice edited to match, not committed): DRC and LVS clean,
   slot 9.36 um, phases 5.21 to 6.15 fF; with the switch also 7.2u ng=3: 5.80 to 6.75 fF
   (the devices' strips grow with W).
+
+### restore drawn (layout/restore.py)
+
+- **No DRC or LVS problem met.** The first draw passed both (`make layout && signoff run
+  signoff/ring_core.toml --only drc,lvs,pex`: restore 10 devices and 5 ports match, no
+  violation); it reuses the fixes above (0.26 x 0.36 um contact pads, the pad on the NAND2's
+  m strip, the sleepb contact under its via, 1 um ntaps). Cell 7.14 x 6.82 um.
+- **Estimated wire loads in cells/restore.spice.** Cause: cw1..cw3 and cwo (7 fF in all,
+  5 fF of it on out) stood for wiring not yet drawn; LVS refuses ideal capacitors. Fix:
+  removed; the extracted netlist (build/signoff/ring_core/netlists/restore.spice) holds
+  4.3 fF of wiring in all, 0.65 fF of it on out; the logic's input stays in the benches
+  (cring ring 0 20f).
