@@ -22,6 +22,9 @@ vsleep sleep 0 pwl(0 {vddd} 40n {vddd} 40.1n 0)
 vtest test 0 dc 0
 xdut vin ibias refclk sleep test
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 valid ring tout vdda vddd 0 bazring
+* the logic's clock input and its wire from restore (estimate): the d_cosim model of the
+* logic adds no capacitance, and restore is now simulated from its extracted layout
+cring ring 0 20f
 * TOUT's pad load (specification: the brief)
 ctout tout 0 10p
 * Integration: trapezoidal with steps of at most 100 ps and reltol 1e-3 (1.6 times

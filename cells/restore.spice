@@ -4,7 +4,8 @@
 * The first stage is the dummy copied on p0..p5 in ring_core (same devices, same order):
 * keep the two in step. Small first stage: its input edge is the slow, starved phase, so
 * its crowbar current is what the restore costs; later stages see fast edges.
-* Load: the logic's input, estimate 20 fF, on out. Wire loads are estimates until drawn.
+* Load: the logic's input, about 20 fF, on out; the benches put it there. Drawn by
+* layout/restore.py; the benches simulate its extracted netlist.
 .subckt restore in out sleepb vdda vss
 * stage 1, NAND2: minimum 0.3u/0.13u devices (crowbar on the slow input edge; input C = dummy)
 xpa  n1 in     vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
@@ -20,5 +21,4 @@ xn3  n3 n2 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 * stage 4: taper x2 into ~20 fF + wire: edges ~50 ps
 xp4  out n3 vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 xn4  out n3 vss  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-* estimated wire loads
 .ends restore
