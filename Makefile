@@ -89,13 +89,16 @@ sim: $(COSIM_SO)
 
 # test: every check of both configurations. ring_core.toml signs off the drawn ring
 # core (DRC, LVS, extraction, the ring alone); bazring.toml every row of the
-# specification, with the benches on the extracted core. The last line of each run is
-# its verdict (only SIGNOFF PASS is signed off); both run, and a failing one fails the
-# target. Then the list of open items.
+# specification, with the benches on the extracted core. The two run side by side (the
+# ring core's run is short and its output is printed after the other's); the last line
+# of each run is its verdict (only SIGNOFF PASS is signed off), and a failing one fails
+# the target. Then the list of open items.
 test: $(COSIM_SO) layout
-	@rc=0; \
-	  $(SIGNOFF) run signoff/ring_core.toml || rc=1; \
+	@rc=0; mkdir -p $(BUILD); \
+	  $(SIGNOFF) run signoff/ring_core.toml > $(BUILD)/ring_core_run.log 2>&1 & pid=$$!; \
 	  $(SIGNOFF) run signoff/bazring.toml || rc=1; \
+	  wait $$pid || rc=1; \
+	  echo "== signoff run signoff/ring_core.toml"; cat $(BUILD)/ring_core_run.log; \
 	  echo "== open items (signoff/pending)"; cat signoff/pending; \
 	  exit $$rc
 
