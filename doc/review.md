@@ -18,7 +18,7 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R8 | TEST toggling cuts TOUT periods; TOUT stuck high in sleep | rtl/testdiv.sv: TEST takes effect at count[5:0] wrap; SLEEP clears TOUT asynchronously; benches/post/trim.py never uses the first period after TEST rises or VIN steps | logic bench cases test_toggle_* and sleep_while_tout_high (`make logic-bench`, row logic); row trim |
 | R9 | logic undefined at power-up | rtl/reset_sync.sv (SLEEP resets both domains asynchronously, released synchronously), rtl/window.sv (self-correcting window counter, VALID only after a full window since reset) | logic bench cases from random start state, seeds 1 to 5 and 101 to 112 (row logic) |
 | R10 | d_cosim benches overrun the run budget | span taken from the ratio bench; trim the one d_cosim row bench; convert at tt only; each bench's run time in the README | rows span (ratio bench), trim; CI wall time in the README |
-| 2nd review, case 1 | holding only p0 in sleep leaves the ring with three edges | cells/ring_core.spice: every phase held in sleep through matched switches (p0, p2, p4, p6 low; p1, p3, p5 high) | the project's rows sleep_edges (sleep_state bench) and wake_mode (wake bench) at every corner, and the planted fault tests/faults/sleep_holds_p0_only.patch, which sleep_edges catches; the whole run; doc/design_review.rst |
+| 2nd review, case 1 | holding only p0 in sleep leaves the ring with three edges | cells/ring_core.spice: every phase held in sleep through the hold pair of its ring_stage (p0, p2, p4, p6 low; p1, p3, p5 high), drawn alike in layout/ring_core.py | the project's rows sleep_edges (sleep_state bench) and wake_mode (wake bench) at every corner on the extracted core, and the planted fault tests/faults/sleep_holds_p0_only.patch (schematic and layout script alike, rebuilt by `make layout`), which sleep_edges catches; bazring.toml's whole run; doc/design_review.rst |
 
 Findings of the review of the first cut (F1 to F5, M1), each with where its fix lives and
 the run that covers it. "The two whole runs" are `signoff run signoff/ring_core.toml` and
