@@ -4,9 +4,10 @@
 #   make synth         Yosys generic synthesis of bazring_logic: cells, latches
 #   make logic-bench   Verilator bench of the logic; last line "failures = N"
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
-#   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt, prints the codes
-#   make test          what CI runs: both sign-off runs (the drawn ring core, then the
-#                      whole IP on its extracted core), then the open items
+#   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt on the drawn
+#                      core, prints the codes
+#   make test          what CI runs: both sign-off runs side by side (the drawn ring
+#                      core, and the whole IP on its extracted core), then the open items
 #   make layout        the drawn cells: build/gds/ring_core.gds, doc/ring_core.png and
 #                      build/gds/restore.gds
 #   make clean         remove build/ outputs of these targets
@@ -70,7 +71,7 @@ logic-bench: $(LOGIC_BIN)
 COSIM_DIR := $(BUILD)/cosim
 COSIM_SO  := $(COSIM_DIR)/bazring_logic.so
 
-cosim: $(COSIM_SO)
+cosim: $(COSIM_SO) layout
 
 $(COSIM_SO): $(RTL) sim/bazring_cosim.sv
 	@rm -rf $(COSIM_DIR)/work && mkdir -p $(COSIM_DIR)/work
@@ -84,7 +85,7 @@ $(COSIM_SO): $(RTL) sim/bazring_cosim.sv
 
 # --- the chain through signoff ----------------------------------------------
 # sim: the convert bench at tt, one run for each VIN of the row converts.
-sim: $(COSIM_SO)
+sim: $(COSIM_SO) layout
 	$(SIGNOFF) sim signoff/bazring.toml convert --corner tt
 
 # test: every check of both configurations. ring_core.toml signs off the drawn ring

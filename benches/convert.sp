@@ -6,7 +6,7 @@
 * between the two REFCLK edges that bound the window and prints code_err_counts
 * (the difference) and code.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* Run time at tt: about 2.2, 3.1 and 4.3 min at VIN 0.15, 0.35 and 0.55 V, from the whole sign-off run (eight runs at a time).
+* Run time at tt: 4.0 to 6.8 min a run (VIN 0.15 to 0.55 V), from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 .param vin=0.35

@@ -6,7 +6,7 @@
 * Run length in periods: each input's run lasts NPER periods of the slowest ring this
 * bench expects (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm, below every corner);
 * post/inl.py fails when fewer than the settling windows ran.
-* Run time at tt: about 7 min (nine transients), from the whole sign-off run (eight runs at a time).
+* Run time: 8.9 to 10.1 min a corner (nine transients), from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

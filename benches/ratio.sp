@@ -8,7 +8,8 @@
 * sample); post/ratio.py fails when fewer than the settling windows ran.
 * Also prints, for the mismatch samples: span_counts and the op-amp's offset
 * (opamp_vos_mv: VS - VD at VIN 0.15 V, averaged over the settled part of that run).
-* Run time at tt: about 2.2 min (each of the 30 mismatch samples the same), from the whole sign-off run (eight runs at a time).
+* Run time: 2.3 to 3.7 min a run (39 runs: three corners, 30 samples, six ring_fmax points),
+* from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}

@@ -8,7 +8,8 @@
 * Run length in periods: each run lasts NPER periods of the slowest ring this bench
 * expects (FPA_MIN Hz for each A of I); post/ring_lin.py fails when fewer than the
 * settling windows ran (29 periods: 4 skipped, two windows of 12). Steps of at most 20 ps,
-* trapezoidal (gear damps the ring). Run time at tt: about 5 min (nine transients).
+* trapezoidal (gear damps the ring). Run time: about 11 min a corner on the
+* extracted core (signoff run signoff/ring_core.toml in the fresh-clone CI run, three corners side by side).
 * FPA_MIN: the slowest ring seen is 11.0e12 Hz/A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12;
 * legs at 3*I, schematic with the drawn core's wiring); 8e12 leaves 34 * 11.0/8 = 47 periods
 * there, and 29 if extraction slows the ring by 38 %. Steps: at the fastest point (ff, 1.08 V,

@@ -7,7 +7,7 @@
 * the three sleeps (neighbouring phases that agree, p6 and p0 too): the held
 * state p0..p6 = 0101010 has exactly one.
 * Integration: trapezoidal, steps of at most 100 ps (levels only are read).
-* Run time at tt: about 45 s, from the whole sign-off run (eight runs at a time).
+* Run time: 1.3 to 1.6 min a corner, from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

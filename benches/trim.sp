@@ -11,8 +11,8 @@
 * count wraps and TOUT rises 32 ring cycles later, so the third rise comes up to
 * 3.5 TOUT periods after the step; at 0.2 V and ff_hot a period is 1.05 us.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* Run time: about 6 min at tt and at ff_hot (signoff sim signoff/bazring.toml trim
-* --corner CORNER, one run alone).
+* Run time: 9.2 to 10.6 min a corner on the extracted core, from the fresh-clone CI run
+* (make test: both sign-off runs side by side).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 vdda vdda 0 {vdd}

@@ -10,7 +10,7 @@
 * each watched for 700 ns. The final value is the kicked awake ring's frequency at
 * the same input (a second transient, kicked as every ring run is [R7]).
 * post/wake.py prints wake_ns (worst of the twelve wakes) and mode_err_pct.
-* Run time at tt: about 6.2 min, from the whole sign-off run (eight runs at a time).
+* Run time: 9.5 to 10.0 min a corner, from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

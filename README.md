@@ -52,58 +52,93 @@ dummy load, and a tied slot; well and substrate ties around.
 
 Every figure below is from one run: `.ci/run` on a fresh clone
 (`d=$(mktemp -d); git clone . "$d"; cd "$d"; CI=true bash .ci/run`), whose test
-command `make test` runs the whole sign-off, `signoff run signoff/bazring.toml`, at
-the three corners of the specification (tt: 1.2 V, 27 C; ss_cold: ss,
-1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C), on the schematics with estimated wire
-loads (no block is drawn yet). One row at one corner comes from
-`signoff sim signoff/bazring.toml BENCH --corner CORNER`. Open rows and unbuilt
-parts stand in `signoff/pending` with their reasons; the verdict of the run is
-SIGNOFF OPEN.
+command `make test` draws the ring core and restore (`make layout`) and runs both
+sign-off runs side by side: `signoff run signoff/ring_core.toml` (the drawn cells:
+DRC, LVS, extraction and the ring alone) and `signoff run signoff/bazring.toml` (every
+row of the specification), at the three corners of the specification (tt: 1.2 V,
+27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In that run the ring
+core and restore are simulated from their extracted layouts (Magic, capacitance
+only) in every bench that holds them; the divider, bias, op-amp, V-to-I, mirror and
+TOUT driver are not drawn and are simulated from their schematics, which is why
+signoff writes "met on the schematic" beside the rows of the whole IP. One row at one
+corner comes from `signoff sim signoff/bazring.toml BENCH --corner CORNER`. Open rows
+and unbuilt parts stand in `signoff/pending` with their reasons. Verdicts:
+ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF OPEN (the model and the logic's
+flow, the next issue's, are all that is open).
 
-| row | limit | value at tt | worst (corner) | status | bench |
-|---|---|---|---|---|---|
-| divider_r | >= 1 Mohm | 1.92 | 1.20 (ff_hot) | met | divider |
-| follower_headroom | >= 0.1 V | 0.431 | 0.271 (ss_cold) | met | vtoi |
-| vtoi_pm | >= 60 deg | 93.2 | 82.6 (ff_hot) | met | vtoi |
-| ratio | >= 3 x | 4.02 | 3.18 (ss_cold) | met | ratio |
-| ratio_mismatch (30 samples, tt) | >= 3 x | | 3.75 (sample 19) | met | ratio |
-| inl | <= 0.5 % | 0.671 | 2.68 (ff_hot) | missed: pending | inl |
-| monotonic | >= 1 % | 94.8 | 83.6 (ff_hot) | met | inl |
-| span | >= 250 counts | 338 | 250.2 (ss_cold) | met | ratio |
-| power (tt) | <= 1.0 mW | 0.201 | | met | power |
-| sleep (ff_hot) | <= 1 uA | | 0.295 (ff_hot) | met | sleep |
-| wake | <= 500 ns | 134 | 215 (ss_cold) | met | wake |
-| trim | <= 2 % | 0.359 | 2.62 (ff_hot); 2.41 at ss_cold | missed: pending | trim |
-| model_match, sndr (sndr_42, noise stretch) | <= 1.5 %, >= 38 dB | | | not built: pending | model (later issue) |
-| logic (tt) | 0 failures | 0 | | met | logic (`make logic-bench`) |
-| flow_setup, flow_hold, flow_drc; goal logic_clock_margin_ns | >= 0 ns, 0 | | | not built: pending | flow (later issue) |
-| ring_fmax_ff (stretch, measured) | | | 199.6 MHz (ff_hot) | measured | ratio |
-| converts (project, tt) | <= 1 count | 0 at VIN 0.15, 0.35, 0.55 V (codes 112, 282, 447) | | met | convert |
-| wake_mode (project) | <= 0.5 % | 0.005 | 0.025 (ss_cold) | met | wake |
-| sleep_edges (project) | <= 1 edge | 1 | 1 | met | sleep_state |
-| cosim_code (project, tt) | 599..601 counts | 600 | | met | cosim |
+The drawn cells (ring_core.toml): DRC 0 errors and LVS match for ring_core
+(87.6 x 22.4 um, 1958 um2, 77 devices) and restore (7.1 x 6.8 um); extracted wiring
+5.0 to 5.8 fF on each phase and 21 to 23 fF on each bias line
+(`python3 layout/wire_caps.py` on that run's netlist). The planted layout fault
+tests/faults/replicas_on_vdda.patch (the replicas' sources on vdda and vss, the R2
+failure drawn) is caught by LVS (faults: passed).
 
-The planted fault tests/faults/sleep_holds_p0_only.patch (the plan's sleep state,
-p0 alone held) is caught by sleep_edges (faults check: passed).
+| row | judged on | limit | tt | ss_cold | ff_hot | status | bench |
+|---|---|---|---|---|---|---|---|
+| divider_r | schematic | >= 1 Mohm | 1.92 | 2.79 | 1.20 | met | divider |
+| follower_headroom | schematic | >= 0.1 V | 0.431 | 0.271 | 0.584 | met | vtoi |
+| vtoi_pm | schematic | >= 60 deg | 93.2 | 101.6 | 82.6 | met | vtoi |
+| ratio | extracted ring | >= 3 x | 3.555 | 3.541 | 3.552 | met | ratio |
+| ratio_mismatch (30 samples, tt) | extracted ring | >= 3 x | worst 3.312 (sample 25); 3.312 to 3.841 | | | met | ratio |
+| inl | extracted ring | <= 0.5 % | 0.236 | 0.227 | 0.266 | met | inl |
+| monotonic | extracted ring | >= 1 % | 98.6 | 98.6 | 98.5 | met | inl |
+| span | extracted ring | >= 250 counts | 371.2 | 363.9 | 357.2 | met | ratio |
+| power (tt) | extracted ring | <= 1.0 mW | 0.390 | | | met | power |
+| sleep (ff_hot) | extracted ring | <= 1 uA | | | 0.320 | met | sleep |
+| wake | extracted ring | <= 500 ns | 135.9 | 210.9 | 135.1 | met | wake |
+| trim | extracted ring | <= 2 % | 0.286 | 0.535 | 0.225 | met | trim |
+| model_match, sndr (sndr_42, noise stretch) | | <= 1.5 %, >= 38 dB | | | | not built: pending | model (next issue) |
+| logic (tt) | RTL | 0 failures | 0 | | | met | logic (`make logic-bench`) |
+| flow_setup, flow_hold, flow_drc; goal logic_clock_margin_ns | | >= 0 ns, 0 | | | | not built: pending | flow (next issue) |
+| ring_fmax_ff (stretch, measured) | extracted ring | | | | 248.6 MHz | measured | ratio |
+| ring_inl (ring_core.toml) | extracted ring and restore | <= 0.25 % | 0.222 | 0.185 | 0.186 | met | ring_lin |
+| ring_fmax (project, measured) | extracted ring | | 281.8 (27 C), 280.9 (-40 C) | 254.8, 253.6 | 312.1, 313.0 | measured: 313.0 MHz (ff, 1.08 V, -40 C) | ratio at 1.08 V |
+| sleep_split (project, ff_hot) | extracted ring | <= 1 uA | | | 0.341 | met | sleep (SLEEP high at 1.08 V) |
+| mirror_ibn_inl (project) | extracted replicas | <= 0.1 % | 0.011 | 0.058 | 0.085 | met | mirror_lin |
+| mirror_ibp_inl (project) | extracted replicas | <= 0.1 % | 0.024 | 0.075 | 0.029 | met | mirror_lin |
+| mirror_m4_sat, mirror_m5_sat (project, ss_cold) | extracted replicas | >= 0 V | | 0.028, 0.022 | | met | mirror_lin |
+| converts (project, tt) | extracted ring | <= 1 count | 0 at VIN 0.15, 0.35, 0.55 V (codes 146, 331, 513) | | | met | convert |
+| wake_mode (project) | extracted ring | <= 0.5 % | 0.013 | 0.037 | 0.025 | met | wake |
+| sleep_edges (project) | extracted ring | <= 1 edge | 1 | 1 | 1 | met | sleep_state |
+| cosim_code (project, tt) | logic model | 599..601 counts | 600 | | | met | cosim |
 
-Run times, from the same run with eight simulations at a time (each deck's header
-says its own): ratio 2.2 min a run (33 runs: three corners and 30 samples), inl
-7 min, wake 6.2 min, trim 6 min, convert 2.2 to 4.3 min, sleep_state, sleep and
-power under a minute, divider, vtoi, cosim and logic seconds. On a fresh clone with
-8 cores, `.ci/run` took 1190 s (20 minutes), the sign-off run most of it; `.ci/run`
-prints its wall time at the end.
+The ring alone on ideal leg currents (ring_lin, ring_core.toml, same run): 72.6 to
+258.8 MHz at tt (ratio 3.57, span 372 counts, residual at VIN 0.35 V +0.16 % of span,
+compressive), 77.9 to 277.3 MHz at ss_cold (3.56, 399, +0.11 %), 64.3 to 227.9 MHz at
+ff_hot (3.54, 327, -0.14 %, expansive).
+
+Mismatch (30 samples at tt, the ratio bench, same run): ratio 3.312 to 3.841; span
+356.9 to 381.5 counts; the op-amp's offset (VS - VD at VIN 0.15 V) sigma 2.3 mV, at
+most 7.0 mV. The worst sample, 25: ratio 3.312, span 379.7 counts, op-amp offset
++4.0 mV, 82.1 to 271.9 MHz. Its ratio falls further than the typical ring's because a
+stage falls at the difference of its sink and source leg currents (6 I - 3 I), which
+doubles the weight of their mismatch.
+
+The planted fault tests/faults/sleep_holds_p0_only.patch (the plan's sleep state, p0
+alone held, in the schematic and the drawn core alike) is caught by sleep_edges
+(faults: passed).
+
+Run times, from the same run (each deck's header says its own): ratio 2.3 to 3.7 min
+a run (39 runs: three corners, 30 samples and six ring_fmax points), inl 8.9 to
+10.1 min a corner, wake 9.5 to 10.0, trim 9.2 to 10.6, convert 4.0 to 6.8, ring_lin
+about 11 (ring_core.toml), sleep_state, sleep and power 0.7 to 1.6 min, divider, vtoi,
+mirror_lin, cosim and logic seconds. On a fresh clone with 8 cores, `make test` took
+2052 s (34 minutes) and `.ci/run` 34.4 minutes all told; `.ci/run` prints the wall
+time of its test command at the end.
 
 ## Set-up and use
 
 Two commands do everything on a fresh machine of this project's kind (IHP SG13G2 in
-$PDK_ROOT, ngspice 45, Verilator, Yosys and `signoff` on PATH):
+$PDK_ROOT, ngspice 45, Verilator, Yosys, KLayout, Magic, netgen and `signoff` on PATH):
 
-- `make sim`: the main job. Builds the d_cosim model of the logic and converts VIN
-  0.15, 0.35 and 0.55 V at the typical corner, printing each code (about 112, 282 and
-  447: the ring counts in one 2 us window).
-- `make test`: what CI runs (`.ci/run` installs what it needs, then calls it): the
-  whole sign-off run, `signoff run signoff/bazring.toml`, then the list of open items
-  `signoff/pending`.
+- `make sim`: the main job. Builds the d_cosim model of the logic, draws the ring core
+  and restore, and converts VIN 0.15, 0.35 and 0.55 V at the typical corner on the
+  extracted core, printing each code (146, 331 and 513 in the run above: the ring
+  counts in one 2 us window).
+- `make test`: what CI runs (`.ci/run` installs what it needs, then calls it): draws
+  the ring core and restore (`make layout`), runs both sign-off runs,
+  `signoff run signoff/ring_core.toml` and `signoff run signoff/bazring.toml`, then
+  prints the list of open items `signoff/pending`.
 
 The project needs the sign-off command `signoff` (see `signoff help`): it judges every
 row of the specification from the benches, at every corner and over mismatch. The last
