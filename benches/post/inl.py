@@ -8,13 +8,9 @@ VIN = [0.15 + 0.05 * k for k in range(9)]
 
 def body():
     f = [waves.ring_frequency(f"ring_{x:.2f}") for x in VIN]
-    n = len(VIN)
-    mx, my = sum(VIN) / n, sum(f) / n
-    slope = sum((x - mx) * (y - my) for x, y in zip(VIN, f)) / sum((x - mx) ** 2 for x in VIN)
-    span = slope * (VIN[-1] - VIN[0])
-    inl = max(abs(y - (my + slope * (x - mx))) for x, y in zip(VIN, f)) / abs(span) * 100
+    inl = max(abs(r) for r in waves.line_residuals(VIN, f))
     rises = [b - a for a, b in zip(f, f[1:])]
-    mean_rise = (f[-1] - f[0]) / (n - 1)
+    mean_rise = (f[-1] - f[0]) / (len(VIN) - 1)
     for x, y in zip(VIN, f):
         print(f"f_{x * 1000:.0f}mv_mhz = {y / 1e6:.6g}")
     waves.say("inl_pct", inl)

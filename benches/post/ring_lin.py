@@ -10,11 +10,7 @@ WINDOW_S = 2e-6
 
 def body():
     f = [waves.ring_frequency(f"ring_{x:.2f}") for x in VIN]
-    n = len(VIN)
-    mx, my = sum(VIN) / n, sum(f) / n
-    slope = sum((x - mx) * (y - my) for x, y in zip(VIN, f)) / sum((x - mx) ** 2 for x in VIN)
-    span = slope * (VIN[-1] - VIN[0])
-    res = [(y - (my + slope * (x - mx))) / span * 100 for x, y in zip(VIN, f)]
+    res = waves.line_residuals(VIN, f)
     for x, y, r in zip(VIN, f, res):
         print(f"f_{x * 1000:.0f}mv_mhz = {y / 1e6:.6g}")
         print(f"res_{x * 1000:.0f}mv_pct = {r:.4g}")

@@ -83,6 +83,16 @@ def ring_frequency(name, node="v(ring)"):
     return settled_frequency(edges, name)
 
 
+def line_residuals(x, y):
+    """Residuals of y against its least-squares line over x, in % of the line's span
+    (from x[0] to x[-1]): the INL of a transfer curve."""
+    n = len(x)
+    mx, my = sum(x) / n, sum(y) / n
+    slope = sum((a - mx) * (b - my) for a, b in zip(x, y)) / sum((a - mx) ** 2 for a in x)
+    span = slope * (x[-1] - x[0])
+    return [(b - (my + slope * (a - mx))) / abs(span) * 100 for a, b in zip(x, y)]
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
