@@ -14,7 +14,10 @@
 # vdda / vss rails (Metal1) with the well and substrate ties; sleepb is a Metal2 line.
 # Ports labelled in the top cell: in, out, vdda, vss (Metal1), sleepb (Metal2).
 import os
+import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # --- device sizes: the one table to edit (cells/restore.spice) ---------------------------
 # name: (kind, w, l, ng)
@@ -35,26 +38,7 @@ for k, (kind, w, l, ng) in SIZES.items():   # IHP PCell trap: fingers >= 0.3 um,
     assert fw >= 300 and fw % 10 == 0, f"{k}: finger width {fw} nm"
 assert SIZES["p4"][3] == 2 and SIZES["n4"][3] == 1, "stage 4 is drawn as 2-finger P over 1-finger N"
 
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-L = {n: ly.layer(a, b) for n, (a, b) in {
-    "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "nw": (31, 0),
-    "m1t": (8, 25), "m2t": (10, 25)}.items()}
-
-_pc = {}
-def pcell(name, **p):
-    key = (name, tuple(sorted(p.items())))
-    if key not in _pc:   # one PCell variant at a time
-        _pc[key] = ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else str(v)) for k, v in p.items()})
-    return _pc[key]
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-def via(cell, x, y):   # Metal1 to Metal2
-    c = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
-    cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, y)))
+from sg13 import L, box, ly, pcell, via   # layout, layer map and drawing helpers
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""

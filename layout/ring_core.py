@@ -22,7 +22,10 @@
 # footer strips grow along the row with ng and across it with w/ng.
 import math
 import os
+import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # --- device sizes: the one table to edit (cells/ring_core.spice) -------------------------
 # name: (kind, w, l, ng). The drawing follows w and ng: a device is w/ng tall per finger and
@@ -56,32 +59,7 @@ for k, (kind, w, l, ng) in SIZES.items():   # IHP PCell trap: fingers >= 0.3 um,
     fw = round(float(w[:-1]) / ng * 1000)
     assert fw >= 300 and fw % 10 == 0, f"{k}: finger width {fw} nm"
 
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-L = {n: ly.layer(a, b) for n, (a, b) in {
-    "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-    "m4": (50, 0), "m5": (67, 0), "m5t": (67, 25), "nw": (31, 0), "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25), "m4t": (50, 25)}.items()}
-
-_pc = {}
-def pcell(name, **p):
-    key = (name, tuple(sorted(p.items())))
-    if key not in _pc:   # one PCell variant at a time
-        _pc[key] = ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else str(v)) for k, v in p.items()})
-    return _pc[key]
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-def via(cell, x, y, b="Metal1", t="Metal2", m2dy=0.0):
-    c = pcell("via_stack", b_layer=b, t_layer=t, vn_columns=1, vn_rows=1)
-    cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, y)))
-    if b == "Metal1" and t == "Metal3":       # the Metal2 landing alone: M2.d 0.144 um2
-        box(cell, "m2", x - 0.15, y + m2dy - 0.24, x + 0.15, y + m2dy + 0.24)
-    if b == "Metal2" and t in ("Metal4", "Metal5"):   # the Metal3 (Metal4) landings alone
-        box(cell, "m3", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
-    if b == "Metal2" and t == "Metal5":
-        box(cell, "m4", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
+from sg13 import L, box, ly, pcell, via   # layout, layer map and drawing helpers
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
