@@ -107,6 +107,12 @@ The ring alone on ideal leg currents (ring_lin, ring_core.toml, same run): 72.6 
 compressive), 77.9 to 277.3 MHz at ss_cold (3.56, 399, +0.11 %), 64.3 to 227.9 MHz at
 ff_hot (3.54, 327, -0.14 %, expansive).
 
+Off the lock's corners, the whole chain's INL at the low rail on the extracted core
+(`signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40`, and
+`--corner tt --at vdd=1.08`, run after the CI run on the same commit's design): 0.406 % at
+ff, 1.08 V, -40 C and 0.383 % at tt, 1.08 V; within the 0.5 % limit, over the 0.35 % design
+target, so it stands in signoff/pending (inl_low_rail).
+
 Mismatch (30 samples at tt, the ratio bench, same run): ratio 3.312 to 3.841; span
 356.9 to 381.5 counts; the op-amp's offset (VS - VD at VIN 0.15 V) sigma 2.3 mV, at
 most 7.0 mV. The worst sample, 25: ratio 3.312, span 379.7 counts, op-amp offset

@@ -122,6 +122,15 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   18.0 / 20.3 ns (ff_hot / tt / ss_cold); ibn 319..324 fF, 8.4..13.2 ns. Still open: tt and
   ff at 1.08 V keep the largest bend (+0.15, +0.20 mid, compressive); the header cannot
   follow both the rail and the temperature.
+- **The whole chain bends more at the low rail, off the lock's corners.** On the extracted
+  core, `signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40`
+  gives 0.406 % and `--corner tt --at vdd=1.08` 0.383 %, against 0.24..0.27 % at the three
+  lock corners (fresh-clone CI run): within the 0.5 % limit, over the 0.35 % design target.
+  Cause: as attempt 3 found, the stage's compressive bend grows as the rail falls while the
+  header drop set against it follows neither process nor temperature. Not fixed (pending,
+  inl_low_rail): the next attempt is a wider switch (7.2u to 9.6u took the 3-point bend at
+  ff, 1.08 V, -40 C from +0.28 to +0.13 %, and span at tt from 364 to 318 counts), with the
+  core redrawn.
 - **Ring sleep current and supply current over their budgets.** ring_wake at ff_hot:
   ring_core draws 0.27 uA in sleep (budget 0.2 uA; mirror 0.06, restore 0.03); ring_path
   at tt, VIN 0.35 V: ring 157 uA (budget ~150 uA; restore 7.5 uA, whole ring path INL
