@@ -43,9 +43,10 @@ xi1a si sleep vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 m=1
 xi1b sn sleep si   vdda sg13_lv_pmos w=0.3u l=1u ng=1 m=1
 * restoring inverters on vdda, both inputs at full VDDA levels, so each draws only the
 * leakage of its off device. l = 0.2 um (not 0.13) cuts that leakage (short-channel
-* roll-off) at little cost in speed. sleepa drives the ring's header (10u), the hold pairs
-* and the NMOS sleep switches (~40 fF in all); sleepb the footer, restore's NAND, the dummy
-* loads and the switches (~40 fF): W 1u (PMOS) / 0.5u (NMOS) switch them in ~1 ns
+* roll-off) at little cost in speed. sleepa drives the ring's header (26u/0.13u), the hold
+* pairs and the NMOS sleep switches (estimate ~90 fF); sleepb the footer (10.4u), restore's
+* NAND, the dummy loads and the switches (~70 fF): W 1u (PMOS) / 0.5u (NMOS) switch them in
+* 1..2 ns, small against the 500 ns wake (row wake: 211 ns worst, fresh-clone CI run)
 xi2p sleepa sn vdda vdda sg13_lv_pmos w=1u l=0.2u ng=1 m=1
 xi2n sleepa sn vss  vss  sg13_lv_nmos w=0.5u l=0.2u ng=1 m=1
 xi3p sleepb sleepa vdda vdda sg13_lv_pmos w=1u l=0.2u ng=1 m=1
