@@ -7,8 +7,8 @@
 *   ib    10 uA sunk by the bias block while awake (none in sleep); the PMOS diode mb here
 *         sets its voltage (vcp, the PMOS cascode bias), 0.35 V above vss at ss_cold
 * K = 2 (unit: PMOS 2u/0.5u; input 5 units, ibn 10, NMOS-diode copy 5, ibp sink 2x the diode):
-* ring_core's replicas are two legs each, so each leg carries I, and each bias line charges
-* with 2*I at wake: C*Vsg/(2*I) [R2, R6].
+* ring_core's replicas are fractions of a leg (2/3 of a source leg, 1/3 of a sink leg), so its
+* legs carry 3*I and 6*I; each bias line charges with 2*I at wake: C*Vsg/(2*I) [R2, R6].
 * Sleep: vcp to vdda (all PMOS cascodes off, so no current through iin), vcn and the NMOS
 * mirror gate nd to vss (NMOS side off). sleep and sleepb come at VDDA's level from the bias
 * cell [F3]. At wake vcn and nd charge from the M3 copy (I), vcp from ib.
@@ -22,7 +22,7 @@ xm1   x1 iin vdda vdda sg13_lv_pmos w=10u l=0.5u ng=5 m=1
 * input cascode: 5 units of 2.4u/0.3u (low Vov; with mb, M1 Vsd 0.2..0.3 V); short so the vcp line
 * (all PMOS cascode gates, ~0.15 pF) charges from the 10 uA of ib in ~10 ns at wake
 xm1c iin ib  x1   vdda sg13_lv_pmos w=12u l=0.3u ng=5 m=1
-* ibn output: 10 units (K = 2: two legs' current into the 2-leg NMOS replica) and its cascode (2.4u/0.3u a unit)
+* ibn output: 10 units (K = 2: 2*I into ring_core's NMOS replica) and its cascode (2.4u/0.3u a unit)
 xm2   x2 iin vdda vdda sg13_lv_pmos w=20u l=0.5u ng=10 m=1
 xm2c ibn ib  x2   vdda sg13_lv_pmos w=24u l=0.3u ng=10 m=1
 * copy into the NMOS self-biased cascode diode (vcn, through rsb to nd): 5 units (1:1, saves
@@ -42,7 +42,7 @@ xm3c vcn ib  x3   vdda sg13_lv_pmos w=12u l=0.3u ng=5 m=1
 * M5's Vdsat over what ibp (0.40 V at ss_cold, VIN 0.55 V) leaves to M5 and M5c.
 xm4c  nd vcn  y4 vss sg13_lv_nmos w=16u l=0.5u ng=4 m=1
 xm4   y4 nd  vss vss sg13_lv_nmos w=4u  l=2u   ng=4 m=1
-* M5/M5c: twice M4/M4c (8 fingers of the same finger), sinks 2*I from the 2-leg PMOS replica
+* M5/M5c: twice M4/M4c (8 fingers of the same finger), sinks 2*I from ring_core's PMOS replica
 xm5c ibp vcn  y5 vss sg13_lv_nmos w=32u l=0.5u ng=8 m=1
 xm5   y5 nd  vss vss sg13_lv_nmos w=8u  l=2u   ng=8 m=1
 * rsb: rppd 1u x 21u, ~5.5 kohm: y = Vgs(M4) - Vgs(M4c) + I*rsb. Swept 2..8 kohm (ideal R,
