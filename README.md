@@ -129,8 +129,10 @@ a run (39 runs: three corners, 30 samples and six ring_fmax points), inl 8.9 to
 10.1 min a corner, wake 9.5 to 10.0, trim 9.2 to 10.6, convert 4.0 to 6.8, ring_lin
 about 11 (ring_core.toml), sleep_state, sleep and power 0.7 to 1.6 min, divider, vtoi,
 mirror_lin, cosim and logic seconds. On a fresh clone with 8 cores, `make test` took
-2052 s (34 minutes) and `.ci/run` 34.4 minutes all told; `.ci/run` prints the wall
-time of its test command at the end.
+2052 s (34 minutes) and `.ci/run` 34.4 minutes all told; a second fresh-clone run, on
+the commit that added the low-rail figures below (documents and comments aside, the
+same design), gave every figure of both runs' tables unchanged in 2006 s. `.ci/run`
+prints the wall time of its test command at the end.
 
 ## Set-up and use
 
