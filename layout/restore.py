@@ -38,7 +38,7 @@ for k, (kind, w, l, ng) in SIZES.items():   # IHP PCell trap: fingers >= 0.3 um,
     assert fw >= 300 and fw % 10 == 0, f"{k}: finger width {fw} nm"
 assert SIZES["p4"][3] == 2 and SIZES["n4"][3] == 1, "stage 4 is drawn as 2-finger P over 1-finger N"
 
-from sg13 import L, box, ly, pcell, via   # layout, layer map and drawing helpers
+from sg13 import L, box, gate_pad, ly, pcell, via   # layout, layer map and drawing helpers
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
@@ -58,15 +58,6 @@ class Dev:
         ab = a.transformed(t)
         self.x0, self.x1, self.y0, self.y1, self.w = ab.left, ab.right, ab.bottom, ab.top, ab.width()
         self.L, self.R, self.g = self.strips[0], self.strips[-1], self.gates[0]
-
-def gate_pad(cell, gate, yc, xc=None):
-    """Poly from the gate end to a contact at (xc, yc), with its Metal1 pad (0.26 x 0.36)."""
-    xc = gate.center().x if xc is None else xc
-    ye = gate.top if yc > gate.top else gate.bottom
-    box(cell, "poly", gate.left, ye, gate.right, yc)
-    box(cell, "poly", min(gate.left, xc - 0.15), yc - 0.15, max(gate.right, xc + 0.15), yc + 0.15)
-    box(cell, "cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-    box(cell, "m1", xc - 0.13, yc - 0.18, xc + 0.13, yc + 0.18)   # M1.d: 0.09 um2
 
 def vbar(cell, s, y0, y1):   # a strip's x range on Metal1, from y0 to y1
     box(cell, "m1", s.left, y0, s.right, y1)

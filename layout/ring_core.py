@@ -59,7 +59,7 @@ for k, (kind, w, l, ng) in SIZES.items():   # IHP PCell trap: fingers >= 0.3 um,
     fw = round(float(w[:-1]) / ng * 1000)
     assert fw >= 300 and fw % 10 == 0, f"{k}: finger width {fw} nm"
 
-from sg13 import L, box, ly, pcell, via   # layout, layer map and drawing helpers
+from sg13 import L, box, gate_pad, ly, pcell, via   # layout, layer map and drawing helpers
 
 class Dev:
     """A placed PCell: strips (Metal1 x ranges), gates (poly x ranges), active y0..y1."""
@@ -91,16 +91,6 @@ class Dev:
         self.R = self.strips[-1]
         self.g = self.gates[0]
         self.gx = self.g.center().x
-
-def gate_pad(cell, gate, yc, xc=None):
-    """Poly from the gate end to a contact at (xc, yc), with its Metal1 pad (0.16 x 0.26)."""
-    xc = gate.center().x if xc is None else xc
-    ye = gate.top if yc > gate.top else gate.bottom
-    box(cell, "poly", gate.left, ye, gate.right, yc)
-    box(cell, "poly", min(gate.left, xc - 0.15), yc - 0.15, max(gate.right, xc + 0.15), yc + 0.15)
-    box(cell, "cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-    box(cell, "m1", xc - 0.13, yc - 0.18, xc + 0.13, yc + 0.18)   # M1.d: 0.09 um2
-    return xc
 
 def vbar(cell, s, y0, y1, layer="m1"):   # a strip's x range, drawn from y0 to y1
     box(cell, layer, s.left, y0, s.right, y1)

@@ -1,6 +1,6 @@
 """Drawing helpers shared by the layout scripts (ring_core.py, restore.py): one klayout.db
 layout in the sg13g2 technology, its layer map, the kit's PCells (library SG13_dev) made one
-variant at a time, boxes, and via stacks with their lone landings."""
+variant at a time, boxes, via stacks with their lone landings, and gate contact pads."""
 import klayout.db as db
 
 ly = db.Layout()
@@ -29,3 +29,14 @@ def via(cell, x, y, b="Metal1", t="Metal2", m2dy=0.0):
         box(cell, "m3", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
     if b == "Metal2" and t == "Metal5":
         box(cell, "m4", x - 0.21, y - 0.18, x + 0.21, y + 0.18)
+
+def gate_pad(cell, gate, yc, xc=None):
+    """Poly from the gate end to a contact at (xc, yc), with its Metal1 pad (0.26 x 0.36);
+    returns the contact's x."""
+    xc = gate.center().x if xc is None else xc
+    ye = gate.top if yc > gate.top else gate.bottom
+    box(cell, "poly", gate.left, ye, gate.right, yc)
+    box(cell, "poly", min(gate.left, xc - 0.15), yc - 0.15, max(gate.right, xc + 0.15), yc + 0.15)
+    box(cell, "cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    box(cell, "m1", xc - 0.13, yc - 0.18, xc + 0.13, yc + 0.18)   # M1.d: 0.09 um2
+    return xc
