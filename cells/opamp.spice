@@ -22,7 +22,7 @@ xpu  pb sleepb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * tail 1:1 of the diode, 10 uA; Vsd 0.21 V at VD 0.275 V, ss_cold (>= 0.12 V)
 xpt  tail pb vdda vdda sg13_lv_pmos w=16u l=2u ng=1 m=1
 * input pair, 5 uA each: 5u/1u near weak inversion, gm ~90 uS. Its gate charge
-* kicks VD (the divider node, 0.48 Mohm, tau 46 ns tt / 66 ns ss_cold) at wake,
+* kicks VD (the divider node, 0.53 Mohm, tau 35 ns tt / 44 ns ss_cold) at wake,
 * so it is kept small: 10u/1u gave 1 dB more loop gain but a slower wake, 20u/2u
 * 3 dB more and a 100 % VD kick [R6]. inp drives the output node x, so
 * inp -> out is non-inverting

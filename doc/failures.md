@@ -9,6 +9,28 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   0.3 V of drain voltage, even at L = 4 um. Fix: a cascoded load whose bottom devices sit
   at 0.17 V (10 dB more). Loop gain is still under the plan's 60 dB at some inputs
   (signoff/pending, opamp_loop_gain).
+- **Loop gain at VIN 0.15 V, three attempts on the second stage (issue 7).** Loop gain
+  at the lowest input, tt / ss_cold / ff_hot, from
+  `signoff sim signoff/bazring.toml vtoi_loop --corner C` (first stage a1, second a2):
+  kept design (xn6 8u/3u, xp7 16u/2u) 58.2 / 60.5 / 51.4 dB, PM 93 / 102 / 83 deg.
+  Attempt 1, a longer load (xp7 32u/4u): 59.9 / 62.8 / 46.0 dB, PM 82 / 90 / 72 deg.
+  Attempt 2, load and output device both longer (xp7 32u/4u, xn6 16u/6u): 60.8 / 65.5 /
+  43.3 dB, PM 56 / 64 / 50 deg. Attempt 3, x raised (xn6 8u/4u, xp7 24u/3u): 59.1 /
+  61.7 / 52.3 dB, PM 83 / 93 / 72 deg. Cause: at ff_hot the first-stage output x sits
+  at the output NMOS's Vgs (about 0.29 V), so the load cascode keeps only 0.13 V of
+  Vds against about 4 kT/q (0.14 V) at 105 C and the first stage gives 30 dB in place
+  of 35; a longer second stage lowers x further (a1 24 and 20 dB) and adds capacitance
+  on x (PM down to 50 deg). Kept: the original sizes. The budget stays missed by
+  8.6 dB at ff_hot, VIN 0.15 V (signoff/pending, opamp_loop_gain); the V-to-I's own
+  bow stays under 0.06 mV of VS - VD, inside its 0.05 % INL budget, and the rows that
+  it feeds (inl, ratio, trim) are met.
+- **VD node slower than the plan's 50 ns (issue 7).** The vd_node bench (divider and
+  awake op-amp, `signoff sim signoff/bazring.toml vd_node --corner C`) gave tau 55 / 74 /
+  35 ns at tt / ss_cold / ff_hot, 46 / 66 / 29 ns of it from the divider alone. Cause: the
+  1 um x 36 um rhigh bars' own capacitance on a 0.5 to 0.7 Mohm tap. Fix: bars of the
+  kit's minimum width, 0.5 um x 18 um (the same squares on a quarter of the area): 35 /
+  44 / 23 ns, divider 2.11 / 3.07 / 1.32 Mohm (row divider_r 1 Mohm); the front end's
+  wake settling (frontend_wake bench) moved from 112 / 113 / 127 ns to 116 / 122 / 116 ns.
 - **Wake kicked VD.** With a 20u/2u input pair VD jumped by 100 % at VIN 0.15 V and VS
   took 450 ns to settle. Cause: the pair's channel charge lands on the divider node as
   the tail turns on, and leaves only through the divider. Fix: a 5u/1u pair and a dummy
