@@ -1,0 +1,1 @@
+"""Bazring's production-tester procedure (tester/trim.py)."""
