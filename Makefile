@@ -10,6 +10,11 @@
 #                      core, and the whole IP on its extracted core), then the open items
 #   make layout        the drawn cells: build/gds/ring_core.gds, doc/ring_core.png and
 #                      build/gds/restore.gds
+#   make tester-test   pytest of the tester procedure (tester/trim.py, tests/tester)
+#   make plots RUN=build/signoff/bazring [RUN_CMD="..."] [PLOTS_FLAGS=--skip-spectrum]
+#                      the datasheet's PNGs and doc/figures.md from one sign-off run
+#   make vdda-sens     the code's sensitivity to VDDA at each corner (9 short runs, -j 2):
+#                      doc/vdda_sens.md
 #   make clean         remove build/ outputs of these targets
 #
 # No target builds with -march=native. At most JOBS compiler processes.
@@ -27,10 +32,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench cosim sim test clean layout
+.PHONY: help lint synth logic-bench cosim sim test clean layout tester-test plots vdda-sens
 
 help:
-	@sed -n '3,14p' Makefile
+	@sed -n '3,19p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -110,6 +115,23 @@ KLAYOUT ?= klayout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ring_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/restore.py
+
+# --- tester procedure and the datasheet's records ------------------------------------
+tester-test:
+	python3 -m pytest -q -p no:cacheprovider tests/tester
+
+# plots: from the folder of one sign-off run (signoff's default folder build/signoff/NAME
+# names its own command; for any other folder give RUN_CMD, the command that made it)
+RUN      ?= build/signoff/bazring
+plots:
+	python3 doc/plots.py $(RUN) $(if $(RUN_CMD),--command "$(RUN_CMD)") $(PLOTS_FLAGS)
+
+# vdda-sens: the vdda_sens bench at VDDA 1.08, 1.2 and 1.32 V on each corner's process and
+# temperature (extracted ring), gathered into doc/vdda_sens.md
+vdda-sens: layout
+	$(SIGNOFF) sim signoff/bazring.toml vdda_sens --corner tt,ss_cold,ff_hot \
+	  --at vdd=1.08,1.2,1.32 -j 2 --out $(BUILD)/signoff/vdda_sens
+	python3 doc/vdda_sens.py $(BUILD)/signoff/vdda_sens
 
 clean:
 	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR) $(BUILD)/gds
