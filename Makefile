@@ -1,4 +1,5 @@
-# Bazring: build and check targets. Every output goes under build/.
+# Bazring: build and check targets. Every output goes under build/, except the datasheet's
+# generated records in doc/ (make layout, make plots, make vdda-sens).
 #
 #   make lint          Verilator lint of the product RTL (rtl/*.sv)
 #   make synth         Yosys generic synthesis of bazring_logic: cells, latches
@@ -35,7 +36,7 @@ RTL      := $(sort $(wildcard rtl/*.sv))
 .PHONY: help lint synth logic-bench cosim sim test clean layout tester-test plots vdda-sens
 
 help:
-	@sed -n '3,19p' Makefile
+	@sed -n '4,20p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
