@@ -1,11 +1,13 @@
 // bazring_logic: the conversion logic of Bazring (top).
-// ring_clk: restored ring clock, about 50..600 MHz; stopped in sleep.
+// ring_clk: restored ring clock, 50 to about 320 MHz; stopped in sleep. The
+//           gap detector (ref_gap) takes up to 460 MHz.
 // ref_clk:  REFCLK, 20 MHz.
 // sleep:    active high; resets both clock domains at once, each released
 //           synchronously to its own clock [R9]. High at power-up.
 // test:     TOUT enable, asynchronous (synchronised on the ring clock).
 // code:     ring rising edges in the last 2 us window, mod 4096.
-// valid:    high for one REFCLK cycle when code is new.
+// valid:    high for one REFCLK cycle when code is new; a window that holds a
+//           REFCLK gap raises none [F4] (rtl ref_gap and window say when).
 // tout:     ring / 64 while test is high, whole periods only [R8].
 //
 // Edge definition: with m the REFCLK rising edge at which valid rises, code
@@ -29,6 +31,7 @@ module bazring_logic (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [11:0] gray, gray_s;
     logic        test_s;
+    logic        gap_tgl, gap_tgl_s;
 
     reset_sync u_rst_ring (.clk(ring_clk), .sleep(sleep), .rst_n(rst_ring_n));
     reset_sync u_rst_ref  (.clk(ref_clk),  .sleep(sleep), .rst_n(rst_ref_n));
@@ -42,8 +45,15 @@ module bazring_logic (
     sync2 #(.W(1)) u_sync_test (
         .clk(ring_clk), .rst_n(rst_ring_n), .d(test), .q(test_s));
 
+    // REFCLK gap [F4]: ring edges between synchronised REFCLK edges
+    ref_gap #(.B(24)) u_gap (
+        .clk(ring_clk), .rst_n(rst_ring_n), .ref_clk(ref_clk), .gap_tgl(gap_tgl));
+
+    sync2 #(.W(1)) u_sync_gap (
+        .clk(ref_clk), .rst_n(rst_ref_n), .d(gap_tgl), .q(gap_tgl_s));
+
     window #(.W(12), .N(40)) u_window (
-        .clk(ref_clk), .rst_n(rst_ref_n), .gray_s(gray_s),
+        .clk(ref_clk), .rst_n(rst_ref_n), .gray_s(gray_s), .gap_tgl_s(gap_tgl_s),
         .code(code), .valid(valid));
 
     testdiv u_testdiv (

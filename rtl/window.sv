@@ -15,6 +15,15 @@
 // the third (R+82) closes it and is the first VALID. R is at least one full
 // REFCLK cycle after SLEEP falls (two-flop release), so the first window
 // starts more than 41 cycles (2.05 us) after wake.
+//
+// REFCLK gap [F4]: gap_tgl_s is the ring domain's gap toggle (ref_gap),
+// synchronised on REFCLK. For a gap that ref_gap is sure to see, with j the
+// first REFCLK edge after it, the flip is seen (gap high) at edge j+2; one
+// edge later for a stop near ref_gap's bound. Where gap is high, armed clears:
+// no VALID there, and the next boundary only opens a window, so no window
+// that holds a gap raises VALID (its closing boundary is at j+2 or later),
+// and the first VALID after REFCLK returns, at most 82 REFCLK edges after
+// edge j, comes from a window that starts after the gap.
 module window #(
     parameter int W = 12,   // counter width
     parameter int N = 40    // REFCLK cycles per window
@@ -22,6 +31,7 @@ module window #(
     input  logic         clk,     // REFCLK
     input  logic         rst_n,   // REFCLK-domain reset, asynchronous assert
     input  logic [W-1:0] gray_s,  // Gray count, synchronised to REFCLK
+    input  logic         gap_tgl_s, // gap toggle, synchronised to REFCLK
     output logic [W-1:0] code,    // ring edges in the last window, mod 2^W
     output logic         valid    // one REFCLK cycle per new code
 );
@@ -33,7 +43,8 @@ module window #(
     logic [W-1:0]  bin;       // gray_s in binary
     logic [W-1:0]  prev;      // binary word of the previous boundary
     logic          primed;    // one boundary seen since reset (prev unusable)
-    logic          armed;     // two boundaries seen: prev opens a full window
+    logic          armed;     // prev opens a full window with no gap
+    logic          gap_tgl_d; // gap_tgl_s one REFCLK edge earlier
 
     // Gray to binary: bin[i] = XOR of gray_s[W-1:i].
     always_comb begin
@@ -42,6 +53,7 @@ module window #(
     end
 
     wire boundary = (wcnt == LAST);
+    wire gap      = gap_tgl_s ^ gap_tgl_d;   // a gap seen at this edge
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,14 +63,16 @@ module window #(
             valid  <= 1'b0;
             primed <= 1'b0;
             armed  <= 1'b0;
+            gap_tgl_d <= 1'b0;
         end else begin
-            valid <= 1'b0;
+            valid     <= 1'b0;
+            gap_tgl_d <= gap_tgl_s;
             if (boundary) begin
                 wcnt   <= '0;
                 prev   <= bin;
                 primed <= 1'b1;
                 armed  <= primed;
-                if (armed) begin
+                if (armed && !gap) begin
                     code  <= bin - prev;   // modulo 2^W
                     valid <= 1'b1;
                 end
@@ -67,6 +81,7 @@ module window #(
             end else begin
                 wcnt <= wcnt + 1'b1;
             end
+            if (gap) armed <= 1'b0;    // the window in progress holds a gap (wins)
         end
     end
 endmodule

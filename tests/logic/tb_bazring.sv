@@ -11,7 +11,7 @@ module tb_bazring (
     output logic        tout,
     // observation only
     output logic [11:0] obs_count,   // ring-domain binary count
-    output logic [11:0] obs_gray,    // registered Gray word (crosses to REFCLK)
+    output logic [11:0] obs_gray,    // the word that crosses to REFCLK (first sync flops' input)
     output logic [5:0]  obs_wcnt,    // window counter
     output logic        obs_rst_ring_n,
     output logic        obs_rst_ref_n
@@ -21,7 +21,7 @@ module tb_bazring (
         .code(code), .valid(valid), .tout(tout));
 
     assign obs_count      = u_dut.u_count.count;
-    assign obs_gray       = u_dut.u_count.gray;
+    assign obs_gray       = u_dut.u_sync_gray.d;
     assign obs_wcnt       = u_dut.u_window.wcnt;
     assign obs_rst_ring_n = u_dut.rst_ring_n;
     assign obs_rst_ref_n  = u_dut.rst_ref_n;

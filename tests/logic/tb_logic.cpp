@@ -2,8 +2,9 @@
 //
 // Drives the product top bazring_logic (through tb_bazring.sv, which only adds
 // observation ports) with two free-running clocks in femtosecond time: the
-// ring clock (50..600 MHz, optionally with jitter and frequency steps) and
-// REFCLK (20 MHz). Every case builds its own Verilator model with a fixed
+// ring clock (50..455 MHz, optionally with jitter and frequency steps; the
+// ring runs at 50 to about 320 MHz, the logic is timed at 391.25 MHz and its
+// REFCLK-gap detector takes up to 460 MHz) and REFCLK (20 MHz, with stops). Every case builds its own Verilator model with a fixed
 // seed; every limit is a count of clock edges or a simulated time, never
 // wall-clock time. Prints one line per case (name, pass/FAIL) and then
 // "failures = N" as its last line. Exits non-zero only if it cannot run.
@@ -20,10 +21,19 @@
 // Monitors that run in every case:
 //   - each VALID: one REFCLK cycle wide, 40 REFCLK edges after the previous,
 //     the first exactly 82 REFCLK edges after the REFCLK-domain reset release,
-//     its window starting at least 2.000 us after the last wake;
+//     its window starting at least 2.000 us after the last wake; where a
+//     REFCLK gap may have come in between, at most 83 edges after its end;
+//   - REFCLK gaps (design review F4), judged by the ring edges that a REFCLK
+//     interval holds: one of more than GAP_SURE (28) is a gap, and no VALID
+//     may close a window that holds it; one of at most GAP_NEVER (23) is no
+//     gap and changes nothing; in between either. After every interval of
+//     more than GAP_NEVER, a VALID comes within 83 REFCLK edges (unless SLEEP
+//     or another such interval comes first), so the first VALID after REFCLK
+//     returns is from a whole window after the gap;
 //   - no VALID and no TOUT high while SLEEP is high; both low in the same
 //     evaluation in which SLEEP rises (asynchronous clear);
-//   - the Gray word changes one bit at every ring edge and equals gray(count-1);
+//   - the word that crosses to REFCLK (the first sync flops' input) changes one
+//     bit at every ring edge and equals gray(count-1);
 //   - every TOUT high phase is 32 ring edges (unless cut by SLEEP), every low
 //     phase between two high ones is 32 + 64k ring edges, TOUT never rises
 //     unless TEST was high within the last 110 ring edges, successive rises
@@ -54,6 +64,11 @@ static const int64_t US = 1000 * NS;
 static const double REF_PERIOD_FS = 50.0 * NS;   // 20 MHz
 static const int WIN = 40;                        // REFCLK cycles per window
 static const int MOD = 4096;
+// REFCLK gap bounds, in ring edges held by one REFCLK interval (rtl ref_gap,
+// B = 24: no gap while synchronised REFCLK edges are at most 24 ring edges
+// apart, and the synchronisers move each end by at most one edge)
+static const int GAP_NEVER = 23;   // at most this: never a gap
+static const int GAP_SURE = 28;    // more than this (an interval over 28 ring periods): always a gap
 
 static double period_fs(double mhz) { return 1e9 / mhz; }   // 1e15 fs / (mhz*1e6)
 
@@ -101,6 +116,8 @@ struct Sim {
     int64_t nring = 0;                   // ring rising edges so far
     std::vector<int64_t> ref_t;          // time of each REFCLK rising edge
     std::vector<int64_t> nb;             // ring edges strictly before it
+    std::vector<char> ref_rst;           // REFCLK-domain reset held at that edge
+    std::vector<long> valid_idx;         // REFCLK edge index of each VALID rise
     int64_t wake_t = -1;                 // last SLEEP fall
     long r_idx = -1;                     // REFCLK edge index of reset release
     int64_t ring_release = -1;           // nring at ring-domain release
@@ -214,7 +231,7 @@ struct Sim {
                 ref_rise = ref.level;
                 ref.advance();
             }
-            if (ref_rise) { ref_t.push_back(tn); nb.push_back(nring); }
+            if (ref_rise) { ref_t.push_back(tn); nb.push_back(nring); ref_rst.push_back(!m->obs_rst_ref_n); }
             if (ring_rise) {
                 ++nring;
                 if (m->test) {
@@ -225,6 +242,7 @@ struct Sim {
                 }
             }
             m->eval();
+            if (ref_rise) ref_rst.back() = ref_rst.back() || !m->obs_rst_ref_n;
             monitor(ring_rise, ref_rise, sleep_rose);
         }
     }
@@ -320,19 +338,39 @@ struct Sim {
     }
     bool r_idx_pending = true;
 
+    // ring edges held by the REFCLK interval that ends at edge j
+    int64_t ivl(long j) const { return j >= 1 ? nb[j] - nb[j - 1] : 0; }
+    // latest edge j in [from, to] that ends an interval of more than GAP_NEVER, or -1
+    long gap_in(long from, long to) const {
+        for (long j = to; j >= std::max(1L, from); --j)
+            if (ivl(j) > GAP_NEVER) return j;
+        return -1;
+    }
+
     void check_code(long mi) {
         int code = m->code;
+        valid_idx.push_back(mi);
+        for (long j = std::max(1L, mi - 41); j <= mi - 2; ++j)
+            if (ivl(j) > GAP_SURE)
+                error("VALID for a window across a REFCLK gap (" + std::to_string(ivl(j)) +
+                      " ring edges in one REFCLK interval)");
         if (check_first_valid) {
             if (r_idx < 0) { error("VALID before any reset release"); return; }
             long since = mi - r_idx;
             bool first = last_valid_idx < r_idx;
-            if (first && since != 82)
+            long from = first ? r_idx : last_valid_idx;
+            long g = gap_in(from - 3, mi);   // a gap whose flag may land after `from`
+            if (g >= 0) {
+                if (mi > g + 83)
+                    error("VALID " + std::to_string(mi - g) + " REFCLK edges after a REFCLK gap, not within 83");
+            } else if (first && since != 82) {
                 error("first VALID " + std::to_string(since) + " REFCLK edges after release, not 82");
-            if (!first && mi - last_valid_idx != WIN)
+            } else if (!first && mi - last_valid_idx != WIN) {
                 error("VALID spacing " + std::to_string(mi - last_valid_idx) + " REFCLK edges");
+            }
             if (mi >= 42 && wake_t >= 0 && ref_t[mi - 42] - wake_t < 2 * US)
                 error("window starts less than 2 us after wake");
-        } else if (last_valid_idx >= 0 && mi - last_valid_idx != WIN) {
+        } else if (last_valid_idx >= 0 && mi - last_valid_idx != WIN && gap_in(last_valid_idx - 3, mi) < 0) {
             if (skip_code_checks <= 0)
                 error("VALID spacing " + std::to_string(mi - last_valid_idx) + " REFCLK edges");
         }
@@ -350,6 +388,27 @@ struct Sim {
             error("code " + std::to_string(code) + " against " + std::to_string(expect) + " ring edges");
         else if (exact_required && err != 0)
             error("code " + std::to_string(code) + " not exactly " + std::to_string(expect));
+    }
+
+    // After each interval of more than GAP_NEVER ring edges (a gap, or maybe
+    // one) ending at edge j, a VALID by edge j+83, unless the REFCLK-domain
+    // reset or another such interval comes within (j, j+83]. Returns how many
+    // such intervals were judged.
+    long check_gap_recovery() {
+        long judged = 0;
+        for (long j = 1; j + 83 < (long)nb.size(); ++j) {
+            if (ivl(j) <= GAP_NEVER) continue;
+            bool skip = false;
+            for (long k = j + 1; k <= j + 83 && !skip; ++k)
+                skip = ref_rst[k] || ivl(k) > GAP_NEVER;
+            if (skip) continue;
+            ++judged;
+            bool seen = false;
+            for (long v : valid_idx) seen = seen || (v > j && v <= j + 83);
+            if (!seen) error("no VALID within 83 REFCLK edges after a REFCLK gap (" +
+                             std::to_string(ivl(j)) + " ring edges) ending at edge " + std::to_string(j));
+        }
+        return judged;
     }
 
     // Start REFCLK (running from t = 0, as at power-up) and configure the
@@ -370,6 +429,7 @@ struct Result { std::string name; bool pass; std::string detail; };
 static std::vector<Result> results;
 
 static void report(const std::string &name, Sim &s, bool extra_ok, const std::string &extra) {
+    s.check_gap_recovery();
     bool pass = s.nerr == 0 && extra_ok;
     char b[256];
     snprintf(b, sizeof b, "codes %d, max |err| %d, not exact %d, TOUT pulses %ld%s%s",
@@ -416,13 +476,13 @@ static void case_drift(const char *name, double ring_mhz, double ref_ppm, double
     report(name, s, s.ncodes >= windows - 2, ex);
 }
 
-// Ring frequency steps every 0.77 us to a random value in 50..600 MHz: the
+// Ring frequency steps every 0.77 us to a random value in 50..455 MHz: the
 // latency must be exactly REFCLK edges m-42 .. m-2.
 static void case_latency_exact(uint64_t seed) {
     Sim s(seed, false);
     s.exact_required = true;
     s.power_up(200, 400 * NS);
-    std::uniform_real_distribution<double> u(50, 600);
+    std::uniform_real_distribution<double> u(50, 455);
     for (int k = 1; k < 60; ++k)
         s.at(400 * NS + k * 770 * NS, [&s, &u] { s.ring.period = period_fs(u(s.rng)); });
     s.run_until(400 * NS + 48 * US);
@@ -431,16 +491,16 @@ static void case_latency_exact(uint64_t seed) {
 
 static void case_gray(uint64_t seed) {
     Sim s(seed, false);
-    s.power_up(600, 300 * NS);
-    s.run_until(300 * NS + 16 * US);
+    s.power_up(455, 300 * NS);
+    s.run_until(300 * NS + 20 * US);
     char ex[96];
     snprintf(ex, sizeof ex, "one-bit changes %ld of %ld ring edges", s.gray_onebit, (long)s.nring);
-    report("gray_one_bit_600mhz", s, s.gray_onebit > 2 * MOD, ex);
+    report("gray_one_bit_455mhz", s, s.gray_onebit > 2 * MOD, ex);
 }
 
 static void case_wrap(uint64_t seed) {
     Sim s(seed, false);
-    s.power_up(600, 300 * NS);
+    s.power_up(455, 300 * NS);
     s.run_until(300 * NS + 30 * US);
     int across = 0;
     for (auto &c : s.codes)
@@ -564,42 +624,130 @@ static bool case_selfcorrect(uint64_t seed) {
     return w0 >= WIN;
 }
 
-// REFCLK stops (held high or low) and restarts at a random phase.
-static void case_refclk_stop(const char *name, bool hold_high, double stop_us, uint64_t seed) {
+// REFCLK stops (held high or low) and restarts at a random phase [F4]: the
+// monitors require no VALID for a window across the gap and a VALID from a
+// whole window within 83 REFCLK edges after it; the case requires codes on
+// both sides of the gap.
+static void case_refclk_stop(const char *name, double mhz, bool hold_high, double stop_us, uint64_t seed) {
     Sim s(seed, false);
-    double mhz = 410.3;
     s.power_up(mhz, 500 * NS);
     s.run_until(12 * US + 333 * NS);
     // stop at the next REFCLK edge that leaves the wanted level
     while (s.ref.level != hold_high) s.run_until(s.ref.next_t());
     s.ref.run = false;
+    long j = (long)s.ref_t.size();   // index of the first REFCLK rise after the gap
+    int before = s.ncodes;
     s.run_until(s.t + (int64_t)(stop_us * US));
     std::uniform_real_distribution<double> u(0, 1);
     s.ref.start((double)s.t + u(s.rng) * REF_PERIOD_FS, REF_PERIOD_FS, !hold_high);
     s.run_until(s.t + 12 * US);
-    long longest = 0;
-    for (auto &c : s.codes)
-        longest = std::max(longest, (long)(s.nb[c.m - 2] - s.nb[c.m - 42]));
-    report(name, s, s.ncodes >= 9, "most ring edges in one window " + std::to_string(longest));
+    long first_after = -1;
+    for (long v : s.valid_idx) if (v > j && first_after < 0) first_after = v;
+    bool ok = before >= 4 && s.ncodes - before >= 3 && s.ivl(j) > GAP_SURE;
+    char ex[160];
+    snprintf(ex, sizeof ex, "gap of %lld ring edges, codes before %d, after %d, first VALID %ld REFCLK edges after it",
+             (long long)s.ivl(j), before, s.ncodes - before, first_after - j);
+    report(name, s, ok, ex);
+}
+
+// One REFCLK pulse missing (REFCLK low for 1.5 periods: 100 ns between rising
+// edges). At 313 MHz that interval holds 31 ring edges, a gap; at 50 MHz it
+// holds 5, no gap, and the codes go on every 40 REFCLK edges (each counting
+// the ring edges between its sampling edges, one window 50 ns longer).
+static void case_missing_pulse(const char *name, double mhz, bool gap, uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(mhz, 500 * NS);
+    s.run_until(9 * US + 111 * NS);
+    while (!s.ref.level) s.run_until(s.ref.next_t());
+    s.run_until(s.ref.next_t());                         // at a falling edge
+    s.ref.run = false;
+    long j = (long)s.ref_t.size();
+    s.ref.start((double)s.t + 1.5 * REF_PERIOD_FS, REF_PERIOD_FS, true);
+    s.run_until(s.t + 14 * US);
+    long spacing_gaps = 0;
+    for (size_t k = 1; k < s.valid_idx.size(); ++k) spacing_gaps += s.valid_idx[k] - s.valid_idx[k - 1] != WIN;
+    bool is_gap = s.ivl(j) > GAP_SURE, no_gap = s.ivl(j) <= GAP_NEVER;
+    bool ok = (gap ? is_gap : no_gap && spacing_gaps == 0) && s.ncodes >= 8;
+    char ex[128];
+    snprintf(ex, sizeof ex, "interval of %lld ring edges, VALID spacings not 40: %ld",
+             (long long)s.ivl(j), spacing_gaps);
+    report(name, s, ok, ex);
+}
+
+// REFCLK stops 30 times, held high or low, 4.5 to 9 us apart, while the ring
+// steps to a random frequency in 50..440 MHz before each stop; in turn a long
+// stop (0.2 to 3 us), a short one (10 to 60 ns) and one near the gap bound
+// (the REFCLK interval 20 to 32 ring periods long).
+static void case_refclk_random_gaps(uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(200, 400 * NS);
+    s.run_until(6 * US);
+    std::mt19937_64 r(seed + 3);
+    std::uniform_real_distribution<double> u(0, 1);
+    long sure = 0, maybe = 0, none = 0;
+    for (int k = 0; k < 30; ++k) {
+        s.ring.period = period_fs(50 + 390 * u(r));
+        s.run_until(s.t + (int64_t)((4.5 + 4.5 * u(r)) * US));
+        bool hold_high = u(r) < 0.5;
+        while (s.ref.level != hold_high) s.run_until(s.ref.next_t());
+        s.ref.run = false;
+        long j = (long)s.ref_t.size();
+        double last_rise = (double)s.ref_t.back();
+        if (k % 3 == 0) {
+            s.run_until(s.t + (int64_t)((0.2 + 2.8 * u(r)) * US));
+            s.ref.start((double)s.t + u(r) * REF_PERIOD_FS, REF_PERIOD_FS, !hold_high);
+        } else if (k % 3 == 1) {
+            s.run_until(s.t + (int64_t)((10 + 50 * u(r)) * NS));
+            s.ref.start((double)s.t, REF_PERIOD_FS, !hold_high);
+        } else {   // next rising edge 20..32 ring periods after the last one
+            double rise = last_rise + std::max(1.1 * REF_PERIOD_FS, (20 + 12 * u(r)) * s.ring.period);
+            double first = hold_high ? rise - REF_PERIOD_FS / 2 : rise;   // a fall first when held high
+            s.run_until(s.t + 1);
+            s.ref.start(std::max(first, (double)s.t + 1), REF_PERIOD_FS, !hold_high);
+        }
+        s.run_until(s.ref.next_t() + 1);
+        s.run_until(s.ref.next_t() + 1);
+        (void)j;
+    }
+    s.run_until(s.t + 9 * US);
+    for (long j = 1; j < (long)s.nb.size(); ++j) {
+        if (s.ivl(j) > GAP_SURE) ++sure;
+        else if (s.ivl(j) > GAP_NEVER) ++maybe;
+    }
+    none = 30 - sure - maybe;
+    char ex[128];
+    snprintf(ex, sizeof ex, "stops: %ld gaps, %ld near the bound, %ld too short to be gaps", sure, maybe, none);
+    report("refclk_random_gaps", s, sure >= 8 && maybe >= 2 && none >= 5 && s.ncodes >= 40, ex);
+}
+
+// A ring above what the gap detector takes (600 MHz: 30 ring edges in every
+// REFCLK period): every REFCLK period counts as a gap, so no VALID at all,
+// never a wrong code.
+static void case_ring_too_fast(uint64_t seed) {
+    Sim s(seed, false);
+    s.power_up(600, 400 * NS);
+    s.run_until(20 * US);
+    report("ring_600mhz_no_valid", s, s.ncodes == 0 && s.valid_idx.empty(), "over the gap bound: no VALID");
 }
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
-    // steady frequencies 50..600 MHz (most not a multiple of 20 MHz)
-    const double f[] = {50.0, 61.7, 89.9, 123.45, 180.0, 247.3, 300.0, 333.3, 399.99, 470.1, 512.0, 555.5, 600.0};
+    // steady frequencies 50..455 MHz (313.0: the ring's highest, row ring_fmax;
+    // 391.25: the flow's clock; 455: near the gap detector's 460 MHz)
+    const double f[] = {50.0, 61.7, 89.9, 123.45, 180.0, 247.3, 300.0, 313.0, 333.3, 391.25, 399.99, 430.1, 455.0};
     uint64_t seed = 11;
     for (double mhz : f) case_steady(mhz, seed++);
     case_steady(300.0, 31, 0.0);   // every 15th ring edge on a REFCLK edge
-    case_steady(600.0, 32, 0.0);
+    case_steady(400.0, 32, 0.0);   // every 20th
     case_drift("drift_300mhz_37ppm_jitter", 299.9991, 37, 20, 41, 80);
-    case_drift("drift_599mhz_ppm_jitter", 599.987, -12, 10, 42, 60);
+    case_drift("drift_449mhz_ppm_jitter", 449.987, -12, 10, 42, 60);
     case_drift("drift_50mhz_ppm_jitter", 50.00013, 5, 40, 43, 60);
     case_latency_exact(51);
     case_gray(61);
     case_wrap(62);
     case_test_toggle("test_toggle_437mhz", 437.1, 71);
     case_test_toggle("test_toggle_50mhz", 50.3, 72);
-    case_test_toggle("test_toggle_600mhz", 600.0, 73);
+    case_test_toggle("test_toggle_455mhz", 455.0, 73);
     case_sleep_mid_window("sleep_mid_window_ring_stops", true, 81);
     case_sleep_mid_window("sleep_mid_window_ring_runs", false, 82);
     case_sleep_tout_high(91);
@@ -612,9 +760,14 @@ int main(int argc, char **argv) {
         results.push_back({"selfcorrect_covers_40_63", ok, d});
         printf("case %-28s %s (%s)\n", "selfcorrect_covers_40_63", ok ? "pass" : "FAIL", d.c_str());
     }
-    case_refclk_stop("refclk_stop_low_1us", false, 1.234, 121);
-    case_refclk_stop("refclk_stop_high_3us", true, 3.1, 122);
-    case_refclk_stop("refclk_stop_low_11us_wraps", false, 11.0, 123);
+    case_refclk_stop("refclk_stop_low_1us", 410.3, false, 1.234, 121);
+    case_refclk_stop("refclk_stop_high_3us", 410.3, true, 3.1, 122);
+    case_refclk_stop("refclk_stop_low_11us_wraps", 410.3, false, 11.0, 123);
+    case_refclk_stop("refclk_stop_high_600ns_50mhz", 50.0, true, 0.6, 124);
+    case_missing_pulse("refclk_missing_pulse_313mhz", 313.0, true, 125);
+    case_missing_pulse("refclk_missing_pulse_50mhz", 50.0, false, 126);
+    case_refclk_random_gaps(127);
+    case_ring_too_fast(128);
 
     int failures = 0;
     for (auto &r : results) failures += r.pass ? 0 : 1;
