@@ -3,6 +3,9 @@
 #   make lint          Verilator lint of the product RTL (rtl/*.sv)
 #   make synth         Yosys generic synthesis of bazring_logic: cells, latches
 #   make logic-bench   Verilator bench of the logic; last line "failures = N"
+#   make reset-test    Icarus (4-state) reset test of the logic; last line "unknowns = N"
+#   make flow          the logic through the OpenROAD flow (ihp-sg13g2) into build/flow:
+#                      slack at both corners, kit DRC, period (about 5 minutes, 2 threads)
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt on the drawn
 #                      core, prints the codes
@@ -20,6 +23,8 @@ BUILD    := build
 JOBS     ?= 2
 
 VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
 NGSPICE   ?= ngspice
 YOSYS     ?= yosys
 SIGNOFF   ?= signoff
@@ -27,10 +32,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench cosim sim test clean layout
+.PHONY: help lint synth logic-bench reset-test flow cosim sim test clean layout
 
 help:
-	@sed -n '3,14p' Makefile
+	@sed -n '3,17p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -63,6 +68,19 @@ $(LOGIC_BIN): $(RTL) $(LOGIC_SRC)
 
 logic-bench: $(LOGIC_BIN)
 	$(LOGIC_BIN)
+
+# --- Icarus reset test (4-state: every register starts at X) -------------------
+RESET_DIR := $(BUILD)/reset
+
+reset-test: $(RTL) tests/logic/tb_reset.sv
+	@mkdir -p $(RESET_DIR)
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_reset -o $(RESET_DIR)/tb_reset.vvp \
+	  tests/logic/tb_reset.sv $(RTL) > $(RESET_DIR)/build.log 2>&1 || (cat $(RESET_DIR)/build.log; false)
+	$(VVP) -n $(RESET_DIR)/tb_reset.vvp
+
+# --- OpenROAD flow of the logic (flow/config.mk, flow/constraint.sdc) ----------
+flow:
+	bash flow/run.sh
 
 # --- d_cosim model ------------------------------------------------------------
 # vlnggen names its output after the first *.v argument; with only *.sv
@@ -112,4 +130,4 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/restore.py
 
 clean:
-	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR) $(BUILD)/gds
+	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(RESET_DIR) $(COSIM_DIR) $(BUILD)/gds $(BUILD)/flow
