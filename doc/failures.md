@@ -239,6 +239,30 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   wake) run with reltol 1e-3, 1.6 times faster; their figures move by less than the
   run-to-run spread.
 
+### REFCLK gap, reset test and flow (issue 7)
+
+- **A window across a REFCLK gap raised VALID** (design review F4). Cause: the window
+  counts REFCLK edges only, so a stop of REFCLK lengthened the window unseen and its
+  code was differenced across the stop (mod 4096). Fix: rtl/ref_gap.sv counts ring
+  edges between synchronised REFCLK edges; at 24 it flips a toggle that REFCLK
+  takes through two flops, and the window in progress raises no VALID. The logic
+  bench's REFCLK cases fail on the old window (checked on a copy with the gap input
+  ignored: 7 cases fail).
+- **The gap bound limits the ring's frequency.** Cause: a ring edge count is a time
+  only for a known ring frequency; with the bound at 24, a ring above 460 MHz sees
+  every REFCLK period as a gap, and one under it lets stops of up to 28 ring periods
+  pass (560 ns at 50 MHz). Fix: none needed for the product (ring 50 to 313 MHz,
+  flow clock 391.25 MHz); the logic bench's cases above 460 MHz (up to 600 MHz
+  before) now run at 391.25 to 455 MHz, and a 600 MHz case requires no VALID at all.
+- **Bench: an X check that reported known values.** Cause: Icarus's `$isunknown` on a
+  concatenation flagged samples whose bits all printed 0 or 1. Fix: the reset test
+  takes the XOR of the bits and compares it with X (`=== 1'bx`); a copy with the
+  window's code register left without reset gives 51881 unknown samples, and one
+  with testdiv's enable left without reset 1023.
+- **Flow: TEST's synchroniser input unconstrained.** Cause: a set_max_delay from an
+  input port that has no input delay starts no path in OpenSTA. Fix: SLEEP and TEST
+  get an input delay of 0 on the ring clock, which the max delay then replaces.
+
 ## Ring core layout (issue 6)
 
 - **via_stack would not build.** Cause: its row and column counts went in as strings, like

@@ -16,7 +16,7 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R6 | wake misses 500 ns | cells/ring_core.spice and cells/mirror.spice (leg-sized replica currents), cells/opamp.spice (output parked near the follower's threshold in sleep), loop UGB | row wake at VIN 0.15, 0.35, 0.55 V after long, 1 us and short sleeps, the whole run |
 | R7 | ring runs start at the unstable equilibrium | every ring bench kicks p0 low by .ic with the chain awake; benches/post/waves.py measures after 4 periods once two 12-period windows agree within 0.05 % | rows ratio, inl, power, wake (and trim, which starts from sleep), the whole run |
 | R8 | TEST toggling cuts TOUT periods; TOUT stuck high in sleep | rtl/testdiv.sv: TEST takes effect at count[5:0] wrap; SLEEP clears TOUT asynchronously; benches/post/trim.py never uses the first period after TEST rises or VIN steps | logic bench cases test_toggle_* and sleep_while_tout_high (`make logic-bench`, row logic); row trim |
-| R9 | logic undefined at power-up | rtl/reset_sync.sv (SLEEP resets both domains asynchronously, released synchronously), rtl/window.sv (self-correcting window counter, VALID only after a full window since reset) | logic bench cases from random start state, seeds 1 to 5 and 101 to 112 (row logic) |
+| R9 | logic undefined at power-up | rtl/reset_sync.sv (SLEEP resets both domains asynchronously, released synchronously), rtl/window.sv (self-correcting window counter, VALID only after a full window since reset) | logic bench cases from random start state, seeds 1 to 5 and 101 to 112 (row logic); Icarus reset test, every register starting at X: no X or Z on code, valid or tout from 1 ps after SLEEP rises (row reset_unknowns, `make reset-test`) |
 | R10 | d_cosim benches overrun the run budget | span taken from the ratio bench; trim the one d_cosim row bench; convert at tt only; each bench's run time in the README | rows span (ratio bench), trim; CI wall time in the README |
 | 2nd review, case 1 | holding only p0 in sleep leaves the ring with three edges | cells/ring_core.spice: every phase held in sleep through the hold pair of its ring_stage (p0, p2, p4, p6 low; p1, p3, p5 high), drawn alike in layout/ring_core.py | the project's rows sleep_edges (sleep_state bench) and wake_mode (wake bench) at every corner on the extracted core, and the planted fault tests/faults/sleep_holds_p0_only.patch (schematic and layout script alike, rebuilt by `make layout`), which sleep_edges catches; bazring.toml's whole run; doc/design_review.rst |
 
@@ -28,8 +28,8 @@ bench of bazring.toml that holds the ring simulates the drawn core's extracted n
 | # | finding | fix lives in | covered by |
 |---|---|---|---|
 | F1 | span had no margin for the drawn core | cells/ring_core.spice: the stage's legs at 3*I and 6*I (replicas a fraction of a leg), no trim pairs; the core drawn (layout/ring_core.py, interleaved order 0 6 1 5 2 4 3) and its extracted netlist in every ring bench | row span (ratio bench) on the extracted core at every corner and over 30 mismatch samples, and ring_lin's span_counts, in the two whole runs |
-| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the ratio bench at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three) | row ring_fmax (measured), bazring.toml whole run; the flow that uses it is the next issue's |
+| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the ratio bench at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three) | row ring_fmax (measured), bazring.toml whole run; flow/constraint.sdc: ring clock 2.556 ns (1.25 x 313.0 MHz), bench flow (rows flow_setup, flow_hold, flow_drc, flow_period; goal logic_clock_margin_ns) |
 | F3 | sleep current over 1 uA when SLEEP's high level is below VDDA | cells/bias.spice: a SLEEP input stage with a stacked long PMOS pull-up that makes sleepa/sleepb at VDDA's level, and every cell on VDDA driven from them (cells/bazring.spice) | the project's row sleep_split (sleep bench, SLEEP high at 1.08 V, VDDA at the corner's rail, ff_hot), bazring.toml whole run |
-| F4 | a window across a REFCLK gap raises VALID with a wrong code | not in this issue: the logic's REFCLK-gap repair is the next issue's (signoff/pending, refclk_gap) | pending |
+| F4 | a window across a REFCLK gap raises VALID with a wrong code | rtl/ref_gap.sv (ring edges between synchronised REFCLK edges, bound 24: a REFCLK interval over 28 ring periods is always a gap, one of at most 23 never), rtl/window.sv (a gap clears the window in progress) | logic bench cases refclk_stop_* (410.3 and 50 MHz), refclk_missing_pulse_313mhz and _50mhz, refclk_random_gaps, ring_600mhz_no_valid; its monitors require no VALID for a window that holds a gap and a VALID from a whole window within 83 REFCLK edges after it (row logic, `make logic-bench`) |
 | F5 | the mirror's NMOS side copied with an input-dependent error | cells/mirror.spice: a self-biased NMOS wide-swing cascode (vcn = nd + I*Rsb), so M4/M5's drains rise with I as their Vdsat does; a weaker vcp diode so M1..M3 keep Vsd 0.2..0.3 V | block bench mirror_lin (`signoff sim signoff/bazring.toml mirror_lin --corner CORNER`): each output's INL against VIN and the saturation margins of M4, M5 and their cascodes at VIN 0.55 V; rows inl and trim in the whole run |
 | M1 | the ring alone bent 2.4 % each way at the extreme corners | cells/ring_core.spice: each stage an NMOS switch starved by an NMOS sink leg (6*I) under an always-on PMOS source leg (3*I), so both edges run at 3*I and cross the next stage at one switch point; header and footer sized against the stage's remaining bend (doc/failures.md, Ring stage linearity, attempts 1 to 4) | the ring alone on ideal leg currents: row ring_inl (ring_lin bench on the extracted core) in ring_core.toml's whole run; the whole chain: rows inl and trim in bazring.toml's whole run |
