@@ -4,6 +4,9 @@
 #   make lint          Verilator lint of the product RTL (rtl/*.sv)
 #   make synth         Yosys generic synthesis of bazring_logic: cells, latches
 #   make logic-bench   Verilator bench of the logic; last line "failures = N"
+#   make reset-test    Icarus (4-state) reset test of the logic; last line "unknowns = N"
+#   make flow          the logic through the OpenROAD flow (ihp-sg13g2) into build/flow:
+#                      slack at both corners, kit DRC, period (about 5 minutes, 2 threads)
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt on the drawn
 #                      core, prints the codes
@@ -26,6 +29,8 @@ BUILD    := build
 JOBS     ?= 2
 
 VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
 NGSPICE   ?= ngspice
 YOSYS     ?= yosys
 SIGNOFF   ?= signoff
@@ -33,10 +38,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench cosim sim test clean layout tester-test plots vdda-sens
+.PHONY: help lint synth logic-bench reset-test flow cosim sim test clean layout tester-test plots vdda-sens
 
 help:
-	@sed -n '4,20p' Makefile
+	@sed -n '4,21p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -69,6 +74,19 @@ $(LOGIC_BIN): $(RTL) $(LOGIC_SRC)
 
 logic-bench: $(LOGIC_BIN)
 	$(LOGIC_BIN)
+
+# --- Icarus reset test (4-state: every register starts at X) -------------------
+RESET_DIR := $(BUILD)/reset
+
+reset-test: $(RTL) tests/logic/tb_reset.sv
+	@mkdir -p $(RESET_DIR)
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_reset -o $(RESET_DIR)/tb_reset.vvp \
+	  tests/logic/tb_reset.sv $(RTL) > $(RESET_DIR)/build.log 2>&1 || (cat $(RESET_DIR)/build.log; false)
+	$(VVP) -n $(RESET_DIR)/tb_reset.vvp
+
+# --- OpenROAD flow of the logic (flow/config.mk, flow/constraint.sdc) ----------
+flow:
+	bash flow/run.sh
 
 # --- d_cosim model ------------------------------------------------------------
 # vlnggen names its output after the first *.v argument; with only *.sv
@@ -135,4 +153,4 @@ vdda-sens: layout
 	python3 doc/vdda_sens.py $(BUILD)/signoff/vdda_sens
 
 clean:
-	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(COSIM_DIR) $(BUILD)/gds
+	rm -rf $(SYNTH_DIR) $(LOGIC_DIR) $(RESET_DIR) $(COSIM_DIR) $(BUILD)/gds $(BUILD)/flow
