@@ -6,10 +6,14 @@
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt on the drawn
 #                      core, prints the codes
-#   make test          what CI runs: both sign-off runs side by side (the drawn ring
-#                      core, and the whole IP on its extracted core), then the open items
+#   make test          what CI runs: the model's tests, then both sign-off runs side by
+#                      side (the drawn ring core, and the whole IP on its extracted core),
+#                      then the open items
 #   make layout        the drawn cells: build/gds/ring_core.gds, doc/ring_core.png and
 #                      build/gds/restore.gds
+#   make model-test    the model's own tests (pytest, tests/model)
+#   make model-fit RUN=build/signoff/bazring
+#                      model/fit.json from a sign-off run's model bench at the three corners
 #   make clean         remove build/ outputs of these targets
 #
 # No target builds with -march=native. At most JOBS compiler processes.
@@ -27,10 +31,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench cosim sim test clean layout
+.PHONY: help lint synth logic-bench cosim sim test clean layout model-test model-fit
 
 help:
-	@sed -n '3,14p' Makefile
+	@sed -n '3,18p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -88,13 +92,13 @@ $(COSIM_SO): $(RTL) sim/bazring_cosim.sv
 sim: $(COSIM_SO) layout
 	$(SIGNOFF) sim signoff/bazring.toml convert --corner tt
 
-# test: every check of both configurations. ring_core.toml signs off the drawn ring
-# core (DRC, LVS, extraction, the ring alone); bazring.toml every row of the
-# specification, with the benches on the extracted core. The two run side by side (the
-# ring core's run is short and its output is printed after the other's); the last line
-# of each run is its verdict (only SIGNOFF PASS is signed off), and a failing one fails
-# the target. Then the list of open items.
-test: $(COSIM_SO) layout
+# test: the model's own tests first (seconds), then every check of both configurations.
+# ring_core.toml signs off the drawn ring core (DRC, LVS, extraction, the ring alone);
+# bazring.toml every row of the specification, with the benches on the extracted core.
+# The two run side by side (the ring core's run is short and its output is printed after
+# the other's); the last line of each run is its verdict (only SIGNOFF PASS is signed
+# off), and a failing one fails the target. Then the list of open items.
+test: model-test $(COSIM_SO) layout
 	@rc=0; mkdir -p $(BUILD); \
 	  $(SIGNOFF) run signoff/ring_core.toml > $(BUILD)/ring_core_run.log 2>&1 & pid=$$!; \
 	  $(SIGNOFF) run signoff/bazring.toml || rc=1; \
@@ -102,6 +106,20 @@ test: $(COSIM_SO) layout
 	  echo "== signoff run signoff/ring_core.toml"; cat $(BUILD)/ring_core_run.log; \
 	  echo "== open items (signoff/pending)"; cat signoff/pending; \
 	  exit $$rc
+
+# --- the model (model/) ---------------------------------------------------------
+# model-test: the model's own tests (an ideal quantiser against theory, the fit, a steady
+# input's code, the noise generator, the committed fit). model-fit: regenerates the
+# committed model/fit.json from the model bench's grids of a sign-off run (RUN is its out
+# folder: signoff run writes build/signoff/bazring).
+PYTEST ?= python3 -m pytest
+RUN    ?= build/signoff/bazring
+
+model-test:
+	$(PYTEST) -q -p no:cacheprovider tests/model
+
+model-fit:
+	python3 model/fit.py $(RUN) --out model/fit.json
 
 # --- layout of the ring core and restore (KLayout with the kit's PCells) -----------
 KLAYOUT ?= klayout
