@@ -325,3 +325,23 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   removed; the extracted netlist (build/signoff/ring_core/netlists/restore.spice) holds
   4.3 fF of wiring in all, 0.65 fF of it on out; the logic's input stays in the benches
   (cring ring 0 20f).
+
+## Model (issue 7)
+
+- **Input-referred noise about twice the stretch row.** The model bench's estimate from
+  .noise, 122 Hz to 250 kHz, worst of VIN 0.15, 0.35 and 0.55 V: 298 uVrms at tt, 303 at
+  ss_cold, 286 at ff_hot, against 150 (the noise stretch row; the SNDR rows are met with
+  it: 44.7 dB or more). Cause: flicker noise, which the plan's noise budget (117 uV, white)
+  left out. Per-device .noise at tt, VIN 0.55 V (inoise_total 290 uV): the mirror's PMOS
+  input M1 (10u/0.5u) 184 uV, the ring core's NMOS replica diode (3u/0.5u) 129 uV, the
+  mirror's ibn output M2 (20u/0.5u) 103 uV, the op-amp's input pair 67 uV each, nearly
+  all of each flicker; the divider's own thermal noise is 89 uV. Fix: none in this
+  issue; more gate area in M1, M2 and the replica (flicker power falls as 1/(W L)) costs
+  wake time on the iin and bias lines [R6] and the replica's match to its legs; the row
+  stands in signoff/pending with this figure.
+- **ngspice control traps met in the model bench's decks.** `gt` as a node name is read
+  as the comparison operator in `print v(gt)` (renamed gate_t); a `let` vector lives in
+  the plot that was current, so after a second `op` it is gone ("no such vector"; written
+  out before the second op); plots are not numbered by analysis type (noise2 follows
+  op2), so `setplot noise1` missed (the spectrum is taken with `setplot previous`); and
+  ngspice -b exits 0 after all of these, so the bench fails on such lines in its logs.
