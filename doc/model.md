@@ -43,3 +43,11 @@ so on). The fourth writes the committed model/fit.json from those grids; the fif
 the model's own tests. In a whole run (`signoff run signoff/bazring.toml`) the model
 bench runs at the three corners with the rest, and `make model-fit` (RUN defaults to
 build/signoff/bazring) takes its grids.
+
+The planted fault tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in
+place of 4 um; `[[fault]]` on the row sndr) clips the current, and the tone, at the top
+of the range: on a patched copy, `signoff sim signoff/bazring.toml model --corner
+ss_cold --samples 0 -j 2` gave sndr_db -27.8 dB (9.7 dB without noise, the chain's
+input-referred noise growing without bound where it has no gain) and model_err_pct
+2.73 %; at tt -12.4 dB (14.7 dB) and 2.05 %. ff_hot was not simulated on the copy; a DC
+sweep of the chain shows the same clipping there from VIN 0.45 V.
