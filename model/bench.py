@@ -230,7 +230,10 @@ def split_points(points):
     return groups
 
 
-BAD_LOG = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|singular matrix|"
+# Lines of an ngspice log that void the run (ngspice -b exits 0 after most of them). A
+# "singular matrix" warning is not among them: gmin or source stepping follows it, and
+# only their failure ("source stepping failed") or an aborted analysis voids the run.
+BAD_LOG = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|source stepping failed|"
                      r"no such|not found|cannot|can't", re.IGNORECASE)
 
 
