@@ -345,3 +345,7 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   out before the second op); plots are not numbered by analysis type (noise2 follows
   op2), so `setplot noise1` missed (the spectrum is taken with `setplot previous`); and
   ngspice -b exits 0 after all of these, so the bench fails on such lines in its logs.
+- **The model bench voided a run that had recovered.** Cause: its log check took "Warning:
+  singular matrix" as a failure, but gmin stepping follows it and the operating point
+  converged (ff_hot, on the follower_narrow copy: no figure, so no catch). Fix: only a
+  failed source stepping or an aborted analysis voids a run.

@@ -46,8 +46,8 @@ build/signoff/bazring) takes its grids.
 
 The planted fault tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in
 place of 4 um; `[[fault]]` on the row sndr) clips the current, and the tone, at the top
-of the range: on a patched copy, `signoff sim signoff/bazring.toml model --corner
-ss_cold --samples 0 -j 2` gave sndr_db -27.8 dB (9.7 dB without noise, the chain's
-input-referred noise growing without bound where it has no gain) and model_err_pct
-2.73 %; at tt -12.4 dB (14.7 dB) and 2.05 %. ff_hot was not simulated on the copy; a DC
-sweep of the chain shows the same clipping there from VIN 0.45 V.
+of the range. On a patched copy, `signoff sim signoff/bazring.toml model --corner CORNER
+--samples 0 -j 2` gave sndr_db -27.8 dB at ss_cold, -12.4 dB at tt and 17.0 dB at ff_hot
+(9.7, 14.7 and 17.2 dB without noise: where the chain has no gain left, its
+input-referred noise grows without bound), so the row sndr fails at every corner;
+model_err_pct 2.73 %, 2.05 % and 1.20 % (model_match fails at ss_cold and tt only).
