@@ -10,9 +10,9 @@
 #   make cosim         d_cosim model for ngspice: build/cosim/bazring_logic.so
 #   make sim           the main job: converts VIN 0.15, 0.35, 0.55 V at tt on the drawn
 #                      core, prints the codes
-#   make test          what CI runs: the model's and the tester's tests, then both sign-off runs side by
-#                      side (the drawn ring core, and the whole IP on its extracted core),
-#                      then the open items
+#   make test          what CI runs: the model's and the tester's tests, then both
+#                      sign-off runs side by side (the drawn ring core, and the whole IP
+#                      on its extracted core), then the open items
 #   make layout        the drawn cells: build/gds/ring_core.gds, doc/ring_core.png and
 #                      build/gds/restore.gds
 #   make tester-test   pytest of the tester procedure (tester/trim.py, tests/tester)
