@@ -34,3 +34,7 @@ export SETUP_SLACK_MARGIN = 0.0
 
 # filler only: no decap cells (`signoff help closing`, ihp-sg13g2)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# metal fill (density_fill with the platform's FILL_CONFIG, fill.json) on
+# Metal1 to TopMetal2 after routing; flow/run.sh adds the kit's filler
+export USE_FILL = 1

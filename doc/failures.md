@@ -284,6 +284,29 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
 - **Flow: TEST's synchroniser input unconstrained.** Cause: a set_max_delay from an
   input port that has no input delay starts no path in OpenSTA. Fix: SLEEP and TEST
   get an input delay of 0 on the ring clock, which the max delay then replaces.
+- **Flow: the kit DRC left out the density rules.** Cause: the block had no fill, so
+  run_drc.py ran with --no_density. Fix: the flow's metal fill (USE_FILL, fill.json)
+  and the kit's filler on the final GDS; the DRC runs every deck on the filled GDS.
+  Still unmet, four global rules: AFil.g (Activ 31.4 % against 35 %), M1.j, M2.j and
+  M3.j (25.6, 25.2 and 26.6 % against 35 %); the flow's fill stays inside the core,
+  the kit's fits only 1 um squares between the Metal1 rails and the ring's via stacks
+  that cross the 17.5 um margin, and no Activ fill fits in the rows (1.0 um from
+  every NWell edge). Open; `bash flow/run.sh` prints them as density_violations.
+- **Flow: the kit's filler filled nothing.** Cause: it fills the holes of EdgeSeal,
+  and a block has no seal ring. Fix: flow/fill.py draws an EdgeSeal frame just
+  outside the die box for the filler's run and takes it out of the filled GDS.
+- **Flow: timing blind to the fill.** Cause: OpenRCX ignores fill (6_final.spef was the
+  same with and without it). Fix: every metal fill box goes into the database as a
+  wire of a ground net and OpenRCX extracts again: signal nets 1.306 pF without,
+  1.424 pF with the fill; worst setup slack 0.340 to 0.322 ns, hold 0.113 ns
+  (`bash flow/run.sh`; without fill, its STA sessions on 6_final.spef).
+- **Flow: the kit DRC ran on 8 threads.** Cause: run_drc.py's --density_thr (default:
+  every core) sets the threads of every deck, not only the density one. Fix:
+  --density_thr 2.
+- **Flow: a GDS merge that lost every cell's LEF shifted the mirrored rows by one row
+  height.** Cause: the flow's .lyt names the LEFs from the DEF's folder, and a copy
+  of build/flow one folder deeper (a trial run) no longer found them; the merge only
+  warned. Fix: flow/run.sh fails on "not found in LEF" in the merge log.
 
 ## Ring core layout (issue 6)
 
