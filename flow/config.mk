@@ -19,9 +19,16 @@ export SDC_FILE      = $(BAZRING_ROOT)/flow/constraint.sdc
 # 125 C) for setup, fast (1.32 V, -40 C) for hold, in one session.
 export CORNERS = slow fast
 
-# Small block: about 40 % of the core in cells
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.60
+# Floorplan for the kit's global density rules (Activ, Metal1 to Metal3 at
+# least 35 % of the die): the cells' rows hold at most about 46 % Activ and
+# their filler cells 12 to 20 %, and no Activ fill fits in the rows (1.0 um
+# from every NWell edge), so the rows are kept full (about 62 % of a 120 um
+# core in cells) and the 33.5 um margin around them, free of rows, takes the
+# kit's Activ, GatPoly and metal fill squares. The platform's ring stays in
+# the margin (4.5 um off the core).
+export DIE_AREA      = 0 0 187 187
+export CORE_AREA     = 33.5 33.5 153.5 153.5
+export PLACE_DENSITY = 0.72
 
 # sg13g2 Liberty's fanout limit of 8 binds the clock tree too: leaves of 8
 # registers at most, and a root buffer distance (`signoff help closing`)
@@ -35,6 +42,15 @@ export SETUP_SLACK_MARGIN = 0.0
 # filler only: no decap cells (`signoff help closing`, ihp-sg13g2)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# metal fill (density_fill with the platform's FILL_CONFIG, fill.json) on
-# Metal1 to TopMetal2 after routing; flow/run.sh adds the kit's filler
-export USE_FILL = 1
+# metal fill (density_fill) on Metal1 to TopMetal2 after routing, with the
+# project's rules (flow/fill_rules.json): Metal4 to TopMetal2 as the
+# platform's fill.json; TopMetal1 and TopMetal2 over the core (the stock
+# step), Metal1 to Metal5 over the whole die box (flow/fill_die.tcl). Metal1
+# to Metal3 in
+# 1 x 1 um squares (M1Fil.a1 to M3Fil.a1: 1.0 um wide at least) 0.42 um from
+# other fill and from any other shape (M1Fil.b/c to M3Fil.b/c), which fit
+# between the routes over the cells and give about 50 % where nothing is
+# drawn. flow/run.sh adds the kit's filler.
+export USE_FILL    = 1
+override export FILL_CONFIG = $(BAZRING_ROOT)/flow/fill_rules.json
+export POST_DENSITY_FILL_TCL = $(BAZRING_ROOT)/flow/fill_die.tcl

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Bazring logic flow: bench `flow` (command bench, signoff/bazring.toml).
 # Runs the stock OpenROAD flow (ORFS, $FLOW_HOME, platform ihp-sg13g2) on
-# bazring_logic with flow/config.mk (metal fill on: USE_FILL, the platform's
-# fill.json) and flow/constraint.sdc, from scratch in build/flow/ (nothing
+# bazring_logic with flow/config.mk (metal fill on: USE_FILL with the
+# project's rules, flow/fill_rules.json, Metal1 to Metal5 over the whole die
+# by flow/fill_die.tcl) and flow/constraint.sdc, from scratch in build/flow/ (nothing
 # else is written), on 2 threads; then on the final routed design:
 #   - the kit's filler (libs.tech/klayout/tech/scripts/filler.py, where it
 #     lies: Activ, GatPoly, Metal1..5, TopMetal1..2) on 6_final.gds, inside a
@@ -56,8 +57,8 @@ if grep -q 'not found in LEF' "$OUT/logs/ihp-sg13g2/bazring_logic/base/6_1_merge
 fi
 
 # --- fill ---------------------------------------------------------------------
-# The stock flow's metal fill (USE_FILL, the platform's fill.json) is in
-# 6_final.gds. The kit's filler (scripts/filler.py, run where it lies) adds
+# The flow's metal fill (USE_FILL, flow/fill_rules.json, flow/fill_die.tcl)
+# is in 6_final.gds. The kit's filler (scripts/filler.py, run where it lies) adds
 # Activ, GatPoly, Metal1..5 and TopMetal fill inside a seal ring's holes: a
 # frame on EdgeSeal just outside the die box gives it the block, and is taken
 # out again. Result: build/flow/6_final_filled.gds.

@@ -287,11 +287,41 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
 - **Flow: the kit DRC left out the density rules.** Cause: the block had no fill, so
   run_drc.py ran with --no_density. Fix: the flow's metal fill (USE_FILL, fill.json)
   and the kit's filler on the final GDS; the DRC runs every deck on the filled GDS.
-  Still unmet, four global rules: AFil.g (Activ 31.4 % against 35 %), M1.j, M2.j and
-  M3.j (25.6, 25.2 and 26.6 % against 35 %); the flow's fill stays inside the core,
-  the kit's fits only 1 um squares between the Metal1 rails and the ring's via stacks
-  that cross the 17.5 um margin, and no Activ fill fits in the rows (1.0 um from
-  every NWell edge). Open; `bash flow/run.sh` prints them as density_violations.
+  Still unmet then, four global rules: AFil.g (Activ 31.4 % against 35 %), M1.j, M2.j
+  and M3.j (25.6, 25.2 and 26.6 % against 35 %) on a 187 um die, 40 % of a 152 um core
+  in cells. See the next item.
+- **Flow: global density rules AFil.g, M1.j, M2.j, M3.j unmet.** Cause, measured on
+  17 um tiles of the filled GDS: no Activ fill fits in the rows (1.0 um from every
+  NWell edge), so rows of filler cells hold 12 to 20 % Activ against about 46 % in
+  logic cells; over the placed logic the platform's fill (2 x 5 um boxes, 1.0 um from
+  any shape, 1.2 um apart) fits almost nowhere between the routes (Metal2 10 to 15 %,
+  Metal3 5 to 20 %), and the stock step fills the core only. Three runs (each
+  `signoff sim signoff/bazring.toml flow --corner tt --samples 0 -j 1`):
+  1. Die kept at 187 x 187 um, core 120 x 120 um (62 % in cells, PLACE_DENSITY 0.72),
+     a 33.5 um margin free of rows for the kit's fill squares, the platform's ring in
+     it; project fill rules on Metal1 to Metal3 (0.42 um to any shape and to other
+     fill, the kit's M1Fil.b/c to M3Fil.b/c, with 1 x 1 um squares besides the
+     2 x 5 um boxes), core only: Activ 38.1, Metal1 40.8, Metal2 34.98, Metal3 34.3,
+     Metal4 35.6 %; setup 0.264 ns, hold 0.113 ns; 2 violations (M2.j, M3.j). Cause:
+     the margin had only the kit's squares (Metal3 30.7 %), between the ring's via
+     stacks and the pins' wires.
+  2. The same, filled over the whole die box (flow/fill_die.tcl, a hook after the
+     stock step); Metal1 to Metal3 in 1 x 1 um squares only, 0.42 um apart (2 x 5 um
+     boxes 0.42 um apart made Metal1 57.5 % on a trial fill, near the 60 % maximum):
+     every density rule met (Activ 38.1, Metal1 43.5, Metal2 39.2, Metal3 40.3,
+     Metal4 40.4, Metal5 42.4, TopMetal1 32.9, TopMetal2 33.9 %), but 6 TM2Fil.b: the
+     flow's TopMetal2 fill in the margin within 3.0 um of the kit filler's; setup
+     0.273 ns, hold 0.113 ns. (USE_FILL had been dropped from config.mk by an edit,
+     so the hook's fill was the only flow fill.)
+  3. The hook refills Metal1 to Metal3 only, TopMetal stays in the core: Metal4 33.9 %
+     (M4.j), 1 violation. Cause: USE_FILL was still missing, so Metal4 to TopMetal2
+     had no flow fill at all. Run again with USE_FILL = 1 and the hook refilling
+     Metal1 to Metal5 over the die (TopMetal1 and TopMetal2 in the core, stock): no
+     violation; Activ 38.08, GatPoly 22.25, Metal1 43.45, Metal2 39.23, Metal3 40.32,
+     Metal4 40.38, Metal5 42.43, TopMetal1 34.90, TopMetal2 35.94 %; setup 0.273 ns
+     (slow), hold 0.113 ns (fast), signal nets 1.255 pF without and 1.444 pF with the
+     fill. Fix kept: that floorplan and fill (flow/config.mk, flow/fill_rules.json,
+     flow/fill_rules_m1m5.json, flow/fill_die.tcl).
 - **Flow: the kit's filler filled nothing.** Cause: it fills the holes of EdgeSeal,
   and a block has no seal ring. Fix: flow/fill.py draws an EdgeSeal frame just
   outside the die box for the filler's run and takes it out of the filled GDS.
