@@ -43,14 +43,15 @@ export SETUP_SLACK_MARGIN = 0.0
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # metal fill (density_fill) on Metal1 to TopMetal2 after routing, with the
-# project's rules (flow/fill_rules.json): Metal4 to TopMetal2 as the
-# platform's fill.json; TopMetal1 and TopMetal2 over the core (the stock
-# step), Metal1 to Metal5 over the whole die box (flow/fill_die.tcl). Metal1
-# to Metal3 in
-# 1 x 1 um squares (M1Fil.a1 to M3Fil.a1: 1.0 um wide at least) 0.42 um from
-# other fill and from any other shape (M1Fil.b/c to M3Fil.b/c), which fit
-# between the routes over the cells and give about 50 % where nothing is
-# drawn. flow/run.sh adds the kit's filler.
+# project's rules: flow/run.sh first writes them into build/flow/ from the
+# platform's fill.json, read where it lies (`python3 flow/fill.py rules`):
+# Metal4 to TopMetal2 as the platform gives them, Metal1 to Metal3 in 1 x 1 um
+# squares (M1Fil.a1 to M3Fil.a1: 1.0 um wide at least) 0.42 um from other fill
+# and from any other shape (M1Fil.b/c to M3Fil.b/c), which fit between the
+# routes over the cells and give about 50 % where nothing is drawn. TopMetal1
+# and TopMetal2 are filled over the core (the stock step), Metal1 to Metal5
+# over the whole die box (flow/fill_die.tcl). flow/run.sh adds the kit's filler.
 export USE_FILL    = 1
-override export FILL_CONFIG = $(BAZRING_ROOT)/flow/fill_rules.json
+override export FILL_CONFIG = $(BAZRING_ROOT)/build/flow/rules_fill_core.json
+export BAZRING_FILL_DIE     = $(BAZRING_ROOT)/build/flow/rules_fill_die.json
 export POST_DENSITY_FILL_TCL = $(BAZRING_ROOT)/flow/fill_die.tcl

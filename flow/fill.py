@@ -1,4 +1,15 @@
-"""Bazring logic flow: the steps around the kit's filler (flow/run.sh).
+"""Bazring logic flow: the fill rules of the flow's metal fill, and the steps around
+the kit's filler (flow/run.sh).
+
+  python3 flow/fill.py rules PLATFORM_FILL.json CORE.json DIE.json
+      Reads the platform's fill rules where they lie ($FLOW_HOME/platforms/
+      ihp-sg13g2/fill.json) and writes the project's two rule files into the
+      build folder: CORE.json for the stock density_fill step (every layer of
+      the platform's file, with Metal1 to Metal3 in 1 x 1 um squares 0.42 um
+      from other fill and from any other shape: the kit's minimums, M1Fil.a1 to
+      M3Fil.a1 and M1Fil.b/c to M3Fil.b/c, which fit between the routes over the
+      cells), and DIE.json for flow/fill_die.tcl (Metal1 to Metal5 only, the
+      same rules, filled over the whole die box).
 
   python3 flow/fill.py frame FINAL.gds FRAMED.gds
       FINAL.gds with a 1 um ring on EdgeSeal (39/0) just outside its die box.
@@ -12,6 +23,7 @@
       "LEFLAYER x1 y1 x2 y2" in database units, for the extraction with fill.
 Exits non-zero on any fault.
 """
+import json
 import sys
 
 import klayout.db as db
@@ -69,8 +81,30 @@ def strip(src, dst, boxes):
     print(f"metal_fill_boxes = {n}")
 
 
+SQUARE = {"width": [1.0], "height": [1.0], "space_to_fill": 0.42, "space_to_non_fill": 0.42}
+
+
+def rules(platform, core, die):
+    with open(platform) as f:
+        plat = json.load(f)
+    layers = plat["layers"]
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        if name not in layers or "non-opc" not in layers[name]:
+            sys.exit(f"fill.py: {platform} has no non-opc rule for {name}")
+    for name in ("Metal1", "Metal2", "Metal3"):
+        layers[name]["non-opc"].update(SQUARE)
+    with open(core, "w") as f:
+        json.dump(plat, f, indent=2)
+    plat["layers"] = {k: v for k, v in layers.items()
+                      if k in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
+    with open(die, "w") as f:
+        json.dump(plat, f, indent=2)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "frame":
+    if len(sys.argv) == 5 and sys.argv[1] == "rules":
+        rules(sys.argv[2], sys.argv[3], sys.argv[4])
+    elif len(sys.argv) == 4 and sys.argv[1] == "frame":
         frame(sys.argv[2], sys.argv[3])
     elif len(sys.argv) == 5 and sys.argv[1] == "strip":
         strip(sys.argv[2], sys.argv[3], sys.argv[4])

@@ -2,7 +2,7 @@
 # Bazring logic flow: bench `flow` (command bench, signoff/bazring.toml).
 # Runs the stock OpenROAD flow (ORFS, $FLOW_HOME, platform ihp-sg13g2) on
 # bazring_logic with flow/config.mk (metal fill on: USE_FILL with the
-# project's rules, flow/fill_rules.json, Metal1 to Metal5 over the whole die
+# project's rules (flow/fill.py rules), Metal1 to Metal5 over the whole die
 # by flow/fill_die.tcl) and flow/constraint.sdc, from scratch in build/flow/ (nothing
 # else is written), on 2 threads; then on the final routed design:
 #   - the kit's filler (libs.tech/klayout/tech/scripts/filler.py, where it
@@ -42,6 +42,9 @@ rm -rf "$OUT/logs" "$OUT/objects" "$OUT/reports" "$OUT/results" "$OUT/drc" \
     "$OUT"/6_final_filled.gds "$OUT"/6_filled.spef "$OUT"/fill_* "$OUT"/drc_count.txt
 mkdir -p "$OUT"
 cd "$OUT"
+# the project's fill rules, from the platform's fill.json where it lies (flow/config.mk)
+python3 "$ROOT/flow/fill.py" rules "$FLOW_HOME/platforms/ihp-sg13g2/fill.json" \
+    "$OUT/rules_fill_core.json" "$OUT/rules_fill_die.json"
 t0=$(date +%s)
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" NUM_CORES=2 finish \
         > "$OUT/flow.log" 2>&1; then
@@ -57,7 +60,7 @@ if grep -q 'not found in LEF' "$OUT/logs/ihp-sg13g2/bazring_logic/base/6_1_merge
 fi
 
 # --- fill ---------------------------------------------------------------------
-# The flow's metal fill (USE_FILL, flow/fill_rules.json, flow/fill_die.tcl)
+# The flow's metal fill (USE_FILL, rules from flow/fill.py, flow/fill_die.tcl)
 # is in 6_final.gds. The kit's filler (scripts/filler.py, run where it lies) adds
 # Activ, GatPoly, Metal1..5 and TopMetal fill inside a seal ring's holes: a
 # frame on EdgeSeal just outside the die box gives it the block, and is taken

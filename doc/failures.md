@@ -320,8 +320,8 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
      violation; Activ 38.08, GatPoly 22.25, Metal1 43.45, Metal2 39.23, Metal3 40.32,
      Metal4 40.38, Metal5 42.43, TopMetal1 34.90, TopMetal2 35.94 %; setup 0.273 ns
      (slow), hold 0.113 ns (fast), signal nets 1.255 pF without and 1.444 pF with the
-     fill. Fix kept: that floorplan and fill (flow/config.mk, flow/fill_rules.json,
-     flow/fill_rules_m1m5.json, flow/fill_die.tcl).
+     fill. Fix kept: that floorplan and fill (flow/config.mk, the rules that
+     `python3 flow/fill.py rules` writes from the platform's fill.json, flow/fill_die.tcl).
 - **Flow: the kit's filler filled nothing.** Cause: it fills the holes of EdgeSeal,
   and a block has no seal ring. Fix: flow/fill.py draws an EdgeSeal frame just
   outside the die box for the filler's run and takes it out of the filled GDS.
