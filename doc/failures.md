@@ -381,10 +381,8 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   left out. Per-device .noise at tt, VIN 0.55 V (inoise_total 290 uV): the mirror's PMOS
   input M1 (10u/0.5u) 184 uV, the ring core's NMOS replica diode (3u/0.5u) 129 uV, the
   mirror's ibn output M2 (20u/0.5u) 103 uV, the op-amp's input pair 67 uV each, nearly
-  all of each flicker; the divider's own thermal noise is 89 uV. Fix: none in this
-  issue; more gate area in M1, M2 and the replica (flicker power falls as 1/(W L)) costs
-  wake time on the iin and bias lines [R6] and the replica's match to its legs; the row
-  stands in signoff/pending with this figure.
+  all of each flicker; the divider's own thermal noise is 89 uV. Fix: the first cut had
+  none; three attempts followed (Noise (issue 7), below): 224.9 uVrms at tt now.
 - **ngspice control traps met in the model bench's decks.** `gt` as a node name is read
   as the comparison operator in `print v(gt)` (renamed gate_t); a `let` vector lives in
   the plot that was current, so after a second `op` it is gone ("no such vector"; written
@@ -395,3 +393,61 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   singular matrix" as a failure, but gmin stepping follows it and the operating point
   converged (ff_hot, on the follower_narrow copy: no figure, so no catch). Fix: only a
   failed source stepping or an aborted analysis voids a run.
+
+## Noise (issue 7)
+
+The noise stretch row (150 uVrms, 122 Hz to 250 kHz, input-referred) after the model's
+first cut: 297.7 / 303.2 / 285.7 uVrms at tt / ss_cold / ff_hot. Screening with the block
+bench noise_split (`signoff sim signoff/bazring.toml noise_split --corner C --samples 0`,
+benches/noise_split.py: the model bench's chain deck, .noise over the band with each
+device's part, worst of VIN 0.15, 0.35 and 0.55 V; the chain's term only, without the
+ring stage's jitter and slow noise that the model bench adds, 21 and 59 uVrms at tt, VIN
+0.55 V). Order tt / ss_cold / ff_hot; every worst case is at VIN 0.55 V.
+
+- **Start.** noise_split 291.4 / 296.5 / 279.9 uVrms. Parts at tt, VIN 0.55 V: mirror M1
+  (10u/0.5u) 183, the ring core's NMOS replica 129, mirror M2 (20u/0.5u) 103, each op-amp
+  input device (5u/1u) 67, the op-amp load's bottom devices 40 each, M3 38; by block:
+  mirror 215, ring core 134, op-amp 110, divider 93, Rvi 15.
+- **Attempt 1: four times the gate area in the mirror's PMOS M1..M3 at the same W/L**
+  (units 4u/1u in place of 2u/0.5u: M1 and M3 20u/1u, M2 40u/1u). noise_split 228.8 /
+  231.3 / 219.6; M1 99, M2 55 at tt. mirror_lin (`signoff sim signoff/bazring.toml
+  mirror_lin --corner C`): ibn INL 0.015 / 0.041 / 0.072 %, ibp 0.016 / 0.047 / 0.038 %
+  (was 0.011 / 0.058 / 0.085 and 0.024 / 0.075 / 0.029), M4 / M5 margins at ss_cold +0.028
+  / +0.022 V (unchanged), M1..M3 +0.015..+0.018 V at ss_cold (was +0.012..+0.014), M1c
+  +0.005 V at ff_hot (was +0.014; not a row). Cost: the iin gate line is four times the
+  capacitance (~0.8 pF) for the wake [R6]. Kept, within attempt 3.
+- **Attempt 2: source degeneration in the mirror, no more area.** rppd 1u x 9.6u (~2.5
+  kohm) under M1 and M3, 2u x 9.6u under M2: noise_split 231.0 / 227.5 / 226.9, but M1..M3
+  in triode (-0.03 to -0.04 V) and ibn / ibp INL 0.20 / 0.29 % at ss_cold. With mb 3u/2u
+  (vcp lower, to give M1..M3 back the drop): 236.5 / 233.6 / 231.6, M1..M3 -0.001 to
+  -0.005 V and ibp INL 0.101 % at ss_cold. Cause: the drop I*R (up to 50 mV at 20 uA)
+  comes out of M1's Vsd margin of 12 to 14 mV at ss_cold, while gm*R is only ~0.7 at the
+  top current (less below it), so degeneration buys no more than area and costs the
+  mirror's rows. Kept: not this.
+- **Attempt 3 (kept): attempt 1 and four times the gate area in the op-amp's input pair**
+  (10u/2u in place of 5u/1u, the same W/L) with the wake-charge dummy xdm resized to
+  3.5u/1u. noise_split 215.0 / 220.7 / 201.6; the model bench (`signoff sim
+  signoff/bazring.toml model --corner tt --samples 0 -j 2 --out build/signoff/h_model`)
+  noise_uvrms 224.9 at tt (was 297.7), sndr_db 45.52 (was 45.18), model_err_pct 0.0016 %.
+  Costs: the pair's gate charge kicks VD harder at wake, and the dummy must match it: a
+  sweep of xdm with the frontend_wake bench at ss_cold gave settle_ns 319 / 266 / 180 / 155
+  / 237 / 353 at 2.3u / 3.0u / 3.4u / 3.5u / 3.6u / 4.6u; at 3.5u 213 / 155 / 194 ns (was
+  116 / 122 / 116). The wake row (`signoff sim signoff/bazring.toml wake --corner C`): 228 /
+  307 / 195 ns worst of the twelve wakes (was 136 / 194 / 135; row 500 ns), wake_mode
+  0.009 / 0.087 / 0.046 %. vtoi (`signoff sim
+  signoff/bazring.toml vtoi --corner C`): PM 87.5 / 93.1 / 77.8 deg (was 91.6 / 100.0 /
+  81.1; row 60), UGB 7.1 / 7.4 / 6.4 MHz (was 8.9 / 10.0 / 7.8), under the plan's 7 MHz of
+  the wake budget at ff_hot; loop gain 61.2 / 63.8 / 53.2 dB (was 58.2 / 60.5 / 51.4).
+  mirror_lin at ss_cold and ff_hot as attempt 1 (the op-amp does not enter it). The model
+  bench at all three corners (--out build/signoff/h_model, h_model_ss, h_model_ff):
+  noise_uvrms 224.9 / 231.2 / 210.6, sndr_db 45.52 / 45.96 / 45.14, model_err_pct 0.0016
+  / 0.0113 / 0.0162 %. The dummy's optimum is sharp (3.6u already 237 ns at ss_cold):
+  the front end's wake now leans on the match of two gate charges.
+- **What remains.** Parts at tt, VIN 0.55 V, after attempt 3: the ring core's NMOS replica
+  diode (3u/0.5u, drawn) 129 uVrms, the mirror 117 (M1 99, M2 55), the divider's thermal
+  noise 93, the op-amp 78 (now its load's bottom devices 4u/2u, 40 each, and the pair, 38
+  each), Rvi 15, and in the model the ring stage's legs' slow noise 59 and jitter 21. The
+  drawn ring core (replica and legs) and the divider alone make about 175 uVrms at tt:
+  150 uVrms is out of reach without a larger replica diode and legs in ring_core (a redraw)
+  and a lower-resistance divider (the divider_r row and the VD node's wake bound it).
+  Best figures (model bench): 224.9 / 231.2 / 210.6 uVrms, the worst 231.2 at ss_cold.
