@@ -28,7 +28,9 @@ xpt  tail pb vdda vdda sg13_lv_pmos w=16u l=2u ng=1 m=1
 * 44 ns ss_cold) at wake: 20u/2u gave a 100 % VD kick [R6]; 10u/2u with the dummy xdm
 * resized settles the front end in 213 ns worst (frontend_wake; 122 ns with 5u/1u), and
 * costs PM (78 deg at ff_hot, was 81) and UGB (6.4 MHz, was 7.8) for 3 dB more loop
-* gain. inp drives the output node x, so inp -> out is non-inverting
+* gain; its gate C on VD slows the VD node to tau 61 / 68 / 40 ns at tt / ss_cold /
+* ff_hot (vd_node; 35 / 44 / 23 with 5u/1u), over the plan's 50 ns of the wake budget.
+* inp drives the output node x, so inp -> out is non-inverting
 xp1  x inp tail vdda sg13_lv_pmos w=10u l=2u ng=1 m=1
 xp2  y inn tail vdda sg13_lv_pmos w=10u l=2u ng=1 m=1
 * NMOS mirror load, cascoded: a simple mirror gave 24 dB, as NMOS gm*ro is only

@@ -442,7 +442,14 @@ ring stage's jitter and slow noise that the model bench adds, 21 and 59 uVrms at
   bench at all three corners (--out build/signoff/h_model, h_model_ss, h_model_ff):
   noise_uvrms 224.9 / 231.2 / 210.6, sndr_db 45.52 / 45.96 / 45.14, model_err_pct 0.0016
   / 0.0113 / 0.0162 %. The dummy's optimum is sharp (3.6u already 237 ns at ss_cold):
-  the front end's wake now leans on the match of two gate charges.
+  the front end's wake now leans on the match of two gate charges. The pair's gate
+  capacitance also loads VD: the vd_node bench (`signoff sim signoff/bazring.toml vd_node
+  --corner C`) gave tau_vd 61 / 68 / 40 ns (was 35 / 44 / 23; the divider alone 24 / 35 /
+  15), over the plan's 50 ns of the wake budget at tt and ss_cold (no row; the wake row
+  holds with the figures above). Attempt 1 alone keeps tau_vd and the op-amp's figures as
+  they were, at 228.8 / 231.3 / 219.6 uVrms of chain noise. Sleep at ff_hot (`signoff sim
+  signoff/bazring.toml sleep --corner ff_hot`): 0.349 uA, 0.370 uA with SLEEP at 1.08 V
+  (was 0.247 and 0.268; row 1 uA): the larger devices leak more.
 - **What remains.** Parts at tt, VIN 0.55 V, after attempt 3: the ring core's NMOS replica
   diode (3u/0.5u, drawn) 129 uVrms, the mirror 117 (M1 99, M2 55), the divider's thermal
   noise 93, the op-amp 78 (now its load's bottom devices 4u/2u, 40 each, and the pair, 38
