@@ -6,7 +6,7 @@
 *   ibp   sinks K*I out of ring_core's PMOS replica diode (NMOS wide-swing cascode)
 *   ib    10 uA sunk by the bias block while awake (none in sleep); the PMOS diode mb here
 *         sets its voltage (vcp, the PMOS cascode bias), 0.35 V above vss at ss_cold
-* K = 2 (unit: PMOS 4u/1u; input 5 units, ibn 10, NMOS-diode copy 5, ibp sink 2x the diode):
+* K = 2 (unit: PMOS 2u/0.5u; input 5 units, ibn 10, NMOS-diode copy 5, ibp sink 2x the diode):
 * ring_core's replicas are fractions of a leg (2/3 of a source leg, 1/3 of a sink leg), so its
 * legs carry 3*I and 6*I; each bias line charges with 2*I at wake: C*Vsg/(2*I) [R2, R6].
 * Sleep: vcp to vdda (all PMOS cascodes off, so no current through iin), vcn and the NMOS
@@ -14,26 +14,20 @@
 * cell [F3]. At wake vcn and nd charge from the M3 copy (I), vcp from ib.
 * Linearity, saturation margins and copy ratios: benches/mirror_lin.sp. Wire loads are estimates.
 .subckt mirror iin ibp ibn ib sleep sleepb vdda vss
-* --- PMOS side, unit 4u/1u (W/L 4 a finger; M1 W/L 20: Vsg 0.50 V tt, 0.56 V ss_cold at the
-* top current, mirror_lin's vsg_in_v (0.51 and 0.57 V with 2u/0.5u units), inside the stack
-* budget Vsg + 0.1 + 0.275 <= 1.08 V). L = 1u for flicker noise (noise stretch row;
-* doc/failures.md, Noise, attempt 1): with 2u/0.5u units (a quarter of the gate area) M1 and
-* M2 were the chain's largest noise, 183 and 103 uVrms at the input (tt, VIN 0.55 V,
-* benches/noise_split.py), now 99 and 55. Cost: the iin gate line (M1..M3, ~0.8 pF, was
-* ~0.2 pF) recharges from vss at wake in ~45 ns, not ~18 ns [R6]; the same W/L keeps Vsg,
-* Vdsat and headroom (mirror_lin's margins and INL as good or better)
+* --- PMOS side, unit 2u/0.5u (W/L 4 a finger; M1 W/L 20: Vsg 0.52 V tt, 0.60 V ss_cold at 20 uA,
+* inside the stack budget Vsg + 0.1 + 0.275 <= 1.08 V). L = 0.5u, not 1u: the iin gate line
+* (M1..M3, ~0.2 pF) recharges from vss at wake in ~18 ns (1u: ~45 ns) [R6]
 * input M1: 5 units, gate on iin (wide-swing: the gate takes the cascode's drain)
-xm1   x1 iin vdda vdda sg13_lv_pmos w=20u l=1u ng=5 m=1
+xm1   x1 iin vdda vdda sg13_lv_pmos w=10u l=0.5u ng=5 m=1
 * input cascode: 5 units of 2.4u/0.3u (low Vov; with mb, M1 Vsd 0.2..0.3 V); short so the vcp line
 * (all PMOS cascode gates, ~0.15 pF) charges from the 10 uA of ib in ~10 ns at wake
 xm1c iin ib  x1   vdda sg13_lv_pmos w=12u l=0.3u ng=5 m=1
-* ibn output: 10 units (K = 2: 2*I into ring_core's NMOS replica) and its cascode (2.4u/0.3u a
-* unit); its flicker goes straight into ibn, so it takes the same long unit as M1
-xm2   x2 iin vdda vdda sg13_lv_pmos w=40u l=1u ng=10 m=1
+* ibn output: 10 units (K = 2: 2*I into ring_core's NMOS replica) and its cascode (2.4u/0.3u a unit)
+xm2   x2 iin vdda vdda sg13_lv_pmos w=20u l=0.5u ng=10 m=1
 xm2c ibn ib  x2   vdda sg13_lv_pmos w=24u l=0.3u ng=10 m=1
 * copy into the NMOS self-biased cascode diode (vcn, through rsb to nd): 5 units (1:1, saves
-* current; the same unit as M1 so that the copy ratio holds) and its cascode
-xm3   x3 iin vdda vdda sg13_lv_pmos w=20u l=1u ng=5 m=1
+* current) and its cascode
+xm3   x3 iin vdda vdda sg13_lv_pmos w=10u l=0.5u ng=5 m=1
 xm3c vcn ib  x3   vdda sg13_lv_pmos w=12u l=0.3u ng=5 m=1
 * --- NMOS side: self-biased wide-swing cascode [F5]. The M3 copy enters the cascode gate
 * line vcn and flows through rsb into nd, the drain of M4c and the gate of M4/M5:

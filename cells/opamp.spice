@@ -9,7 +9,7 @@
 * the first-stage output x goes to vss (output NMOS off) and out is tied to ib,
 * which the bias cell holds at its NMOS diode level in sleep (0.25..0.39 V): the
 * follower gate is parked near its threshold, not at vss [R6], and only leakage
-* flows. Loop figures (benches/vtoi.sp): PM >= 77 deg, UGB >= 6.3 MHz at every corner.
+* flows. Loop figures (benches/vtoi.sp): PM >= 82 deg, UGB >= 8 MHz at every corner.
 .subckt opamp inp inn out ib sleep sleepb vdda vss
 * --- bias ---
 * ib cut: NMOS (its gate at vdda awake passes ib at 0.45..0.8 V; a PMOS would not at ss_cold)
@@ -21,18 +21,13 @@ xpu  pb sleepb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * --- first stage ---
 * tail 1:1 of the diode, 10 uA; Vsd 0.21 V at VD 0.275 V, ss_cold (>= 0.12 V)
 xpt  tail pb vdda vdda sg13_lv_pmos w=16u l=2u ng=1 m=1
-* input pair, 5 uA each: 10u/2u near weak inversion. Gate area for flicker noise
-* (noise stretch row; doc/failures.md, Noise, attempt 3): the 5u/1u pair gave 67 uVrms
-* each at the input (tt, VIN 0.55 V, benches/noise_split.py), 10u/2u (the same W/L,
-* four times the area) 38. Its gate charge kicks VD (the divider node, tau 35 ns tt /
-* 44 ns ss_cold) at wake: 20u/2u gave a 100 % VD kick [R6]; 10u/2u with the dummy xdm
-* resized settles the front end in 213 ns worst (frontend_wake; 122 ns with 5u/1u), and
-* costs PM (78 deg at ff_hot, was 81) and UGB (6.4 MHz, was 7.8) for 3 dB more loop
-* gain; its gate C on VD slows the VD node to tau 61 / 68 / 40 ns at tt / ss_cold /
-* ff_hot (vd_node; 35 / 44 / 23 with 5u/1u), over the plan's 50 ns of the wake budget.
-* inp drives the output node x, so inp -> out is non-inverting
-xp1  x inp tail vdda sg13_lv_pmos w=10u l=2u ng=1 m=1
-xp2  y inn tail vdda sg13_lv_pmos w=10u l=2u ng=1 m=1
+* input pair, 5 uA each: 5u/1u near weak inversion, gm ~90 uS. Its gate charge
+* kicks VD (the divider node, 0.53 Mohm, tau 35 ns tt / 44 ns ss_cold) at wake,
+* so it is kept small: 10u/1u gave 1 dB more loop gain but a slower wake, 20u/2u
+* 3 dB more and a 100 % VD kick [R6]. inp drives the output node x, so
+* inp -> out is non-inverting
+xp1  x inp tail vdda sg13_lv_pmos w=5u l=1u ng=1 m=1
+xp2  y inn tail vdda sg13_lv_pmos w=5u l=1u ng=1 m=1
 * NMOS mirror load, cascoded: a simple mirror gave 24 dB, as NMOS gm*ro is only
 * ~25..35 at Vds 0.2..0.3 V in this kit. Bottom devices 4u/2u at 5 uA (Vgs ~0.3 V)
 * sit at Vds ~0.17 V, the cascodes keep >= 0.13 V, the pair >= 0.29 V at VIN 0.15 V
@@ -57,8 +52,7 @@ xp7  out pb vdda vdda sg13_lv_pmos w=16u l=2u ng=1 m=1
 * --- compensation ---
 * nulling resistor, rppd 1u x 90u, 23 kohm: its zero (18 MHz) gives phase lead near
 * the UGB; swept with Cc (10u/1u pair) for PM >= 70 deg and UGB >= 9 MHz at every
-* corner and input; with the 5u/1u pair: PM >= 81 deg, UGB >= 7.8 MHz; with the 10u/2u
-* pair PM 87.5 / 93.1 / 77.8 deg, UGB 7.1 / 7.4 / 6.4 MHz (tt / ss_cold / ff_hot)
+* corner and input; with the 5u/1u pair: PM >= 82 deg, UGB >= 8 MHz
 xrz  out nz vss rppd w=1u l=90u b=0 m=1
 * Miller Cc, MIM 16u x 16u, 0.39 pF (1.5 fF/um2)
 xcc  nz x cap_cmim w=16u l=16u
@@ -73,12 +67,9 @@ xpk  out sleep ib vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 * (VD jumped by 100 % at VIN 0.15 V with a 20u/2u pair). This dummy PMOS (gate
 * inp, source and drain on pb) holds a channel in sleep (pb at vdda) that shrinks
 * at wake as pb falls by Vsg(diode), in step with the tail rising, and takes back
-* about as much charge. 3.5u/1u for the 10u/2u pair from a sweep with the frontend_wake
-* bench (settle_ns at ss_cold: 2.3u 319, 3.0u 266, 3.4u 180, 3.5u 155, 3.6u 237, 4.6u 353;
-* 3.5u: 155 / 213 / 194 ns at ss_cold / tt / ff_hot; the wake row 228 / 307 / 195 ns at
-* tt / ss_cold / ff_hot). 1.15u/1u served the 5u/1u pair.
-* Awake it is a ~60 fF gate at VD
-xdm  pb inp pb vdda sg13_lv_pmos w=3.5u l=1u ng=1 m=1
+* about as much charge. 1.15u/1u from a sweep in benches/dev_frontend_wake*.sp
+* (1.0u..1.3u: worst VS settling 200, 187, 239 ns). Awake it is a ~20 fF gate at VD
+xdm  pb inp pb vdda sg13_lv_pmos w=1.15u l=1u ng=1 m=1
 * estimated wire loads until drawn
 cw1  out vss 10f
 cw2  x vss 5f

@@ -435,7 +435,8 @@ operating point at VIN 0.55 V), `... sleep --corner ff_hot [--at sleep_hi=1.08]`
   input M1 (10u/0.5u) 184 uV, the ring core's NMOS replica diode (3u/0.5u) 129 uV, the
   mirror's ibn output M2 (20u/0.5u) 103 uV, the op-amp's input pair 67 uV each, nearly
   all of each flicker; the divider's own thermal noise is 89 uV. Fix: the first cut had
-  none; three attempts followed (Noise (issue 7), below): 224.9 uVrms at tt now.
+  none; three attempts followed (Noise (issue 7), below), best 224.9 uVrms at tt, none
+  kept: the design stays at the figures above.
 - **ngspice control traps met in the model bench's decks.** `gt` as a node name is read
   as the comparison operator in `print v(gt)` (renamed gate_t); a `let` vector lives in
   the plot that was current, so after a second `op` it is gone ("no such vector"; written
@@ -468,7 +469,7 @@ ring stage's jitter and slow noise that the model bench adds, 21 and 59 uVrms at
   (was 0.011 / 0.058 / 0.085 and 0.024 / 0.075 / 0.029), M4 / M5 margins at ss_cold +0.028
   / +0.022 V (unchanged), M1..M3 +0.015..+0.018 V at ss_cold (was +0.012..+0.014), M1c
   +0.005 V at ff_hot (was +0.014; not a row). Cost: the iin gate line is four times the
-  capacitance (~0.8 pF) for the wake [R6]. Kept, within attempt 3.
+  capacitance (~0.8 pF) for the wake [R6]. Not kept (see the decision below).
 - **Attempt 2: source degeneration in the mirror, no more area.** rppd 1u x 9.6u (~2.5
   kohm) under M1 and M3, 2u x 9.6u under M2: noise_split 231.0 / 227.5 / 226.9, but M1..M3
   in triode (-0.03 to -0.04 V) and ibn / ibp INL 0.20 / 0.29 % at ss_cold. With mb 3u/2u
@@ -477,7 +478,7 @@ ring stage's jitter and slow noise that the model bench adds, 21 and 59 uVrms at
   comes out of M1's Vsd margin of 12 to 14 mV at ss_cold, while gm*R is only ~0.7 at the
   top current (less below it), so degeneration buys no more than area and costs the
   mirror's rows. Kept: not this.
-- **Attempt 3 (kept): attempt 1 and four times the gate area in the op-amp's input pair**
+- **Attempt 3: attempt 1 and four times the gate area in the op-amp's input pair**
   (10u/2u in place of 5u/1u, the same W/L) with the wake-charge dummy xdm resized to
   3.5u/1u. noise_split 215.0 / 220.7 / 201.6; the model bench (`signoff sim
   signoff/bazring.toml model --corner tt --samples 0 -j 2 --out build/signoff/h_model`)
@@ -510,4 +511,16 @@ ring stage's jitter and slow noise that the model bench adds, 21 and 59 uVrms at
   drawn ring core (replica and legs) and the divider alone make about 175 uVrms at tt:
   150 uVrms is out of reach without a larger replica diode and legs in ring_core (a redraw)
   and a lower-resistance divider (the divider_r row and the VD node's wake bound it).
-  Best figures (model bench): 224.9 / 231.2 / 210.6 uVrms, the worst 231.2 at ss_cold.
+  Best figures (model bench, attempt 3): 224.9 / 231.2 / 210.6 uVrms, the worst 231.2 at
+  ss_cold.
+- **Kept: the original sizes** (mirror units 2u/0.5u, op-amp pair 5u/1u, dummy 1.15u/1u),
+  at 297.7 / 303.2 / 285.7 uVrms. Each attempt leaves the stretch row missed by 1.4 times
+  or more, and each costs a budget that the plan sets against a binding row: attempt 1
+  brings back the L = 1 um mirror gate line that the bias lines' wake work took out (Ring
+  path, above: 67 to 82 ns with it), and was not run through the wake bench alone;
+  attempt 3 takes the wake to 307 ns at ss_cold (from 194), the VD node's tau to 61 / 68 /
+  40 ns and the loop's UGB to 6.4 MHz at ff_hot (both over the plan's wake budget), and
+  makes the front end's wake lean on a sharp match of two gate charges. The whole chain's
+  rows (inl, ratio, trim, power, convert) and the planted fault were not rerun on either.
+  The row stays open (signoff/pending, noise_stretch) with the kept design's figure and
+  the best attempt's.

@@ -19,22 +19,17 @@ with the noise estimate in. The noise figure is an estimate from .noise, input-r
 
 | corner | model_err_pct (limit 1.5 %) | sndr_db (38 dB; 42 dB stretch) | without noise | noise_uvrms (150 stretch) | run time |
 |---|---|---|---|---|---|
-| tt | 0.0016 | 45.52 | 46.11 | 224.9 | 6.9 min |
-| ss_cold | 0.0113 | 45.96 | 46.54 | 231.2 | 6.6 min |
-| ff_hot | 0.0162 | 45.14 | 45.47 | 210.6 | 7.7 min |
+| tt | 0.0014 | 45.18 | 46.09 | 297.7 | 6.9 min |
+| ss_cold | 0.0119 | 45.24 | 46.23 | 303.2 | 6.5 min |
+| ff_hot | 0.0160 | 44.69 | 45.23 | 285.7 | 7.4 min |
 
-(Run times with a wake bench running beside each corner: three ngspice processes on the
-machine.) The largest spur at tt is the second harmonic at -50.0 dBFS (the ring's bow);
-the rest is quantisation (1/6 count^2 after differencing) and noise. Of the 225 uVrms at
-tt (VIN 0.55 V), 216 uV is the chain's term (V-to-I and mirror at the legs' gate line): the ring's NMOS replica diode (drawn)
-129 uV, the mirror's PMOS input 99 uV, the divider's thermal noise 93 uV, the op-amp 78
-uV, nearly all of the transistors' part flicker; the ring stage's legs add 59 uV of slow
-noise, and one stage's jitter is 3.3 to 14.7 ps rms a period, 13 to 21 uVrms at the
-input. The noise row stays missed: what is left is mostly the drawn ring core's and the
-divider's (doc/failures.md, Noise (issue 7), three attempts; first cut 297.7 / 303.2 /
-285.7 uVrms).
+The largest spur at tt is the second harmonic at -49.8 dBFS (the ring's bow); the rest
+is quantisation (1/6 count^2 after differencing) and noise. Of the 298 uVrms at tt (VIN
+0.55 V), 291 uV is the V-to-I and mirror, nearly all flicker of the mirror's PMOS input
+and the ring's NMOS replica (doc/failures.md, Model); one stage's jitter is 3.3 to 14.7 ps
+rms a period, 13 to 22 uVrms at the input.
 
-Commands (two ngspice processes a corner; the run times above):
+Commands (each corner run alone, two ngspice processes; the run times above):
 
     signoff sim signoff/bazring.toml model --corner tt --samples 0 -j 2 --out build/signoff/h_model
     signoff sim signoff/bazring.toml model --corner ss_cold --samples 0 -j 2 --out build/signoff/h_model_ss
@@ -51,8 +46,7 @@ build/signoff/bazring) takes its grids.
 
 The planted fault tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in
 place of 4 um; `[[fault]]` on the row sndr) clips the current, and the tone, at the top
-of the range. On a patched copy of the design before the noise sizes (doc/failures.md,
-Noise (issue 7)), `signoff sim signoff/bazring.toml model --corner CORNER
+of the range. On a patched copy, `signoff sim signoff/bazring.toml model --corner CORNER
 --samples 0 -j 2` gave sndr_db -27.8 dB at ss_cold, -12.4 dB at tt and 17.0 dB at ff_hot
 (9.7, 14.7 and 17.2 dB without noise: where the chain has no gain left, its
 input-referred noise grows without bound), so the row sndr fails at every corner;

@@ -11,8 +11,8 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R1 | divider under 1 Mohm at ff_hot | cells/divider.spice: 36 equal rhigh bars, 1.92 Mohm at tt | row divider_r at every corner (divider bench, the whole chain awake), the whole run: 1.20 Mohm at ff_hot |
 | R2 | ring legs biased from ungated rails | cells/ring_core.spice: PMOS and NMOS diode replicas on vddr and vssr, behind the same header and footer as the legs | rows inl and ratio, the whole run |
 | R3 | PMOS input pair out of saturation at VD 0.075 V | cells/opamp.spice: NMOS mirror load in weak inversion | vtoi bench figures pair_vsd_v and loop_gain_db (printed at every corner), row inl |
-| R4 | model match true by construction | the model, a later issue: fit on the 9-point grid, checked at five held-out inputs | row model_match: pending (model built in a later issue) |
-| R5 | 10 kHz not coherent in 4096 codes | the model, a later issue: 83 cycles in 4096 codes (10.13 kHz) | row sndr: pending (model built in a later issue) |
+| R4 | model match true by construction | model/bazring_model.py and model/fit.py: a cubic in VIN - 0.35 V (four parameters a corner) fitted to the nine-point grid that the model bench (model/bench.py) simulates at that corner on the extracted ring, and checked against fresh transistor runs at 0.175, 0.225, 0.325, 0.425 and 0.525 V, none of them a grid point | row model_match at every corner (model bench, figure model_err_pct, the worst of the five held-out errors), bazring.toml whole run; `make model-test`: a fit reproduces the curve it was made from |
+| R5 | 10 kHz not coherent in 4096 codes | model/bazring_model.py: 4096 codes of a -1 dBFS tone of 83 cycles (10.13 kHz), coherent, no window, SNDR over the whole 250 kHz band | row sndr (and sndr_42, stretch) at every corner, bazring.toml whole run; `make model-test`: an ideal quantiser against theory, and the code of a steady input; the planted fault tests/faults/follower_narrow.patch, which row sndr catches |
 | R6 | wake misses 500 ns | cells/ring_core.spice and cells/mirror.spice (leg-sized replica currents), cells/opamp.spice (output parked near the follower's threshold in sleep), loop UGB | row wake at VIN 0.15, 0.35, 0.55 V after long, 1 us and short sleeps, the whole run |
 | R7 | ring runs start at the unstable equilibrium | every ring bench kicks p0 low by .ic with the chain awake; benches/post/waves.py measures after 4 periods once two 12-period windows agree within 0.05 % | rows ratio, inl, power, wake (and trim, which starts from sleep), the whole run |
 | R8 | TEST toggling cuts TOUT periods; TOUT stuck high in sleep | rtl/testdiv.sv: TEST takes effect at count[5:0] wrap; SLEEP clears TOUT asynchronously; benches/post/trim.py never uses the first period after TEST rises or VIN steps | logic bench cases test_toggle_* and sleep_while_tout_high (`make logic-bench`, row logic); row trim |
