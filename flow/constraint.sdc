@@ -3,12 +3,13 @@
 
 # --- clocks ---------------------------------------------------------------
 # Ring clock: 1.25 times the highest ring frequency (design review F2). The
-# project's row ring_fmax measured 313.0 MHz (ratio bench at ff, 1.08 V,
+# project's row ring_fmax measured 313.15 MHz (ratio bench at ff, 1.08 V,
 # -40 C, VIN 0.55 V, on the extracted ring; README, Results), so
-# 1.25 x 313.0 = 391.25 MHz: period 1000 / 391.25 = 2.556 ns. The row
-# ring_fmax_ff (ff_hot, 1.32 V, 105 C) measured 248.6 MHz, for which the goal
-# logic_clock_margin_ns allows up to 1000 / (1.25 x 248.6) = 3.218 ns.
-set ring_period 2.556
+# 1.25 x 313.15 = 391.44 MHz: period 1000 / 391.44 = 2.5547 ns, taken down
+# to 2.554 ns. The row ring_fmax_ff (ff_hot, 1.32 V, 105 C) measured
+# 248.75 MHz, for which the goal logic_clock_margin_ns allows up to
+# 1000 / (1.25 x 248.75) = 3.216 ns.
+set ring_period 2.554
 create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
 
 # REFCLK: 20 MHz (the specification), 50 ns.

@@ -3,13 +3,13 @@ sndr_42 and noise, at each corner, on the extracted ring [R4, R5].
 
 Run through signoff, which sets SIGNOFF_HEADER (models, corner, options), SIGNOFF_NETLIST
 (the cells, ring_core and restore extracted) and SIGNOFF_DIR (this run's folder):
-    signoff sim signoff/bazring.toml model --corner tt --samples 0 -j 2 --out build/signoff/h_model
+    signoff sim signoff/bazring.toml model --corner tt --samples 0 -j 4 --out build/signoff/h_model
 
-What it simulates (decks written into SIGNOFF_DIR, at most two ngspice processes at once):
-- ring_a.sp, ring_b.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
+What it simulates (decks written into SIGNOFF_DIR, at most four ngspice processes at once):
+- ring_a.sp .. ring_d.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
   (.ic on p0 with the chain awake, run length in periods of the slowest expected ring,
   frequency once two 12-period windows agree), at the nine grid inputs 0.15..0.55 V and
-  the five held-out inputs 0.175, 0.225, 0.325, 0.425, 0.525 V, split in two decks of
+  the five held-out inputs 0.175, 0.225, 0.325, 0.425, 0.525 V, split in four decks of
   about equal run length;
 - chain_noise.sp: .noise of the whole analog chain at its operating point, output the
   legs' NMOS gate line ibn (the V-to-I and mirror output current noise as the legs see
@@ -30,9 +30,10 @@ Files: grid.csv, fit.json, spectrum.csv, codes.txt, noise.csv.
 Exits non-zero (with a line "error: ...") on an ngspice error, a missing output, a ring
 that did not settle, or a figure that is not a finite number.
 
-Run time: 6.5 to 7.4 min a corner (tt 6.9, ss_cold 6.5, ff_hot 7.4), each corner run
-alone with `signoff sim ... -j 2` as above (two ngspice processes, each ring deck 6.4 to
-7.3 min of it); side by side with other benches on all cores it takes longer.
+Run time: 6.5 to 7.4 min a corner (tt 6.9, ss_cold 6.5, ff_hot 7.4) with the ring runs
+in two decks on two processes, each corner run alone; in four decks on four processes
+the ring runs take about half that on free cores (the whole run, which starts every
+bench side by side on all cores, records its own times in its logs).
 """
 import concurrent.futures
 import csv
@@ -60,7 +61,8 @@ NPER = 34                  # run length in periods of that slowest expected ring
 NOISE_VIN = [0.15, 0.35, 0.55]
 F_LO = 1 / (model.N_CODES * model.TW)   # 122 Hz: the record's first bin
 F_HI = 0.5 / model.TW                   # 250 kHz: Nyquist at 500 kS/s
-JOBS = 2                                # ngspice processes at once, one thread each
+JOBS = 4                                # ngspice processes at once, one thread each
+RING_DECKS = 4                          # ring runs split in this many decks
 
 
 class Fail(Exception):
@@ -219,15 +221,16 @@ option numdgt=9
 """
 
 
-def split_points(points):
-    """Two groups of about equal run length (steps grow as 1/VIN at a fixed step size)."""
-    groups = [[], []]
-    cost = [0.0, 0.0]
+def split_points(points, n=RING_DECKS):
+    """n groups of about equal run length (steps grow as 1/VIN at a fixed step size):
+    the longest runs first, each to the group with the least so far."""
+    groups = [[] for _ in range(n)]
+    cost = [0.0] * n
     for vin in sorted(points):
-        k = 0 if cost[0] <= cost[1] else 1
+        k = cost.index(min(cost))
         groups[k].append(vin)
         cost[k] += 1 / vin
-    return groups
+    return [sorted(g) for g in groups]
 
 
 # Lines of an ngspice log that void the run (ngspice -b exits 0 after most of them). A
@@ -332,11 +335,10 @@ def body():
     env("SIGNOFF_VDD")
 
     points = fit.GRID + fit.HELD_OUT
-    group_a, group_b = split_points(points)
-    decks = {"ring_a.sp": ring_deck(header, netlist, group_a, "a"),
-             "ring_b.sp": ring_deck(header, netlist, group_b, "b"),
-             "chain_noise.sp": chain_noise_deck(header, netlist),
-             "stage_noise.sp": stage_noise_deck(header, netlist)}
+    decks = {f"ring_{part}.sp": ring_deck(header, netlist, group, part)
+             for part, group in zip("abcd", split_points(points))}
+    decks.update({"chain_noise.sp": chain_noise_deck(header, netlist),
+             "stage_noise.sp": stage_noise_deck(header, netlist)})
     for name, text in decks.items():
         with open(os.path.join(rundir, name), "w") as handle:
             handle.write(text)

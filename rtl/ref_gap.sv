@@ -12,8 +12,8 @@
 //     ceil(f * 50 ns) + 1 ring edges apart (one edge for where each lands in
 //     its synchroniser), so a running REFCLK never lets rcnt reach 24 while
 //     f * 50 ns <= 23, i.e. a ring up to 460 MHz. The ring runs at 50 to
-//     about 320 MHz (the project's row ring_fmax: 313.0 MHz), at most 16
-//     ring edges in a REFCLK period, and the logic is timed at 391.25 MHz
+//     about 320 MHz (the project's row ring_fmax: 313.15 MHz), at most 16
+//     ring edges in a REFCLK period, and the logic is timed at 391.44 MHz
 //     (1.25 x ring_fmax, design review F2), 20 edges: both clear of 24.
 //   - a gap is always seen: a REFCLK interval longer than B + 4 = 28 ring
 //     periods (two synchroniser edges, the detecting edge, one more for a

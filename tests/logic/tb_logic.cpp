@@ -3,7 +3,7 @@
 // Drives the product top bazring_logic (through tb_bazring.sv, which only adds
 // observation ports) with two free-running clocks in femtosecond time: the
 // ring clock (50..455 MHz, optionally with jitter and frequency steps; the
-// ring runs at 50 to about 320 MHz, the logic is timed at 391.25 MHz and its
+// ring runs at 50 to about 320 MHz, the logic is timed at 391.44 MHz and its
 // REFCLK-gap detector takes up to 460 MHz) and REFCLK (20 MHz, with stops). Every case builds its own Verilator model with a fixed
 // seed; every limit is a count of clock edges or a simulated time, never
 // wall-clock time. Prints one line per case (name, pass/FAIL) and then
@@ -732,8 +732,8 @@ static void case_ring_too_fast(uint64_t seed) {
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
-    // steady frequencies 50..455 MHz (313.0: the ring's highest, row ring_fmax;
-    // 391.25: the flow's clock; 455: near the gap detector's 460 MHz)
+    // steady frequencies 50..455 MHz (313.0: about the ring's highest, 313.15 MHz in row ring_fmax;
+    // 391.25: near the flow's clock (391.44 MHz); 455: near the gap detector's 460 MHz)
     const double f[] = {50.0, 61.7, 89.9, 123.45, 180.0, 247.3, 300.0, 313.0, 333.3, 391.25, 399.99, 430.1, 455.0};
     uint64_t seed = 11;
     for (double mhz : f) case_steady(mhz, seed++);

@@ -514,7 +514,8 @@ ring stage's jitter and slow noise that the model bench adds, 21 and 59 uVrms at
   Best figures (model bench, attempt 3): 224.9 / 231.2 / 210.6 uVrms, the worst 231.2 at
   ss_cold.
 - **Kept: the original sizes** (mirror units 2u/0.5u, op-amp pair 5u/1u, dummy 1.15u/1u),
-  at 297.7 / 303.2 / 285.7 uVrms. Each attempt leaves the stretch row missed by 1.4 times
+  at 297.7 / 303.2 / 285.7 uVrms (299.0 / 304.7 / 286.7 with the narrower divider bars of
+  this issue, in the whole run). Each attempt leaves the stretch row missed by 1.4 times
   or more, and each costs a budget that the plan sets against a binding row: attempt 1
   brings back the L = 1 um mirror gate line that the bias lines' wake work took out (Ring
   path, above: 67 to 82 ns with it), and was not run through the wake bench alone;

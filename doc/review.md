@@ -8,7 +8,7 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 
 | # | finding | fix lives in | covered by |
 |---|---|---|---|
-| R1 | divider under 1 Mohm at ff_hot | cells/divider.spice: 36 equal rhigh bars, 1.92 Mohm at tt | row divider_r at every corner (divider bench, the whole chain awake), the whole run: 1.20 Mohm at ff_hot |
+| R1 | divider under 1 Mohm at ff_hot | cells/divider.spice: 36 equal rhigh bars of the kit's minimum width (0.5 um x 18 um), 2.11 Mohm at tt | row divider_r at every corner (divider bench, the whole chain awake), the whole run: 1.32 Mohm at ff_hot |
 | R2 | ring legs biased from ungated rails | cells/ring_core.spice: PMOS and NMOS diode replicas on vddr and vssr, behind the same header and footer as the legs | rows inl and ratio, the whole run |
 | R3 | PMOS input pair out of saturation at VD 0.075 V | cells/opamp.spice: NMOS mirror load in weak inversion | vtoi bench figures pair_vsd_v and loop_gain_db (printed at every corner), row inl |
 | R4 | model match true by construction | model/bazring_model.py and model/fit.py: a cubic in VIN - 0.35 V (four parameters a corner) fitted to the nine-point grid that the model bench (model/bench.py) simulates at that corner on the extracted ring, and checked against fresh transistor runs at 0.175, 0.225, 0.325, 0.425 and 0.525 V, none of them a grid point | row model_match at every corner (model bench, figure model_err_pct, the worst of the five held-out errors), bazring.toml whole run; `make model-test`: a fit reproduces the curve it was made from |
@@ -28,7 +28,7 @@ bench of bazring.toml that holds the ring simulates the drawn core's extracted n
 | # | finding | fix lives in | covered by |
 |---|---|---|---|
 | F1 | span had no margin for the drawn core | cells/ring_core.spice: the stage's legs at 3*I and 6*I (replicas a fraction of a leg), no trim pairs; the core drawn (layout/ring_core.py, interleaved order 0 6 1 5 2 4 3) and its extracted netlist in every ring bench | row span (ratio bench) on the extracted core at every corner and over 30 mismatch samples, and ring_lin's span_counts, in the two whole runs |
-| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the ratio bench at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three) | row ring_fmax (measured), bazring.toml whole run; flow/constraint.sdc: ring clock 2.556 ns (1.25 x 313.0 MHz), bench flow (rows flow_setup, flow_hold, flow_drc, flow_period; goal logic_clock_margin_ns) |
+| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the ratio bench at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three); flow/constraint.sdc: the ring clock at 1.25 times that row's highest figure, 313.15 MHz: 2.554 ns, with a 5 % derate | row ring_fmax (measured) in the whole run; the flow bench (`make flow`) at that clock: rows flow_setup, flow_hold, flow_drc and flow_period, and the goal logic_clock_margin_ns, in the whole run |
 | F3 | sleep current over 1 uA when SLEEP's high level is below VDDA | cells/bias.spice: a SLEEP input stage with a stacked long PMOS pull-up that makes sleepa/sleepb at VDDA's level, and every cell on VDDA driven from them (cells/bazring.spice) | the project's row sleep_split (sleep bench, SLEEP high at 1.08 V, VDDA at the corner's rail, ff_hot), bazring.toml whole run |
 | F4 | a window across a REFCLK gap raises VALID with a wrong code | rtl/ref_gap.sv (ring edges between synchronised REFCLK edges, bound 24: a REFCLK interval over 28 ring periods is always a gap, one of at most 23 never), rtl/window.sv (a gap clears the window in progress) | logic bench cases refclk_stop_* (410.3 and 50 MHz), refclk_missing_pulse_313mhz and _50mhz, refclk_random_gaps, ring_600mhz_no_valid; its monitors require no VALID for a window that holds a gap and a VALID from a whole window within 83 REFCLK edges after it (row logic, `make logic-bench`) |
 | F5 | the mirror's NMOS side copied with an input-dependent error | cells/mirror.spice: a self-biased NMOS wide-swing cascode (vcn = nd + I*Rsb), so M4/M5's drains rise with I as their Vdsat does; a weaker vcp diode so M1..M3 keep Vsd 0.2..0.3 V | block bench mirror_lin (`signoff sim signoff/bazring.toml mirror_lin --corner CORNER`): each output's INL against VIN and the saturation margins of M4, M5 and their cascodes at VIN 0.55 V; rows inl and trim in the whole run |

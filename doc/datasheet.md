@@ -1,0 +1,349 @@
+# Bazring datasheet
+
+Rail-sense voltage-to-frequency converter, IHP SG13G2, sg13_lv devices. Product IP.
+
+Every figure below is from one run unless it names another: `make test` on this commit,
+whose sign-off run is `signoff run signoff/bazring.toml` (verdict SIGNOFF PASS) beside
+`signoff run signoff/ring_core.toml` (SIGNOFF PASS), at the specification's three corners
+(tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, resistors and capacitors wcs; ff_hot: ff,
+1.32 V, 105 C, bcs). The ring core and its restoring buffer are simulated from their
+extracted layouts (capacitance only); the divider, bias, op-amp, V-to-I, mirror and TOUT
+driver are not drawn and are simulated from their schematics. The README's results table
+gives the same run's figures with the bench of each.
+
+## What Bazring is
+
+Bazring returns a 12-bit code for every 2.000 us window (500 kS/s): the number of rising
+edges of a ring oscillator whose frequency rises with VIN.
+
+- VIN (0.15 to 0.55 V) is halved by a high-ohmic rhigh divider and turned into a current
+  (VIN / 2 over an rppd resistor, 5.45 to 20 uA, through an op-amp loop around an NMOS
+  follower).
+- A wide-swing cascode mirror feeds that current into the bias replicas of a power-gated,
+  current-starved seven-stage ring (each stage an NMOS switch starved by an NMOS sink leg
+  at 6 I under an always-on PMOS source leg at 3 I). A restoring buffer brings the ring to
+  a full-swing clock, RING.
+- Logic on VDDD counts RING with a Gray counter. It samples the count on REFCLK (20 MHz)
+  through two flops and differences it every 40 REFCLK cycles: CODE, with a VALID pulse.
+  A window across a stop of REFCLK raises no VALID.
+- In test mode (TEST high), TOUT carries the ring divided by 64 into a 10 pF tester pin,
+  so that a production tester can trim gain and offset from two TOUT periods (Tester
+  procedure, below).
+- SLEEP turns off the op-amp, the mirror, the ring and the restoring buffer, and resets
+  the logic. Only the bias current, which the system keeps on, flows.
+
+The code is untrimmed. The regulator's firmware turns it into VIN with the gain and
+offset from the tester (code = offset + gain x VIN).
+
+```
+ VIN --10k--[divider 2:1 rhigh, 2.1 Mohm]--VD--(+)[opamp]--VG--[follower]--+-- ID --> mirror
+                                             (-)<---------- VS -------------+
+                                                                            Rvi (rppd) to VSS
+ IBIAS 10 uA -->[bias]            [mirror] --ibp, ibn--> [ring_core] --p6--> [restore] --> RING
+ RING --> [logic: Gray counter, 2-flop sync on REFCLK, 40-cycle window, /64] --> CODE, VALID, TOUT
+```
+
+## Pins
+
+| pin | direction | domain, levels | function |
+|---|---|---|---|
+| VIN | analog in | 0.15 to 0.55 V, driven through 10 kohm | the sensed rail (or its scaled copy). It sees the 2:1 rhigh divider, at least 1 Mohm to VSS at every corner (the specification's divider row). No switch is in the path, so the divider draws from VIN in sleep as well |
+| IBIAS | analog in | current input | 10 uA pushed in by the system from a current source, into an NMOS diode to VSS. **It must stay on in sleep**: the diode is always on, so the current always has a path, and the op-amp parks its output on this level in sleep so that the loop wakes quickly. The sleep current figure excludes it |
+| REFCLK | digital in | VDDD | 20 MHz reference clock. The window is 40 REFCLK cycles (2.000 us), so the code scales with the REFCLK period |
+| SLEEP | digital in | VDDD (0 / VDDD) | active high. Turns off the analog chain except the bias diode and resets both clock domains of the logic, asynchronously; each domain is released synchronously to its own clock (design review, finding R9). **High at power-up with REFCLK running.** It comes at VDDD's level while the analog cells run on VDDA: the bias cell brings it to VDDA's level, so any VDDD and VDDA within 1.08 to 1.32 V may be combined (design review of the first cut, F3) |
+| TEST | digital in | VDDD (0 / VDDD) | active high; enables TOUT. Synchronised on the ring clock and taken only when the ring count's low six bits wrap, so TOUT starts and stops on whole periods (finding R8) |
+| CODE[11:0] | digital out | VDDD | binary: the ring's rising edges in the last 2.000 us window, modulo 4096. Registered on the REFCLK rising edge at which VALID rises, and held until the next window's. The counted edges lie between REFCLK rising edges m-42 and m-2, where m is the edge at which VALID rises |
+| VALID | digital out | VDDD | high for one REFCLK cycle when CODE is new, once every 40 REFCLK cycles. The first VALID after SLEEP falls comes from a whole window that starts more than 41 REFCLK cycles (2.05 us) after the wake |
+| RING | digital out | VDDA, full swing; low in sleep | the restored ring clock. It drives the logic's clock input; the benches load it with 20 fF, and no larger load is verified |
+| TOUT | digital out | VDDD | the ring divided by 64 while TEST is high (32 ring cycles high, 32 low); low while TEST is low and cleared at once by SLEEP. Drives a 10 pF tester pin from a tapered driver on VDDD, so its edges stay off the analog rail |
+| VDDA | supply | 1.08 to 1.32 V | the analog chain: divider, bias, op-amp, V-to-I, mirror, ring, restoring buffer |
+| VDDD | supply | 1.08 to 1.32 V | the logic and the TOUT driver. It is independent of VDDA |
+| VSS | ground | 0 V | common to both domains |
+
+The top cell's pins, in the order of the IP's top subcircuit (the top cell of the SPICE
+netlist): VIN IBIAS REFCLK SLEEP TEST CODE[11:0] VALID RING TOUT VDDA VDDD VSS.
+
+## Operating conditions
+
+| quantity | min | typ | max | note |
+|---|---|---|---|---|
+| VDDA | 1.08 V | 1.2 V | 1.32 V | the code falls as VDDA rises: see Supply sensitivity |
+| VDDD | 1.08 V | 1.2 V | 1.32 V | any level within the range, whatever VDDA is |
+| temperature | -40 C | 27 C | 105 C | |
+| VIN | 0.15 V | | 0.55 V | source resistance 10 kohm |
+| IBIAS | | 10 uA | | pushed in; on in sleep as well |
+| REFCLK | | 20 MHz | | running whenever SLEEP falls, and at power-up |
+| TOUT load | | 10 pF | | only while TEST is high |
+| RING load | | 20 fF | | the logic's clock input |
+
+Sign-off corners: tt (1.2 V, 27 C); ss_cold (ss, 1.08 V, -40 C, resistors and capacitors
+wcs); ff_hot (ff, 1.32 V, 105 C, bcs). VDDD is at the corner's supply level in each.
+
+Power-up and wake:
+
+1. Hold SLEEP high while the supplies come up, with REFCLK running and IBIAS on.
+2. Lower SLEEP. The ring settles to within 1 % of its final frequency in at most
+   500 ns (the specification's wake row).
+3. The logic opens its first window more than 2.05 us after the wake. The first VALID
+   comes one window (40 REFCLK cycles) later, so no code spans the wake.
+
+## Supply sensitivity
+
+## Specification rows
+
+Each row of the specification, as the least, typical (tt) and greatest figure over the
+three corners, from the sign-off run named above (`make test`; its table is
+build/signoff/bazring/spec/table.md). Rows set at one corner give that corner's figure.
+
+| row | limit | min | typ (tt) | max | unit | status |
+|---|---|---|---|---|---|---|
+| divider_r: divider resistance seen from VIN | >= 1 | 1.321 (ff_hot) | 2.110 | 3.065 (ss_cold) | Mohm | met |
+| follower_headroom: rail minus the follower's gate, VIN 0.55 V | >= 0.1 | 0.271 (ss_cold) | 0.431 | 0.583 (ff_hot) | V | met |
+| vtoi_pm: phase margin of the V-to-I loop | >= 60 | 81.1 (ff_hot) | 91.5 | 99.9 (ss_cold) | deg | met |
+| ratio: f(0.55 V) / f(0.15 V), extracted ring | >= 3 | 3.541 (ss_cold) | 3.555 | 3.555 (tt) | x | met |
+| ratio_mismatch: 30 mismatch samples at tt | >= 3 | 3.312 (sample 25) | | 3.841 (sample 3) | x | met |
+| inl: frequency INL, best-fit line, 9 inputs, extracted ring | <= 0.5 | 0.227 (ss_cold) | 0.236 | 0.266 (ff_hot) | % of span | met |
+| monotonic: smallest rise between neighbouring inputs | >= 1 | 98.46 (ff_hot) | 98.60 | 98.60 (tt) | % of mean rise | met |
+| span: counts a window, 0.55 V minus 0.15 V | >= 250 | 357.4 (ff_hot) | 371.4 | 371.4 (tt) | counts | met |
+| power: analog supply, tt, 27 C, VIN 0.35 V, TEST low | <= 1.0 | | 0.390 | | mW | met |
+| sleep: analog supply current in sleep, ff_hot, bench bias excluded | <= 1 | | | 0.320 | uA | met |
+| wake: SLEEP falling to within 1 % of the final frequency | <= 500 | 119.1 (ff_hot) | 138.7 | 194.4 (ss_cold) | ns | met |
+| trim: code at 0.35 V from TOUT periods at 0.2 and 0.5 V | <= 2 | 0.251 (tt) | 0.251 | 0.505 (ss_cold) | % of span | met |
+| model_match: model against the transistors at five held-out inputs | <= 1.5 | 0.0017 (tt) | 0.0017 | 0.0166 (ff_hot) | % | met |
+| sndr: -1 dBFS 10.13 kHz in 250 kHz, from the model | >= 38 | 44.70 (ff_hot) | 45.13 | 45.35 (ss_cold) | dB | met |
+| sndr_42 (stretch) | >= 42 | 44.70 (ff_hot) | 45.13 | 45.35 (ss_cold) | dB | met |
+| noise (stretch): input-referred in 250 kHz, estimate from .noise | <= 150 | 286.7 (ff_hot) | 299.0 | 304.7 (ss_cold) | uVrms | missed |
+| logic: the logic bench's failed checks | <= 0 | | 0 | | failures | met |
+| flow_setup: worst setup slack, slow and fast Liberty | >= 0 | | 0.329 | | ns | met |
+| flow_hold: worst hold slack, slow and fast Liberty | >= 0 | | 0.108 | | ns | met |
+| flow_drc: kit DRC violations of the routed, filled layout | <= 0 | | 0 | | violations | met |
+| ring_fmax_ff (measured): highest ring frequency at ff_hot, VIN 0.55 V | | | | 248.75 | MHz | measured |
+| flow_period (measured): ring clock period the flow closes | | | 2.554 | | ns | measured |
+| goal logic_clock_margin_ns: 1000 / (1.25 ring_fmax_ff) - flow_period | >= 0 | | 0.662 | | ns | met |
+
+The noise stretch row is missed: flicker noise of the mirror's PMOS input, the ring core's
+NMOS replica and the mirror's ibn output dominates (see Model, below, and Open items).
+
+The project's own rows in the same run: ring_fmax (the ring's highest frequency, VIN
+0.55 V, at 1.08 V and 27 or -40 C on each process) 253.6 to 313.15 MHz, highest at ff,
+1.08 V, -40 C, which sets the logic's clock; sleep_split (SLEEP high at 1.08 V, ff_hot)
+0.341 uA; mirror_ibn_inl and mirror_ibp_inl at most 0.085 and 0.075 % of span;
+mirror_m4_sat and mirror_m5_sat +0.028 and +0.022 V at ss_cold; wake_mode at most 0.039 %;
+sleep_edges 1 at every corner; converts (tt) codes 145, 331 and 513 at VIN 0.15, 0.35 and
+0.55 V, each equal to the ring edges counted in its window; cosim_code 600;
+reset_unknowns 0.
+
+## Main curves
+
+Made by `make plots RUN=build/signoff/bazring` (doc/plots.py) from the run named above;
+the figure list with the run's digest is doc/figures.md.
+
+![Ring frequency against VIN](f_vin.png)
+
+Ring frequency against VIN at the three corners (the inl bench's nine points, whole chain,
+extracted ring): 72.7 to 258.4 MHz at tt, 71.6 to 253.6 MHz at ss_cold, 70.0 to 248.8 MHz
+at ff_hot.
+
+![INL residuals](inl.png)
+
+Residuals against each corner's best-fit line, in % of span (row inl).
+
+![Wake](wake.png)
+
+Each ring period after SLEEP falls against the kicked ring's, at ss_cold, the slowest
+corner (row wake: 194.4 ns there, worst of twelve wakes).
+
+![Model spectrum](spectrum.png)
+
+The model's output spectrum at tt: 4096 codes of a -1 dBFS tone of 83 cycles (10.13 kHz),
+coherent, no window, with the noise estimate in (row sndr: 45.13 dB). The largest spur is
+the second harmonic, the ring's remaining bow.
+
+![The drawn ring core](ring_core.png)
+
+The drawn ring core (`make layout`, layout/ring_core.py): 87.6 x 22.4 um, seven stages in
+the order 0 6 1 5 2 4 3, each beside its dummy load; 0 DRC errors and an LVS match in
+ring_core.toml's run.
+
+## Supply sensitivity
+
+The ring runs at about I / (7 C VDDA), because its phases swing from rail to rail. The
+code therefore falls as VDDA rises. The code at VIN 0.35 V against VDDA, on the extracted
+ring, with each corner's process, temperature, resistors and capacitors kept and only VDDA
+moved, from `make vdda-sens`, which ran
+`signoff sim signoff/bazring.toml vdda_sens --corner tt,ss_cold,ff_hot --at vdd=1.08,1.2,1.32 -j 2 --out build/signoff/vdda_sens`
+on this commit's design (doc/vdda_sens.md, generated by that target):
+
+| corner | count at VDDA 1.08 / 1.2 / 1.32 V | change per 100 mV of VDDA | in % of the count at 1.2 V |
+|---|---|---|---|
+| tt (27 C) | 364.7 / 332.6 / 302.5 | -25.9 counts | -7.80 % |
+| ss (-40 C) | 326.6 / 302.6 / 280.9 | -19.0 counts | -6.29 % |
+| ff (105 C) | 393.0 / 351.7 / 317.2 | -31.6 counts | -8.99 % |
+
+Trim and use the converter at the same VDDA. The tester's gain and offset hold only at
+the VDDA at which the two TOUT periods were measured. No row of the specification sets a
+supply rejection, and the trim row's 2 % of span holds at a fixed corner supply.
+
+## Model
+
+The model (`model/bazring_model.py`, numpy and scipy) builds the window code from three
+parts:
+
+- the ring frequency, a cubic in VIN - 0.35 V (four parameters a corner), fitted by least
+  squares (`model/fit.py`) to the nine-point grid 0.15 to 0.55 V that the model bench
+  simulates on the whole analog chain with the extracted ring core, kicked and measured as
+  the inl bench's runs; the committed coefficients are model/fit.json, written by
+  `make model-fit` from the run named above;
+- counter quantisation: the phase in cycles is the integral of f(VIN + vn) over time, and
+  each code is floor(phase) sampled every 2 us and differenced;
+- noise vn: seeded Gaussian noise (seed 7) with the input-referred spectrum that .noise
+  gives at that corner: the V-to-I and mirror output current noise at the legs' gate line,
+  referred to VIN through the chain's DC gain, and one ring stage's noise at its switching
+  point (its jitter, v_n over the slope, as white frequency noise, and its legs' slow
+  noise).
+
+The fit is checked against fresh transistor runs at five held-out inputs, 0.175, 0.225,
+0.325, 0.425 and 0.525 V (design review, finding R4). The SNDR is that of 4096 codes of a
+-1 dBFS tone (full scale 0.15 to 0.55 V) of 83 cycles in 4096 windows (10.13 kHz),
+coherent, with no window (finding R5), over the whole 250 kHz band, with the noise
+estimate in. The noise figure is an estimate from .noise, input-referred, from 122 Hz
+(the record's first bin) to 250 kHz, the worst of VIN 0.15, 0.35 and 0.55 V.
+
+| corner | model_err_pct (limit 1.5 %) | sndr_db (38 dB; 42 dB stretch) | sndr_db without noise | noise_uvrms (150, stretch) |
+|---|---|---|---|---|
+| tt | 0.0017 | 45.13 | 46.01 | 299.0 |
+| ss_cold | 0.0118 | 45.35 | 46.16 | 304.7 |
+| ff_hot | 0.0166 | 44.70 | 45.30 | 286.7 |
+
+The noise is nearly all flicker: of about 290 uVrms at tt, VIN 0.55 V, the mirror's PMOS
+input M1 gives 183 uV, the ring core's NMOS replica diode 129 uV, the mirror's ibn output
+M2 103 uV, each op-amp input device 67 uV, and the divider's thermal noise 93 uV
+(`signoff sim signoff/bazring.toml noise_split --corner tt`). Three recorded attempts
+(doc/failures.md, Noise) reached 211 to 231 uVrms at best and were not kept, for their cost
+to the wake budget.
+
+The model's own tests, `make model-test` (run by `make test`): an ideal quantiser against
+theory, a fit that reproduces the curve it was made from, and the code of a steady input.
+The planted fault tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in
+place of 4 um) clips the tone at the top of the range; the row sndr catches it (faults:
+passed in the run named above).
+
+## Logic and its flow
+
+`make logic-bench` (Verilator): 0 failures, the REFCLK-gap cases included (a window across
+a REFCLK stop raises no VALID; the first VALID after REFCLK returns comes from a whole
+window). `make reset-test` (Icarus, every register starting at X): no X or Z on CODE,
+VALID or TOUT from 1 ps after SLEEP rises, with both clocks running (row reset_unknowns).
+The planted fault tests/faults/binary_count_crossing.patch (the binary count crossing to
+REFCLK in place of the Gray word) is caught by the row logic.
+
+The gap detector counts ring edges between synchronised REFCLK edges: a REFCLK interval
+longer than 28 ring periods is always a gap, one of at most 23 never is, so the ring must
+stay below 460 MHz (it runs at 70 to 313 MHz).
+
+The logic goes through the stock OpenROAD flow (platform ihp-sg13g2, sg13g2_stdcell;
+`make flow`, which runs `bash flow/run.sh`). The ring clock is 1.25 times the row
+ring_fmax: 1.25 x 313.15 MHz = 391.44 MHz, a 2.554 ns period; REFCLK 50 ns; a 5 % derate
+on every delay; the Gray bus into the first REFCLK flops has a max delay of one ring
+period. On the routed design (OpenRCX parasitics with the metal fill grounded, OpenSTA
+one Liberty corner at a time): setup slack 0.329 ns at slow (1.08 V, 125 C) and 1.629 ns
+at fast (1.32 V, -40 C); hold slack 0.108 ns at fast and 0.259 ns at slow. The kit's
+KLayout DRC (maximal rule set, antenna and density rules) on the filled GDS finds 0
+violations (the router's own count is 0 too). 466 cells (100 flip-flops), 8695 um2 of
+cells in a 187 x 187 um die with a 120 x 120 um core. The goal logic_clock_margin_ns is
+1000 / (1.25 x 248.75) - 2.554 = 0.662 ns.
+
+## Tester procedure
+
+The production tester takes a gain and an offset from one TOUT period at VIN 0.2 V and
+one at 0.5 V. Together they predict the code at 0.35 V within 2 % of span at every corner
+(the specification's trim row). TOUT is the ring divided by 64, and the code counts ring
+edges in 2.000 us, so a TOUT period T stands for the count 64 x 2 us / T = 128 us / T.
+
+1. Power up as above (SLEEP high, REFCLK running, IBIAS on). Set VDDA and VDDD to the
+   levels at which the part will run; see Supply sensitivity.
+2. Lower SLEEP, apply VIN = 0.5 V through the 10 kohm source, and raise TEST.
+3. Measure TOUT from one rising edge to the next, at VDDD / 2. **Discard the first whole
+   TOUT period after TEST rises, and the first after every VIN step** (design review,
+   finding R8). TEST takes effect only when the ring count wraps, and the input settles
+   after a step. Take a later whole period as T_0p5. The sign-off's trim bench takes the
+   last whole period of each phase. Its phases last 1.66 us from the wake at 0.5 V and
+   4.15 us from the step to 0.2 V, and each holds at least three TOUT rises. In the run
+   below, the periods it used began 1.26 us after the wake at 0.5 V and 3.34 us after the
+   step to 0.2 V; earlier periods are not verified.
+4. Step VIN to 0.2 V, again discard the first whole period, and take a later one as
+   T_0p2.
+5. Lower TEST. TOUT stops after a whole high half and stays low.
+6. Compute gain and offset with tester/trim.py, and store them for the firmware. The
+   firmware turns each code into VIN = (code - offset) / gain.
+
+tester/trim.py, from the command line (periods in seconds):
+
+    python3 tester/trim.py T_0P2 T_0P5 [--code CODE ...] [--vin VIN ...]
+
+It prints `gain = ... counts/V` and `offset = ... counts`, then the VIN of each code given
+and the expected (unquantised) code of each VIN given.
+
+Example: the trim bench at tt in the sign-off run named under Specification rows
+measured the counts 192.199 at 0.2 V and 467.952 at 0.5 V, that is TOUT periods of
+665.976 ns and 273.532 ns, and then the code 331 at 0.35 V with TEST low:
+
+    $ python3 tester/trim.py 6.659764e-07 2.735323e-07 --code 331 --vin 0.35
+    gain = 919.177 counts/V
+    offset = 8.36364 counts
+    vin(331) = 0.351006 V
+    code(0.35) = 330.076
+
+The code read 0.92 counts above the prediction, an error of 0.251 % of span (the trim
+row's figure at tt in that run; 0.505 % at ss_cold, 0.292 % at ff_hot; the limit is 2 %).
+
+From Python:
+
+    from tester import trim
+    t = trim.trim(period_0p2_s, period_0p5_s)   # Trim(gain, offset)
+    t.vin(code); t.code(vin)
+    trim.period_from_rises(rise_times_s)        # last whole period; the first is discarded
+
+Bad input is refused with a ValueError and a plain message, and the command line exits 1
+with that message on stderr. The following are refused:
+
+- a zero, negative or non-finite period;
+- text that is not a number;
+- a 0.5 V period that is not shorter than the 0.2 V one (swapped periods, or a ring that
+  does not follow VIN).
+
+`period_from_rises` needs at least three rises, in increasing order. The script's tests
+are `make tester-test` (tests/tester, cases in tests/cases/tester_trim.json). The trim
+bench's post script uses the same arithmetic by importing the script, so the trim row
+judges this procedure.
+
+Timer resolution (arithmetic on the example's figures, not a simulation): an error dT in
+a period moves its count by count x dT / T = count^2 x dT / 128 us. At 0.5 V (467.95
+counts, 273.5 ns) that is 1.71 counts for each ns; at 0.2 V (192.20 counts, 666.0 ns) it
+is 0.29 counts. Either count enters the prediction at 0.35 V with half its weight, so 1 ns
+of error at 0.5 V moves the prediction by 0.86 counts, 0.23 % of the 371-count span, and
+at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the trim row's
+2 % nearly whole.
+
+## Records made outside CI
+
+- `make vdda-sens`: the supply sensitivity above (nine short runs).
+- `make model-fit`: model/fit.json from a whole run's model bench.
+- `make plots`: the curves above.
+- `signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40` (and
+  `--corner tt --at vdd=1.08`): the whole chain's INL at the low rail, off the lock's
+  corners, 0.407 % and 0.383 % on this design (Open items).
+
+## Open items
+
+From signoff/pending, which `make test` prints:
+
+- the noise stretch row, missed at every corner (286.7 to 304.7 uVrms against 150) after
+  three recorded attempts;
+- plan budgets missed, none of them a row of the specification: the op-amp's loop gain
+  at VIN 0.15 V (58.2 / 60.5 / 51.4 dB against 60 dB), the whole chain's INL at the low
+  rail off the lock's corners (0.407 % against the 0.35 % design target; the row's 0.5 %
+  holds), the ring's supply current (216 uA against 150 uA) and its sleep current
+  (0.208 uA against 0.2 uA);
+- two divergences from the plan of record, for its owner: the ring stage's topology and
+  the bias cell's added sleepa port with the mirror's self-biased cascode.
