@@ -146,7 +146,18 @@ The code's sensitivity to VDDA (`make vdda-sens`, doc/vdda_sens.md): -25.9, -19.
 -31.6 counts per 100 mV at VIN 0.35 V (-7.8, -6.3 and -9.0 % of the code) on the tt, ss
 and ff corners' process and temperature; the datasheet's Supply sensitivity.
 
-Run times: the fresh-clone run's, recorded once it has run.
+Run times, from the fresh-clone run of the commit before this text (the same design,
+benches and tests: this commit adds only these run times to the README and the review
+table): `make test` took 2736 s (45.6 minutes) on 8 cores, over the 30-minute aim and
+under the 60-minute bound; bazring.toml's rows took 2189 s and its three planted faults
+532 s after them (the fault on the model reruns the model bench at three corners). In
+that run the model bench took 8.0 to 8.3 min a corner (its fourteen ring runs on four
+processes; 3.7 min at tt alone on free cores), the flow 6.4 min plus 1.9 min of timing
+and DRC, the ratio bench's 39 runs 2.3 to 3.7 min each, inl, wake and trim about 10 min
+a corner, convert 4 to 7 min; each deck's header gives its own time on free cores. The
+figures of both runs' tables equal those of `make test` run in the working tree on the
+same design (the flow's aside, which that run timed at the previous 2.556 ns period).
+`.ci/run` prints the wall time of its test command at the end.
 
 ## Set-up and use
 

@@ -17,7 +17,7 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R7 | ring runs start at the unstable equilibrium | every ring bench kicks p0 low by .ic with the chain awake; benches/post/waves.py measures after 4 periods once two 12-period windows agree within 0.05 % | rows ratio, inl, power, wake (and trim, which starts from sleep), the whole run |
 | R8 | TEST toggling cuts TOUT periods; TOUT stuck high in sleep | rtl/testdiv.sv: TEST takes effect at count[5:0] wrap; SLEEP clears TOUT asynchronously; benches/post/trim.py never uses the first period after TEST rises or VIN steps | logic bench cases test_toggle_* and sleep_while_tout_high (`make logic-bench`, row logic); row trim |
 | R9 | logic undefined at power-up | rtl/reset_sync.sv (SLEEP resets both domains asynchronously, released synchronously), rtl/window.sv (self-correcting window counter, VALID only after a full window since reset) | logic bench cases from random start state, seeds 1 to 5 and 101 to 112 (row logic); Icarus reset test, every register starting at X: no X or Z on code, valid or tout from 1 ps after SLEEP rises (row reset_unknowns, `make reset-test`) |
-| R10 | d_cosim benches overrun the run budget | span taken from the ratio bench; trim the one d_cosim row bench; convert at tt only; each bench's run time in the README | rows span (ratio bench), trim; CI wall time in the README |
+| R10 | d_cosim benches overrun the run budget | span taken from the ratio bench; trim the one d_cosim row bench; convert at tt only; the model bench's ring runs on four processes; each bench's run time in the README | rows span (ratio bench), trim; CI wall time in the README: `make test` 2736 s on a fresh clone, under the 60-minute bound, over the 30-minute aim |
 | 2nd review, case 1 | holding only p0 in sleep leaves the ring with three edges | cells/ring_core.spice: every phase held in sleep through the hold pair of its ring_stage (p0, p2, p4, p6 low; p1, p3, p5 high), drawn alike in layout/ring_core.py | the project's rows sleep_edges (sleep_state bench) and wake_mode (wake bench) at every corner on the extracted core, and the planted fault tests/faults/sleep_holds_p0_only.patch (schematic and layout script alike, rebuilt by `make layout`), which sleep_edges catches; bazring.toml's whole run; doc/design_review.rst |
 
 Findings of the review of the first cut (F1 to F5, M1), each with where its fix lives and
