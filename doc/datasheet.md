@@ -87,8 +87,6 @@ Power-up and wake:
 3. The logic opens its first window more than 2.05 us after the wake. The first VALID
    comes one window (40 REFCLK cycles) later, so no code spans the wake.
 
-## Supply sensitivity
-
 ## Specification rows
 
 Each row of the specification, as the least, typical (tt) and greatest figure over the
@@ -135,8 +133,9 @@ reset_unknowns 0.
 
 ## Main curves
 
-Made by `make plots RUN=build/signoff/bazring` (doc/plots.py) from the run named above;
-the figure list with the run's digest is doc/figures.md.
+Made by `make plots RUN=build/signoff/bazring` (doc/plots.py) after `make test` in the
+working tree on this design, whose figures equal the fresh-clone run's (the flow's aside,
+which no curve shows); the figure list with that run's digest is doc/figures.md.
 
 ![Ring frequency against VIN](f_vin.png)
 
@@ -193,7 +192,7 @@ parts:
   squares (`model/fit.py`) to the nine-point grid 0.15 to 0.55 V that the model bench
   simulates on the whole analog chain with the extracted ring core, kicked and measured as
   the inl bench's runs; the committed coefficients are model/fit.json, written by
-  `make model-fit` from the run named above;
+  `make model-fit` from the same working-tree run as the curves;
 - counter quantisation: the phase in cycles is the integral of f(VIN + vn) over time, and
   each code is floor(phase) sampled every 2 us and differenced;
 - noise vn: seeded Gaussian noise (seed 7) with the input-referred spectrum that .noise
