@@ -146,9 +146,9 @@ The code's sensitivity to VDDA (`make vdda-sens`, doc/vdda_sens.md): -25.9, -19.
 -31.6 counts per 100 mV at VIN 0.35 V (-7.8, -6.3 and -9.0 % of the code) on the tt, ss
 and ff corners' process and temperature; the datasheet's Supply sensitivity.
 
-Run times, from the fresh-clone run of the commit before this text (the same design,
-benches and tests: this commit adds only these run times to the README and the review
-table): `make test` took 2736 s (45.6 minutes) on 8 cores, over the 30-minute aim and
+Run times, from the fresh-clone run of commit 9079aaa (the same design, benches and
+tests; the commits after it change only the README, the review table and the datasheet's
+text): `make test` took 2736 s (45.6 minutes) on 8 cores, over the 30-minute aim and
 under the 60-minute bound; bazring.toml's rows took 2189 s and its three planted faults
 532 s after them (the fault on the model reruns the model bench at three corners). In
 that run the model bench took 8.0 to 8.3 min a corner (its fourteen ring runs on four
