@@ -3,10 +3,13 @@
 * Each input: operating point with the chain awake and p0 held low by .ic, kick
 * released at t = 0 [R7]; post/inl.py takes each frequency once two 12-period
 * windows agree, fits the line and prints inl_pct and rise_min_pct.
-* Run length in periods: each input's run lasts NPER periods of the slowest ring this
-* bench expects (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm, below every corner);
+* Run length and steps as the ratio bench's (its header gives the reasons and the
+* step's error, -0.07 % at 1/153 of the period): NPER periods of the slowest ring
+* expected (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm), steps of at most 1/NSTEP of
+* the fastest expected period (FPA_MAX). The step is the same fraction of the period at
+* every input, so its error is a common factor that the best-fit line takes up.
 * post/inl.py fails when fewer than the settling windows ran.
-* Run time: 8.9 to 10.1 min a corner (nine transients), from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
+* Run time: see the README (Run times); about 3.5 min a corner on one free core.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -17,13 +20,11 @@ rsrc vsrc vin 10k
 xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
-* Integration: trapezoidal with steps of at most 25 ps (the configuration's gear
-* method damps the ring: 0.7 % low at 225 MHz with 10 ps steps; trapezoidal at
-* 25 ps is within 0.03 % of 5 ps gear at 225 MHz, and 0.056 % below 5 ps trapezoidal
-* at 267 MHz, the fastest ring (ff, 1.08 V, 27 C, VIN 0.55 V): under the 0.1 % asked).
-.option method=trapezoidal
-.csparam fpa_min = 8e12
-.csparam nper = 34
+.option method=trapezoidal reltol=1e-3
+.csparam fpa_min = 10.5e12
+.csparam fpa_max = 15.5e12
+.csparam nper = 31
+.csparam nstep = 150
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,8 +32,10 @@ option numdgt=9
 save v(ring)
 foreach vin 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
   alter vvin dc = $vin
-  let tstop = nper / (fpa_min * $vin / 2 / 13.75e3)
-  tran 25p $&tstop 0 25p
+  let ii = $vin / 2 / 13.75e3
+  let tstop = nper / (fpa_min * ii)
+  let tstep = 1 / (nstep * fpa_max * ii)
+  tran $&tstep $&tstop 0 $&tstep
   wrdata ring_$vin v(ring)
 end
 .endc

@@ -3,13 +3,22 @@
 * Each run: the operating point with the chain awake and p0 held low by .ic, then
 * the kick is released at t = 0 and the ring runs with one edge; post/ratio.py takes
 * the frequency of RING after SKIP periods, once two 12-period windows agree.
-* Run length in periods: each run lasts NPER periods of the slowest ring this bench
-* expects (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm, below every corner and
-* sample); post/ratio.py fails when fewer than the settling windows ran.
 * Also prints, for the mismatch samples: span_counts and the op-amp's offset
-* (opamp_vos_mv: VS - VD at VIN 0.15 V, averaged over the settled part of that run).
-* Run time: 2.3 to 3.7 min a run (39 runs: three corners, 30 samples, six ring_fmax points),
-* from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
+* (opamp_vos_mv: VS - VD at VIN 0.15 V, averaged over the second half of that run).
+* Run length and steps (every kicked ring run of the chain is sized so), with
+* I = VIN/2/13.75 kohm:
+* - NPER periods of the slowest ring expected, FPA_MIN Hz for each A of I: the slowest
+*   seen is 11.8e12 (mismatch sample 23 at VIN 0.15 V), the lock's corners 12.4e12 to
+*   13.3e12; 31 periods at 10.5e12 leave 34 at the slowest sample and 37 to 39 at the
+*   lock's corners, where post/ratio.py needs 29 (4 skipped, two windows of 12) and the
+*   ring's first two windows agree;
+* - steps of at most 1/NSTEP of the fastest expected period (FPA_MAX Hz per A; the
+*   fastest seen 15.05e12, sample 8 at VIN 0.15 V), trapezoidal (gear damps the ring),
+*   reltol 1e-3. At tt the frequency is -0.07 % of a 3 to 5 ps reference at T/153 and
+*   -0.03 % at T/230, at both 72.7 and 258.4 MHz; reltol 1e-3 moves it by 0.004 % against
+*   1e-4 (build-local copies of this deck). The step is the same fraction of the
+*   period at both inputs, so its error is a common factor that cancels in the ratio.
+* Run time: see the README (Run times); about 45 s a run on one free core.
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}
@@ -24,30 +33,34 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 * the logic's clock input and wire (estimate)
 cring ring 0 20f
 .ic v(xdut.p0)=0
-* Integration: trapezoidal with steps of at most 25 ps (the configuration's gear
-* method damps the ring: 0.7 % low at 225 MHz with 10 ps steps; trapezoidal at
-* 25 ps is within 0.03 % of 5 ps gear at 225 MHz, and 0.056 % below 5 ps trapezoidal
-* at 267 MHz, the fastest ring (ff, 1.08 V, 27 C, VIN 0.55 V): under the 0.1 % asked).
-.option method=trapezoidal
-.csparam fpa_min = 8e12
-.csparam nper = 34
+.option method=trapezoidal reltol=1e-3
+.csparam fpa_min = 10.5e12
+.csparam fpa_max = 15.5e12
+.csparam nper = 31
+.csparam nstep = 150
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ring) v(xdut.vs) v(xdut.vd)
+* VIN 0.15 V, and the op-amp's offset from the run's second half
 alter vvin dc = 0.15
-let tstop = nper / (fpa_min * 0.15 / 2 / 13.75e3)
-tran 25p $&tstop 0 25p
+let ii = 0.15 / 2 / 13.75e3
+let tstop = nper / (fpa_min * ii)
+let tstep = 1 / (nstep * fpa_max * ii)
+tran $&tstep $&tstop 0 $&tstep
 wrdata ring_lo.txt v(ring)
 let tfrom = tstop / 2
 meas tran vs_lo avg v(xdut.vs) from=$&tfrom to=$&tstop
 meas tran vd_lo avg v(xdut.vd) from=$&tfrom to=$&tstop
 let opamp_vos_mv = (vs_lo - vd_lo) * 1000
 print opamp_vos_mv
+* VIN 0.55 V
 alter vvin dc = 0.55
-let tstop = nper / (fpa_min * 0.55 / 2 / 13.75e3)
-tran 25p $&tstop 0 25p
+let ii = 0.55 / 2 / 13.75e3
+let tstop = nper / (fpa_min * ii)
+let tstep = 1 / (nstep * fpa_max * ii)
+tran $&tstep $&tstop 0 $&tstep
 wrdata ring_hi.txt v(ring)
 .endc
 .end

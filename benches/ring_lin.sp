@@ -1,24 +1,27 @@
 * ring_lin: the ring's own f(I): ring_core and restore on ideal leg currents, nine points
 * (issue: corners and mismatch, part 1; plan: Linearity). The mirror and the front end are
-* left out: ideal sources feed each replica K*I, K = 2 (each source leg carries 2*I, each sink
-* leg 4*I: see ring_core), with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
+* left out: ideal sources feed each replica K*I, K = 2, as the mirror does (the replicas are
+* 2/3 of a source leg and 1/3 of a sink leg, so the legs carry 3*I and 6*I: see ring_core),
+* with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
 * Prints (post/ring_lin.py): inl_pct (% of span, best-fit line), inl_mid_pct (the residual
 * at VIN 0.35 V, signed: + is compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
 * Kick [R7]: .ic puts every phase at its sleep-hold level, so the ring starts with one edge.
-* Run length in periods: each run lasts NPER periods of the slowest ring this bench
-* expects (FPA_MIN Hz for each A of I); post/ring_lin.py fails when fewer than the
-* settling windows ran (29 periods: 4 skipped, two windows of 12). Steps of at most 20 ps,
-* trapezoidal (gear damps the ring). Run time: about 11 min a corner on the
-* extracted core (signoff run signoff/ring_core.toml in the fresh-clone CI run, three corners side by side).
-* FPA_MIN: the slowest ring seen is 11.0e12 Hz/A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12;
-* legs at 3*I, schematic with the drawn core's wiring); 8e12 leaves 34 * 11.0/8 = 47 periods
-* there, and 29 if extraction slows the ring by 38 %. Steps: at the fastest point (ff, 1.08 V,
-* 27 C, VIN 0.55 V) 20 ps gave 264.400 MHz and 5 ps 264.501 MHz (-0.04 %), trapezoidal
-* (build-local ring-alone deck, reltol 1e-4).
-* K, the slowest expected Hz per A of I (over the corners) and the periods a run
+* Run length and steps as the ratio bench's (its header gives the reasons and the step's
+* error): NPER periods of the slowest ring expected (FPA_MIN Hz for each A of I), steps of at
+* most 1/NSTEP of the fastest expected period (FPA_MAX), trapezoidal (gear damps the ring),
+* reltol 1e-3; post/ring_lin.py fails when fewer than the settling windows ran (29 periods:
+* 4 skipped, two windows of 12). The ring alone on ideal currents: the slowest seen is
+* 11.0e12 Hz per A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12), the fastest 14.3e12
+* (ss_cold, VIN 0.15 V); 31 periods at 10e12 leave 34 at the slowest, and 1/150 of the
+* period at 15.5e12 gives 162 steps a period at the fastest. The step is the same fraction
+* of the period at every input, so its error is a common factor that the line takes up.
+* Run time: see the README (Run times); about 2 min a corner on one free core.
+* K, and the sizing of each run
 .csparam k_rep = 2
-.csparam fpa_min = 8e12
-.csparam nper = 34
+.csparam fpa_min = 10e12
+.csparam fpa_max = 15.5e12
+.csparam nper = 31
+.csparam nstep = 150
 vdda vdda 0 {vdd}
 vslp slp 0 0
 vslpb slpb 0 {vdd}
@@ -30,7 +33,7 @@ xrest p6 ring slpb vdda 0 restore
 * the logic's clock input and wire (estimate)
 cring ring 0 20f
 .ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd} v(p4)=0 v(p5)={vdd} v(p6)=0
-.option method=trapezoidal
+.option method=trapezoidal reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,7 +45,8 @@ foreach vin 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
   alter iibn dc = $&iirep
   alter iibp dc = $&iirep
   let tstop = nper / (fpa_min * ii)
-  tran 20p $&tstop 0 20p
+  let tstep = 1 / (nstep * fpa_max * ii)
+  tran $&tstep $&tstop 0 $&tstep
   wrdata ring_$vin v(ring)
 end
 .endc

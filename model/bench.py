@@ -3,37 +3,54 @@ sndr_42 and noise, at each corner, on the extracted ring [R4, R5].
 
 Run through signoff, which sets SIGNOFF_HEADER (models, corner, options), SIGNOFF_NETLIST
 (the cells, ring_core and restore extracted) and SIGNOFF_DIR (this run's folder):
-    signoff sim signoff/bazring.toml model --corner tt --samples 0 -j 4 --out build/signoff/h_model
+    signoff sim signoff/bazring.toml model --corner tt --samples 0 --out build/signoff/h_model
 
-What it simulates (decks written into SIGNOFF_DIR, at most four ngspice processes at once):
-- ring_a.sp .. ring_d.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
-  (.ic on p0 with the chain awake, run length in periods of the slowest expected ring,
-  frequency once two 12-period windows agree), at the nine grid inputs 0.15..0.55 V and
-  the five held-out inputs 0.175, 0.225, 0.325, 0.425, 0.525 V, split in four decks of
-  about equal run length;
-- chain_noise.sp: .noise of the whole analog chain at its operating point, output the
-  legs' NMOS gate line ibn (the V-to-I and mirror output current noise as the legs see
-  it), at VIN 0.15, 0.35, 0.55 V; the 10 kohm source resistance is the driver's, made
-  noiseless;
+The model is model/bazring_model.py with the committed model/fit.json: at each corner a
+cubic fitted to the inl bench's nine-point grid of an earlier run (make model-fit). This
+bench checks that model against fresh transistor runs at five inputs that no fit has seen
+[R4], and makes the model's noise estimate from .noise.
+
+What it simulates (decks written into SIGNOFF_DIR, at most JOBS ngspice processes at once):
+- ring_a.sp, ring_b.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
+  (.ic on p0 with the chain awake, run length and steps sized as the inl bench's, frequency
+  once two 12-period windows agree) at the held-out inputs 0.175, 0.225, 0.325, 0.425 and
+  0.525 V, in two decks of about equal run length;
+- ring_weight.sp: the ring's weight on its two bias lines: ring_core and restore on ideal
+  replica currents 2 I at VIN 0.35 V, kicked three times: as fed, with the PMOS replica's
+  current (the ibp line) 2 % higher, and with the NMOS replica's (ibn) 2 % higher;
+  alpha_p and alpha_n are d ln f / d ln I of each line, and r = alpha_p / alpha_n. A stage
+  rises at 3 Ip and falls at 6 In - 3 Ip, so to first order f follows In alone (r = 0);
+  r measures what the legs' real ratio and the stage's fixed delays leave of Ip;
+- chain_noise.sp: .noise of the whole analog chain at its operating point at VIN 0.15,
+  0.35, 0.55 V, three outputs each: the legs' gate lines ibn and ibp (the V-to-I's and the
+  mirror's output current noise as each leg sees it) and their difference, which gives the
+  two lines' cross-spectrum; the 10 kohm source resistance is the driver's, made noiseless.
+  Two operating points at VIN +- 5 mV give each line's signed DC gain from VIN;
 - stage_noise.sp: .noise of one ring stage (ring_stage, cells/ring_core.spice, as
   written: its short-circuit current noise is its devices', which the drawn core's wiring
   capacitance does not change) biased at its switching point (input tied to output
   through 1 Gohm), its bias lines held by replicas fed 2 I from this corner's vtoi cell
   (I = VD / Rvi), output the stage's short-circuit current noise.
 
-What it prints: the figures model_err_pct (worst fit error at the held-out inputs, % of
-the simulated frequency), sndr_db (4096 codes of a -1 dBFS tone of 83 cycles, coherent,
-no window, in 250 kHz, with the noise estimate in) and noise_uvrms (input-referred, in
-122 Hz..250 kHz, worst of the three inputs; an estimate from .noise), and the frequencies.
-Files: grid.csv, fit.json, spectrum.csv, codes.txt, noise.csv.
+The chain's input-referred noise: each line's noise referred to VIN through its own DC
+gain, x_n = v_n / g_n and x_p = v_p / g_p, weighted as the ring weighs them,
+    x = (x_n + r x_p) / (1 + r),
+    S_x = (S_n / g_n^2 + r^2 S_p / g_p^2 + 2 r Re S_np / (g_n g_p)) / (1 + r)^2,
+with Re S_np = (S_n + S_p - S_diff) / 2 from the difference output.
+
+What it prints: model_err_pct (worst error of the committed model at the held-out inputs,
+% of the simulated frequency), sndr_db (4096 codes of a -1 dBFS tone of 83 cycles,
+coherent, no window, in 250 kHz, through the committed model with the noise estimate in)
+and noise_uvrms (input-referred, in 122 Hz..250 kHz, worst of the three inputs; an
+estimate from .noise), the held-out frequencies, and the lines' weights.
+Files: held.csv, spectrum.csv, codes.txt, noise.csv.
 
 Exits non-zero (with a line "error: ...") on an ngspice error, a missing output, a ring
-that did not settle, or a figure that is not a finite number.
+that did not settle, a model/fit.json without this corner, or a figure that is not a
+finite number.
 
-Run time: 6.5 to 7.4 min a corner (tt 6.9, ss_cold 6.5, ff_hot 7.4) with the ring runs
-in two decks on two processes, each corner run alone; in four decks on four processes
-the ring runs take about half that on free cores (the whole run, which starts every
-bench side by side on all cores, records its own times in its logs).
+Run time: see the README (Run times); about 4 CPU-minutes a corner, 2.5 minutes on two
+free cores.
 """
 import concurrent.futures
 import csv
@@ -56,13 +73,19 @@ import fit  # noqa: E402
 
 K_B = 1.380649e-23
 RVI_NOM = 13.75e3          # the plan's Rvi, only to size run lengths as the inl bench does
-FPA_MIN = 8e12             # Hz per A of nominal I, below every corner (inl bench)
-NPER = 34                  # run length in periods of that slowest expected ring (inl bench)
+FPA_MIN = 10.5e12          # Hz per A of nominal I, below every corner and sample (inl bench)
+FPA_MAX = 15.5e12          # Hz per A, above every corner and sample (inl bench)
+NPER = 31                  # run length in periods of the slowest expected ring (inl bench)
+NSTEP = 150                # steps a period of the fastest expected ring (inl bench)
+WEIGHT_VIN = 0.35          # where the ring's weight on its two bias lines is measured
+WEIGHT_STEP = 1.02         # the replica current's step for that weight
+K_REP = 2                  # each replica is fed K_REP * I by the mirror (cells/ring_core.spice)
 NOISE_VIN = [0.15, 0.35, 0.55]
+GAIN_DV = 5e-3             # VIN step for each bias line's DC gain, V
 F_LO = 1 / (model.N_CODES * model.TW)   # 122 Hz: the record's first bin
 F_HI = 0.5 / model.TW                   # 250 kHz: Nyquist at 500 kS/s
-JOBS = 4                                # ngspice processes at once, one thread each
-RING_DECKS = 4                          # ring runs split in this many decks
+JOBS = 2                                # ngspice processes at once, one thread each
+RING_DECKS = 2                          # held-out ring runs split in this many decks
 
 
 class Fail(Exception):
@@ -97,17 +120,22 @@ cring ring 0 20f
 """
 
 
+def run_length(current):
+    """(tstop, tstep) of a kicked ring run at nominal leg-defining current I (inl bench)."""
+    return NPER / (FPA_MIN * current), 1 / (NSTEP * FPA_MAX * current)
+
+
 def ring_deck(header, netlist, points, part):
     runs = []
     for vin in points:
-        tstop = NPER / (FPA_MIN * vin / 2 / RVI_NOM)
-        runs.append(f"alter vvin dc = {vin}\ntran 25p {tstop:.6e} 0 25p\n"
+        tstop, tstep = run_length(vin / 2 / RVI_NOM)
+        runs.append(f"alter vvin dc = {vin}\ntran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}\n"
                     f"wrdata ring_{vin:.3f} v(ring)")
     return f"""* model bench, ring runs part {part}: kicked ring at VIN {', '.join(f'{v:g}' for v in points)} V
 {chain_lines(header, netlist)}.ic v(xdut.p0)=0
-* Integration as the inl bench: trapezoidal, steps of at most 25 ps (within 0.06 % of
-* 5 ps steps at the fastest ring)
-.option method=trapezoidal
+* Integration and sizing as the inl bench's: trapezoidal, reltol 1e-3, steps of at most
+* 1/{NSTEP} of the fastest expected period
+.option method=trapezoidal reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -119,20 +147,72 @@ save v(ring)
 """
 
 
+def weight_deck(header, netlist):
+    """The ring alone on ideal replica currents at WEIGHT_VIN: as fed, then each line's
+    replica current WEIGHT_STEP higher; the same steps in all three runs."""
+    i_rep = K_REP * WEIGHT_VIN / 2 / RVI_NOM
+    tstop, tstep = run_length(WEIGHT_VIN / 2 / RVI_NOM)
+    tran = f"tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}"
+    return f"""* model bench: the ring's weight on its bias lines ibp and ibn, ring_core and restore
+* on ideal replica currents {K_REP} I, I = {WEIGHT_VIN} V / 2 / {RVI_NOM:g} ohm
+.include {header}
+.include {netlist}
+vdda vdda 0 {{vdd}}
+vslp slp 0 0
+vslpb slpb 0 {{vdd}}
+iibn vdda ibn dc {i_rep:.6e}
+iibp ibp 0 dc {i_rep:.6e}
+xring ibp ibn slp slpb p0 p1 p2 p3 p4 p5 p6 vdda 0 ring_core
+xrest p6 ring slpb vdda 0 restore
+* the logic's clock input and wire (estimate), as in the ring benches
+cring ring 0 20f
+* kick [R7]: every phase at its sleep-hold level, one edge (ring_lin bench)
+.ic v(p0)=0 v(p1)={{vdd}} v(p2)=0 v(p3)={{vdd}} v(p4)=0 v(p5)={{vdd}} v(p6)=0
+.option method=trapezoidal reltol=1e-3
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(ring)
+{tran}
+wrdata weight_base v(ring)
+alter iibp dc = {i_rep * WEIGHT_STEP:.6e}
+{tran}
+wrdata weight_p v(ring)
+alter iibp dc = {i_rep:.6e}
+alter iibn dc = {i_rep * WEIGHT_STEP:.6e}
+{tran}
+wrdata weight_n v(ring)
+.endc
+.end
+"""
+
+
 def chain_noise_deck(header, netlist):
     runs = []
     for vin in NOISE_VIN:
-        runs.append(f"""alter vvin dc = {vin}
+        tag = f"{vin:.3f}"
+        runs.append(f"""alter vvin dc = {vin + GAIN_DV}
+op
+wrdata chain_hi_{tag} v(xdut.ibn) v(xdut.ibp)
+alter vvin dc = {vin - GAIN_DV}
+op
+wrdata chain_lo_{tag} v(xdut.ibn) v(xdut.ibp)
+alter vvin dc = {vin}
 op
 let ivin = i(vvin)
-wrdata chain_op_{vin:.3f} ivin
+wrdata chain_op_{tag} ivin
 noise v(xdut.ibn) vvin dec 20 100 10meg
 setplot previous
-wrdata chain_{vin:.3f} onoise_spectrum inoise_spectrum""")
-    return f"""* model bench: noise of the V-to-I and the mirror at the legs' gate line ibn
-* (the sink legs set the ring's frequency: a stage falls at 6 I - 3 I and rises at 3 I, so
-* with both legs at their ratio the period 1/(3 Ip) + 1/(6 In - 3 Ip) moves with In alone
-* to first order; the source legs' line ibp drops out)
+wrdata chain_n_{tag} onoise_spectrum inoise_spectrum
+noise v(xdut.ibp) vvin dec 20 100 10meg
+setplot previous
+wrdata chain_p_{tag} onoise_spectrum inoise_spectrum
+noise v(xdut.ibn, xdut.ibp) vvin dec 20 100 10meg
+setplot previous
+wrdata chain_d_{tag} onoise_spectrum""")
+    return f"""* model bench: noise of the V-to-I and the mirror at the legs' gate lines ibn and ibp,
+* and at their difference (the two lines' cross-spectrum), with each line's DC gain from VIN
 {chain_lines(header, netlist, vin_ac=True)}.control
 set wr_singlescale
 set wr_vecnames
@@ -222,15 +302,10 @@ option numdgt=9
 
 
 def split_points(points, n=RING_DECKS):
-    """n groups of about equal run length (steps grow as 1/VIN at a fixed step size):
-    the longest runs first, each to the group with the least so far."""
-    groups = [[] for _ in range(n)]
-    cost = [0.0] * n
-    for vin in sorted(points):
-        k = cost.index(min(cost))
-        groups[k].append(vin)
-        cost[k] += 1 / vin
-    return [sorted(g) for g in groups]
+    """n groups of about equal run length: every run holds about the same number of steps
+    (its length and its step both scale with 1 / I), so the runs are dealt in turn."""
+    groups = [sorted(points)[k::n] for k in range(n)]
+    return [g for g in groups if g]
 
 
 # Lines of an ngspice log that void the run (ngspice -b exits 0 after most of them). A
@@ -270,21 +345,39 @@ def read_table(rundir, name):
     return data
 
 
-def chain_noise(rundir, vin, temp_k):
+def chain_noise(rundir, vin, temp_k, r):
     """Input-referred PSD (V^2/Hz) of the V-to-I and mirror, as a function of frequency.
 
-    The output noise at the legs' gate line is referred to VIN through the DC gain (the
-    model's f(VIN) has no dynamics, so noise above the loop's bandwidth is not amplified
-    back up by dividing with the falling gain)."""
-    data = read_table(rundir, f"chain_{vin:.3f}")
-    freq = np.array(data["frequency"])
-    onoise = np.array(data["onoise_spectrum"])
-    inoise = np.array(data["inoise_spectrum"])
-    gain_dc = onoise[0] / inoise[0]
-    psd = onoise ** 2 / gain_dc ** 2
+    Each bias line's output noise is referred to VIN through its own DC gain (the model's
+    f(VIN) has no dynamics, so noise above the loop's bandwidth is not amplified back up by
+    dividing with the falling gain), and the two lines are weighted as the ring weighs
+    them (r = alpha_p / alpha_n), their correlation kept through the cross-spectrum."""
+    op = read_table(rundir, f"chain_op_{vin:.3f}")
+    hi, lo = (read_table(rundir, f"chain_{side}_{vin:.3f}") for side in ("hi", "lo"))
+    g_n = (hi["v(xdut.ibn)"][0] - lo["v(xdut.ibn)"][0]) / (2 * GAIN_DV)
+    g_p = (hi["v(xdut.ibp)"][0] - lo["v(xdut.ibp)"][0]) / (2 * GAIN_DV)
+    lines = {}
+    for key in ("n", "p", "d"):
+        data = read_table(rundir, f"chain_{key}_{vin:.3f}")
+        lines[key] = (np.array(data["frequency"]), np.array(data["onoise_spectrum"]) ** 2, data)
+    freq = lines["n"][0]
+    if not all(np.allclose(lines[k][0], freq) for k in "pd"):
+        raise Fail(f"chain noise at VIN {vin} V: the three outputs' frequencies differ")
+    # each line's signed gain from two operating points must be the .noise run's own gain
+    for key, gain in (("n", g_n), ("p", g_p)):
+        data = lines[key][2]
+        ac_gain = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
+        if abs(abs(gain) / ac_gain - 1) > 0.02:
+            raise Fail(f"chain noise at VIN {vin} V: line ib{key} DC gain {gain:.4g} from two "
+                       f"operating points, {ac_gain:.4g} from .noise at {freq[0]:.0f} Hz")
+    s_n, s_p, s_d = lines["n"][1], lines["p"][1], lines["d"][1]
+    cross = (s_n + s_p - s_d) / 2
+    psd = (s_n / g_n ** 2 + r ** 2 * s_p / g_p ** 2 + 2 * r * cross / (g_n * g_p)) / (1 + r) ** 2
+    if not np.all(psd > 0):
+        raise Fail(f"chain noise at VIN {vin} V: the weighted lines' PSD is not positive")
     # the divider must show its own thermal noise, 4 k T R referred to VIN: a kit whose
     # resistors made no noise in .noise would read far below it
-    ivin = abs(read_table(rundir, f"chain_op_{vin:.3f}")["ivin"][0])
+    ivin = abs(op["ivin"][0])
     r_div = vin / ivin - 10e3
     floor = 4 * K_B * temp_k * r_div
     at_10k = np.interp(np.log(1e4), np.log(freq), psd)
@@ -292,7 +385,21 @@ def chain_noise(rundir, vin, temp_k):
         raise Fail(f"chain noise at VIN {vin} V, 10 kHz: {math.sqrt(at_10k) * 1e9:.1f} nV/rtHz, "
                    f"under the divider's own {math.sqrt(floor) * 1e9:.1f} nV/rtHz: the "
                    "resistors make no noise in .noise")
-    return freq, psd, math.sqrt(floor)
+    parts = {"ibn": s_n / g_n ** 2, "ibp": s_p / g_p ** 2}
+    return freq, psd, math.sqrt(floor), parts
+
+
+def line_weights(rundir):
+    """alpha_p, alpha_n (d ln f / d ln I of each line) and r = alpha_p / alpha_n."""
+    f0 = waves.ring_frequency("weight_base")
+    f_p = waves.ring_frequency("weight_p")
+    f_n = waves.ring_frequency("weight_n")
+    alpha_p = math.log(f_p / f0) / math.log(WEIGHT_STEP)
+    alpha_n = math.log(f_n / f0) / math.log(WEIGHT_STEP)
+    if not alpha_n > 0:
+        raise Fail(f"ring weight: f does not rise with the ibn line's current ({f0:.6e} Hz, "
+                   f"{f_n:.6e} Hz with {WEIGHT_STEP - 1:.0%} more)")
+    return alpha_p, alpha_n, alpha_p / alpha_n
 
 
 def stage_noise(rundir, vin, coef):
@@ -327,18 +434,29 @@ def stage_noise(rundir, vin, coef):
     return white, slow, sigma_period, i_edge
 
 
+def committed_fit(corner):
+    """The corner's coefficients from the committed model/fit.json (make model-fit)."""
+    path = os.path.join(ROOT, "model", "fit.json")
+    with open(path) as handle:
+        data = json.load(handle)
+    if corner not in data.get("corners", {}):
+        raise Fail(f"{path} has no fit at {corner}: make model-fit from a run at every corner")
+    return data["corners"][corner]["coef"]
+
+
 def body():
     rundir = env("SIGNOFF_DIR")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     corner = env("SIGNOFF_CORNER")
     temp_k = float(env("SIGNOFF_TEMP")) + 273.15
     env("SIGNOFF_VDD")
+    coef = committed_fit(corner)
 
-    points = fit.GRID + fit.HELD_OUT
     decks = {f"ring_{part}.sp": ring_deck(header, netlist, group, part)
-             for part, group in zip("abcd", split_points(points))}
-    decks.update({"chain_noise.sp": chain_noise_deck(header, netlist),
-             "stage_noise.sp": stage_noise_deck(header, netlist)})
+             for part, group in zip("ab", split_points(fit.HELD_OUT))}
+    decks.update({"ring_weight.sp": weight_deck(header, netlist),
+                  "chain_noise.sp": chain_noise_deck(header, netlist),
+                  "stage_noise.sp": stage_noise_deck(header, netlist)})
     for name, text in decks.items():
         with open(os.path.join(rundir, name), "w") as handle:
             handle.write(text)
@@ -349,45 +467,51 @@ def body():
         times = {name: future.result() for name, future in futures.items()}
     print("note: ngspice run times (s): " + ", ".join(f"{n} {t:.0f}" for n, t in times.items())
           + f"; all {time.time() - start:.0f} s with {JOBS} processes")
-    analyse(rundir, corner, temp_k)
+    analyse(rundir, corner, temp_k, coef)
 
 
-def analyse(rundir, corner, temp_k):
-    """Figures and files from the simulations' outputs in rundir."""
-    points = fit.GRID + fit.HELD_OUT
-    # frequency at every input, the inl bench's way [R7]
-    f_of = {vin: waves.ring_frequency(f"ring_{vin:.3f}") for vin in points}
-    grid_f = [f_of[v] for v in fit.GRID]
-    coef = fit.fit(fit.GRID, grid_f)
-    held_err = fit.errors_pct(coef, fit.HELD_OUT, [f_of[v] for v in fit.HELD_OUT])
-    grid_err = fit.errors_pct(coef, fit.GRID, grid_f)
-    for vin in sorted(points):
+def analyse(rundir, corner, temp_k, coef):
+    """Figures and files from the simulations' outputs in rundir, for the committed model coef."""
+    # frequency at every held-out input, the inl bench's way [R7], against the model
+    f_of = {vin: waves.ring_frequency(f"ring_{vin:.3f}") for vin in fit.HELD_OUT}
+    held = [f_of[v] for v in fit.HELD_OUT]
+    held_err = fit.errors_pct(coef, fit.HELD_OUT, held)
+    for vin in fit.HELD_OUT:
         say(f"f_{vin * 1000:.0f}mv_mhz", f_of[vin] / 1e6)
     for vin, err in zip(fit.HELD_OUT, held_err):
         say(f"err_{vin * 1000:.0f}mv_pct", err)
-    say("grid_err_pct", max(abs(e) for e in grid_err))
     say("model_err_pct", max(abs(e) for e in held_err))
+
+    # the ring's weight on its two bias lines
+    alpha_p, alpha_n, r = line_weights(rundir)
+    say("alpha_ibn", alpha_n)
+    say("alpha_ibp", alpha_p)
+    say("ibp_weight", r)
 
     # noise estimate at three inputs; the worst is the figure and goes into the SNDR record
     worst = None
     rows = []
     for vin in NOISE_VIN:
-        freq, psd_chain, floor = chain_noise(rundir, vin, temp_k)
+        freq, psd_chain, floor, parts = chain_noise(rundir, vin, temp_k, r)
         white, slow, sigma_period, i_edge = stage_noise(rundir, vin, coef)
         chain_fn = model.loglog_psd(freq, psd_chain)
 
         def total(f, chain_fn=chain_fn, white=white, slow=slow):
             return chain_fn(f) + white + slow(f)
         rms_chain = model.band_rms(chain_fn, F_LO, F_HI)
+        rms_lines = {k: model.band_rms(model.loglog_psd(freq, v), F_LO, F_HI) for k, v in parts.items()}
         rms_jitter = math.sqrt(white * (F_HI - F_LO))
         rms_slow = model.band_rms(slow, F_LO, F_HI)
         rms = model.band_rms(total, F_LO, F_HI)
-        rows.append((vin, rms_chain, rms_jitter, rms_slow, rms, sigma_period, i_edge, floor))
+        rows.append((vin, rms_chain, rms_lines["ibn"], rms_lines["ibp"], rms_jitter, rms_slow,
+                     rms, sigma_period, i_edge, floor))
         say(f"noise_{vin * 1000:.0f}mv_uvrms", rms * 1e6)
-        print(f"note: VIN {vin} V, input-referred: V-to-I and mirror {rms_chain * 1e6:.1f} uVrms; "
-              f"one ring stage: jitter {sigma_period * 1e15:.0f} fs rms a period at "
-              f"{i_edge * 1e6:.1f} uA an edge, {rms_jitter * 1e6:.2f} uVrms, its legs' slow "
-              f"noise {rms_slow * 1e6:.1f} uVrms; divider's own {floor * 1e9:.0f} nV/rtHz")
+        print(f"note: VIN {vin} V, input-referred: V-to-I and mirror {rms_chain * 1e6:.1f} uVrms "
+              f"(ibn line alone {rms_lines['ibn'] * 1e6:.1f}, ibp line alone "
+              f"{rms_lines['ibp'] * 1e6:.1f}, weighted {r:+.4f}); one ring stage: jitter "
+              f"{sigma_period * 1e15:.0f} fs rms a period at {i_edge * 1e6:.1f} uA an edge, "
+              f"{rms_jitter * 1e6:.2f} uVrms, its legs' slow noise {rms_slow * 1e6:.1f} uVrms; "
+              f"divider's own {floor * 1e9:.0f} nV/rtHz")
         if worst is None or rms > worst[0]:
             worst = (rms, total, vin)
     print(f"note: noise_uvrms is an estimate from .noise (input-referred, {F_LO:.0f} Hz to "
@@ -400,25 +524,18 @@ def analyse(rundir, corner, temp_k):
     _, sndr_quiet = model.sndr_record(coef)
     print(f"note: SNDR of 4096 codes, -1 dBFS tone of {model.TONE_CYCLES} cycles "
           f"({model.TONE_CYCLES / (model.N_CODES * model.TW):.1f} Hz), coherent, no window, "
-          f"in {F_HI / 1e3:.0f} kHz; noise of VIN {worst[2]:g} V in; seed {model.SEED}")
+          f"in {F_HI / 1e3:.0f} kHz, through the committed model (model/fit.json) at this "
+          f"corner; noise of VIN {worst[2]:g} V in; seed {model.SEED}")
     say("sndr_nonoise_db", sndr_quiet)
     say("sndr_db", sndr)
 
-    # files for the datasheet's plots
-    with open(os.path.join(rundir, "grid.csv"), "w", newline="") as handle:
+    # files for the datasheet's plots and for make model-fit
+    with open(os.path.join(rundir, "held.csv"), "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["vin_v", "f_hz", "role"])
-        for vin in fit.GRID:
-            out.writerow([f"{vin:.3f}", f"{f_of[vin]:.9e}", "grid"])
-        for vin in fit.HELD_OUT:
-            out.writerow([f"{vin:.3f}", f"{f_of[vin]:.9e}", "held_out"])
-    entry = fit.corner_entry(fit.read_grid(os.path.join(rundir, "grid.csv")))
-    entry["source"] = "grid.csv"
-    with open(os.path.join(rundir, "fit.json"), "w") as handle:
-        json.dump({"generated_by": f"python3 model/bench.py (the model bench) at {corner}",
-                   "form": fit.FORM, "x0_v": model.X0, "corners": {corner: entry}},
-                  handle, indent=2)
-        handle.write("\n")
+        out.writerow(["vin_v", "f_hz", "model_hz", "err_pct"])
+        for vin, f, err in zip(fit.HELD_OUT, held, held_err):
+            out.writerow([f"{vin:.3f}", f"{f:.9e}", f"{float(model.frequency(vin, coef)):.9e}",
+                          f"{err:.6f}"])
     full_scale = (model.frequency(model.VIN_HI, coef) - model.frequency(model.VIN_LO, coef)) \
         * model.TW / 2
     power = model.spectrum(codes.astype(float))
@@ -431,12 +548,14 @@ def analyse(rundir, corner, temp_k):
     np.savetxt(os.path.join(rundir, "codes.txt"), codes, fmt="%d")
     with open(os.path.join(rundir, "noise.csv"), "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["vin_v", "chain_uvrms", "jitter_uvrms", "legs_slow_uvrms", "total_uvrms",
-                      "period_jitter_fs", "edge_current_ua", "divider_nv_rthz"])
-        for r in rows:
-            out.writerow([f"{r[0]:.2f}", f"{r[1] * 1e6:.2f}", f"{r[2] * 1e6:.3f}",
-                          f"{r[3] * 1e6:.2f}", f"{r[4] * 1e6:.2f}", f"{r[5] * 1e15:.1f}",
-                          f"{r[6] * 1e6:.2f}", f"{r[7] * 1e9:.1f}"])
+        out.writerow(["vin_v", "chain_uvrms", "ibn_line_uvrms", "ibp_line_uvrms", "jitter_uvrms",
+                      "legs_slow_uvrms", "total_uvrms", "period_jitter_fs", "edge_current_ua",
+                      "divider_nv_rthz"])
+        for row in rows:
+            out.writerow([f"{row[0]:.2f}", f"{row[1] * 1e6:.2f}", f"{row[2] * 1e6:.2f}",
+                          f"{row[3] * 1e6:.2f}", f"{row[4] * 1e6:.3f}", f"{row[5] * 1e6:.2f}",
+                          f"{row[6] * 1e6:.2f}", f"{row[7] * 1e15:.1f}", f"{row[8] * 1e6:.2f}",
+                          f"{row[9] * 1e9:.1f}"])
 
 
 def main():

@@ -1,21 +1,25 @@
 """Fit of the ring frequency curve, and the generator of model/fit.json.
 
-At each corner the model bench simulates the nine-point grid VIN = 0.15..0.55 V in
-0.05 V steps on the extracted ring and fits, by least squares, four parameters:
+At each corner the inl bench simulates the nine-point grid VIN = 0.15..0.55 V in 0.05 V
+steps on the extracted ring, and the model's curve is fitted to it by least squares, four
+parameters:
     f(VIN) = c0 + c1 x + c2 x^2 + c3 x^3,   x = VIN - 0.35 V
-(a line, plus the bow that the ring's INL shows, plus its skew). The bench checks the fit
-at five held-out inputs [R4].
+(a line, plus the bow that the ring's INL shows, plus its skew). The model bench checks
+the committed fit against fresh transistor runs at five held-out inputs [R4].
 
-As a command, this file writes model/fit.json from sign-off runs' model folders:
+As a command, this file writes model/fit.json from sign-off runs' folders:
     python3 model/fit.py RUN [RUN ...] [--out model/fit.json]    (make model-fit RUN=...)
-where each RUN is the out folder of `signoff run` or `signoff sim` (build/signoff/bazring),
-whose RUN/spec/model/CORNER/grid.csv the model bench wrote; each of the three corners
-must be found in exactly one of them.
+where each RUN is the out folder of `signoff run` or `signoff sim` (build/signoff/bazring).
+At each of the three corners it reads the grid from RUN/spec/inl/CORNER/post.log (the
+inl bench's f_NNNmv_mhz figures) and the held-out frequencies from
+RUN/spec/model/CORNER/held.csv (the model bench's), each found in exactly one of the runs;
+it fits the grid and records the fit's error at both.
 """
 import argparse
 import csv
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -43,32 +47,54 @@ def errors_pct(coef, vin, f):
     return ((model.frequency(vin, coef) - f) / f * 100).tolist()
 
 
-def read_grid(path):
-    """(vin, f) of the fitted grid and of the held-out inputs from a grid.csv."""
-    rows = {"grid": [], "held_out": []}
+FIGURE = re.compile(r"^f_(\d+)mv_mhz = (\S+)$")
+
+
+def read_inl_grid(path):
+    """(vin, f) of the nine grid points from the inl bench's post.log."""
+    found = {}
     with open(path) as handle:
-        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
-            rows[row["role"]].append((float(row["vin_v"]), float(row["f_hz"])))
-    for role, want in (("grid", GRID), ("held_out", HELD_OUT)):
-        got = sorted(v for v, _ in rows[role])
-        if not np.allclose(got, want):
-            raise ValueError(f"{path}: {role} inputs {got}, expected {want}")
-    return rows
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match:
+                found[round(int(match[1]) / 1000, 3)] = float(match[2]) * 1e6
+    if sorted(found) != GRID:
+        raise ValueError(f"grid inputs {sorted(found)}, expected {GRID}")
+    return [(v, found[v]) for v in GRID]
 
 
-def corner_entry(rows):
-    vin, f = zip(*sorted(rows["grid"]))
+def read_held(path):
+    """(vin, f) of the held-out inputs from the model bench's held.csv."""
+    with open(path) as handle:
+        rows = [(float(r["vin_v"]), float(r["f_hz"])) for r in csv.DictReader(handle)]
+    if not np.allclose(sorted(v for v, _ in rows), HELD_OUT):
+        raise ValueError(f"held-out inputs {sorted(v for v, _ in rows)}, expected {HELD_OUT}")
+    return sorted(rows)
+
+
+def corner_entry(grid, held):
+    vin, f = zip(*grid)
     coef = fit(vin, f)
-    hv, hf = zip(*sorted(rows["held_out"]))
+    hv, hf = zip(*held)
     return {"coef": coef,
             "grid_err_pct": max(abs(e) for e in errors_pct(coef, vin, f)),
             "held_out_err_pct": max(abs(e) for e in errors_pct(coef, hv, hf))}
 
 
+def only_one(runs, corner, *parts):
+    paths = [os.path.join(run, "spec", *parts[:-1], corner, parts[-1]) for run in runs]
+    found = [path for path in paths if os.path.exists(path)]
+    if len(found) != 1:
+        raise ValueError(f"{os.path.join(*parts[:-1])} at {corner} is in {len(found)} of the runs "
+                         f"({', '.join(runs)}); exactly one must hold it")
+    return found[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("run", nargs="+",
-                        help="out folder of a sign-off run (holds spec/model/CORNER/grid.csv)")
+                        help="out folder of a sign-off run (holds spec/inl/CORNER/post.log and "
+                             "spec/model/CORNER/held.csv)")
     parser.add_argument("--out", default="model/fit.json")
     args = parser.parse_args()
     runs = " ".join(args.run)
@@ -76,18 +102,15 @@ def main():
                               "do not edit by hand",
               "form": FORM, "x0_v": model.X0, "corners": {}}
     for corner in CORNERS:
-        paths = [os.path.join(run, "spec", "model", corner, "grid.csv") for run in args.run]
-        found = [path for path in paths if os.path.exists(path)]
-        if len(found) != 1:
-            print(f"error: the model bench's grid at {corner} is in {len(found)} of the runs "
-                  f"({', '.join(args.run)}); exactly one must hold it")
-            return 1
         try:
-            result["corners"][corner] = corner_entry(read_grid(found[0]))
-        except (ValueError, KeyError) as error:
-            print(f"error: {found[0]}: {error}")
+            grid_path = only_one(args.run, corner, "inl", "post.log")
+            held_path = only_one(args.run, corner, "model", "held.csv")
+            entry = corner_entry(read_inl_grid(grid_path), read_held(held_path))
+        except (ValueError, KeyError, OSError) as error:
+            print(f"error: {error}")
             return 1
-        result["corners"][corner]["source"] = found[0]
+        entry["source"] = f"{grid_path} (grid), {held_path} (held-out)"
+        result["corners"][corner] = entry
     with open(args.out, "w") as handle:
         json.dump(result, handle, indent=2)
         handle.write("\n")
