@@ -8,7 +8,7 @@
 * Run length and steps as the ratio bench's (its header gives the reasons), with bounds
 * for 1.08 V, I = 20 uA: the slowest seen 12.7e12 Hz per A (ss, 1.08 V, -40 C), the
 * fastest 15.7e12 (ff, 1.08 V, -40 C); 31 periods at 11.5e12 leave 34 at the slowest, and
-* steps of 1/150 of the period at 16.5e12 give 158 steps a period at the fastest.
+* steps of 1/130 of the period at 16.5e12 give 137 steps a period at the fastest.
 * Run time: see the README (Run times); about 25 s a run on one free core.
 .include ../cells/bazring.spice
 
@@ -28,7 +28,7 @@ cring ring 0 20f
 .csparam fpa_min = 11.5e12
 .csparam fpa_max = 16.5e12
 .csparam nper = 31
-.csparam nstep = 150
+.csparam nstep = 130
 .control
 set wr_singlescale
 set wr_vecnames

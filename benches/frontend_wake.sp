@@ -3,12 +3,14 @@
 * Chain 1 at VIN 0.15 V (wake), chain 2 at VIN 0.35 V (awake VDDA current, split:
 * op-amp on vdda2o, ib_mir copy on vdda2c, bias inverter + follower on vdda2); IBIAS from a separate source so VDDA excludes the bench's bias.
 * Mirror stand-in: PMOS diode on the follower drain behind a PMOS switch that opens
-* in sleep (the mirror cuts iin in sleep); ib_mir loaded by a PMOS diode.
+* in sleep (the mirror cuts iin in sleep); ib_mir loaded by a PMOS diode (8u/1u: not the
+* mirror's own mb, which is 4u/2u; the copy's current, not the diode's drop,
+* is what this bench reads).
 * SLEEP high from t = 0 (op asleep), falls at 3 us; sleep current of chain 1
 * (bias + opamp + vtoi on vdda1; the mirror stand-ins on vdda1m; bench IBIAS
 * excluded) averaged over 2..3 us;
 * VS settling: last time |VS - final| > 1 % after SLEEP falls (final at 4.5 us).
-* Run time at tt: about 9 s.
+* Run time at tt: 7.8 s of ngspice (signoff sim signoff/bazring.toml frontend_wake --corner tt).
 vb vb 0 dc {vdd}
 vsl sleep 0 pulse({vdd} 0 3u 1n 1n 10u 20u)
 .param vin1=0.15 vin2=0.35

@@ -4,12 +4,12 @@
 * released at t = 0 [R7]; post/inl.py takes each frequency once two 12-period
 * windows agree, fits the line and prints inl_pct and rise_min_pct.
 * Run length and steps as the ratio bench's (its header gives the reasons and the
-* step's error, -0.07 % at 1/153 of the period): NPER periods of the slowest ring
+* step's error, -0.07 % at 1/153 of the period and -0.09 % at 1/134): NPER periods of the slowest ring
 * expected (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm), steps of at most 1/NSTEP of
 * the fastest expected period (FPA_MAX). The step is the same fraction of the period at
 * every input, so its error is a common factor that the best-fit line takes up.
 * post/inl.py fails when fewer than the settling windows ran.
-* Run time: see the README (Run times); about 3.5 min a corner on one free core.
+* Run time: see the README (Run times); about 3 min a corner on one free core.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -21,10 +21,10 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
 .option method=trapezoidal reltol=1e-3
-.csparam fpa_min = 10.5e12
+.csparam fpa_min = 11.2e12
 .csparam fpa_max = 15.5e12
 .csparam nper = 31
-.csparam nstep = 150
+.csparam nstep = 130
 .control
 set wr_singlescale
 set wr_vecnames

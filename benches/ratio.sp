@@ -8,17 +8,18 @@
 * Run length and steps (every kicked ring run of the chain is sized so), with
 * I = VIN/2/13.75 kohm:
 * - NPER periods of the slowest ring expected, FPA_MIN Hz for each A of I: the slowest
-*   seen is 11.8e12 (mismatch sample 23 at VIN 0.15 V), the lock's corners 12.4e12 to
-*   13.3e12; 31 periods at 10.5e12 leave 34 at the slowest sample and 37 to 39 at the
+*   seen is 11.76e12 (mismatch sample 23 at VIN 0.15 V), the lock's corners 12.4e12 to
+*   13.3e12; 31 periods at 11.2e12 leave 32.5 at the slowest sample and 34 to 37 at the
 *   lock's corners, where post/ratio.py needs 29 (4 skipped, two windows of 12) and the
-*   ring's first two windows agree;
+*   ring's first two windows agree; a slower ring fails the post script, never passes;
 * - steps of at most 1/NSTEP of the fastest expected period (FPA_MAX Hz per A; the
 *   fastest seen 15.05e12, sample 8 at VIN 0.15 V), trapezoidal (gear damps the ring),
 *   reltol 1e-3. At tt the frequency is -0.07 % of a 3 to 5 ps reference at T/153 and
-*   -0.03 % at T/230, at both 72.7 and 258.4 MHz; reltol 1e-3 moves it by 0.004 % against
-*   1e-4 (build-local copies of this deck). The step is the same fraction of the
-*   period at both inputs, so its error is a common factor that cancels in the ratio.
-* Run time: see the README (Run times); about 45 s a run on one free core.
+*   -0.03 % at T/230, at both 72.7 and 258.4 MHz, falling as the square of the step
+*   (-0.09 % at T/134, the fastest sample's); reltol 1e-3 moves it by 0.004 % against
+*   1e-4 (build-local copies of this deck). The step is the same fraction of the period
+*   at both inputs, so its error is a common factor that cancels in the ratio.
+* Run time: see the README (Run times); about 40 s a run on one free core.
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}
@@ -34,10 +35,10 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
 .option method=trapezoidal reltol=1e-3
-.csparam fpa_min = 10.5e12
+.csparam fpa_min = 11.2e12
 .csparam fpa_max = 15.5e12
 .csparam nper = 31
-.csparam nstep = 150
+.csparam nstep = 130
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,16 +12,16 @@
 * reltol 1e-3; post/ring_lin.py fails when fewer than the settling windows ran (29 periods:
 * 4 skipped, two windows of 12). The ring alone on ideal currents: the slowest seen is
 * 11.0e12 Hz per A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12), the fastest 14.3e12
-* (ss_cold, VIN 0.15 V); 31 periods at 10e12 leave 34 at the slowest, and 1/150 of the
-* period at 15.5e12 gives 162 steps a period at the fastest. The step is the same fraction
+* (ss_cold, VIN 0.15 V); 31 periods at 10.5e12 leave 32.5 at the slowest, and 1/130 of the
+* period at 15.5e12 gives 141 steps a period at the fastest. The step is the same fraction
 * of the period at every input, so its error is a common factor that the line takes up.
 * Run time: see the README (Run times); about 2 min a corner on one free core.
 * K, and the sizing of each run
 .csparam k_rep = 2
-.csparam fpa_min = 10e12
+.csparam fpa_min = 10.5e12
 .csparam fpa_max = 15.5e12
 .csparam nper = 31
-.csparam nstep = 150
+.csparam nstep = 130
 vdda vdda 0 {vdd}
 vslp slp 0 0
 vslpb slpb 0 {vdd}

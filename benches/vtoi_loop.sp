@@ -1,5 +1,7 @@
 * vtoi_loop: benches/vtoi.sp with diagnostics (per-input PM, UGB, loop gain,
 * stage gains, cascode/pair/follower Vds, VS - VD error); a block bench of the front end, no row.
+* vsvd_bow_mv: how far VS - VD at VIN 0.35 V lies off the line through its values at 0.15 and
+* 0.55 V, the plan's op-amp budget (Budgets: at most 0.1 mV at every corner).
 * Run time at tt: about 2 s.
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0
@@ -68,6 +70,8 @@ let e1_mv = 1000*(v(vs1)-v(vd1))
 let e2_mv = 1000*(v(vs2)-v(vd2))
 let e3_mv = 1000*(v(vs3)-v(vd3))
 print e1_mv e2_mv e3_mv
+let vsvd_bow_mv = e2_mv - (e1_mv + e3_mv) / 2
+print vsvd_bow_mv
 ac dec 50 0.1 1e9
 let t1 = -v(vs1)/v(inn1)
 let t2 = -v(vs2)/v(inn2)

@@ -73,10 +73,10 @@ import fit  # noqa: E402
 
 K_B = 1.380649e-23
 RVI_NOM = 13.75e3          # the plan's Rvi, only to size run lengths as the inl bench does
-FPA_MIN = 10.5e12          # Hz per A of nominal I, below every corner and sample (inl bench)
+FPA_MIN = 11.2e12          # Hz per A of nominal I, below every corner and sample (inl bench)
 FPA_MAX = 15.5e12          # Hz per A, above every corner and sample (inl bench)
 NPER = 31                  # run length in periods of the slowest expected ring (inl bench)
-NSTEP = 150                # steps a period of the fastest expected ring (inl bench)
+NSTEP = 130                # steps a period of the fastest expected ring (inl bench)
 WEIGHT_VIN = 0.35          # where the ring's weight on its two bias lines is measured
 WEIGHT_STEP = 1.02         # the replica current's step for that weight
 K_REP = 2                  # each replica is fed K_REP * I by the mirror (cells/ring_core.spice)
@@ -125,11 +125,13 @@ def run_length(current):
     return NPER / (FPA_MIN * current), 1 / (NSTEP * FPA_MAX * current)
 
 
-def ring_deck(header, netlist, points, part):
+def ring_deck(header, netlist, points, part, tstop=None):
+    """Kicked ring runs at the given inputs, each sized by run_length, or as long as tstop."""
     runs = []
     for vin in points:
-        tstop, tstep = run_length(vin / 2 / RVI_NOM)
-        runs.append(f"alter vvin dc = {vin}\ntran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}\n"
+        length, tstep = run_length(vin / 2 / RVI_NOM)
+        tstop_here = tstop or length
+        runs.append(f"alter vvin dc = {vin}\ntran {tstep:.6e} {tstop_here:.6e} 0 {tstep:.6e}\n"
                     f"wrdata ring_{vin:.3f} v(ring)")
     return f"""* model bench, ring runs part {part}: kicked ring at VIN {', '.join(f'{v:g}' for v in points)} V
 {chain_lines(header, netlist)}.ic v(xdut.p0)=0
@@ -467,7 +469,31 @@ def body():
         times = {name: future.result() for name, future in futures.items()}
     print("note: ngspice run times (s): " + ", ".join(f"{n} {t:.0f}" for n, t in times.items())
           + f"; all {time.time() - start:.0f} s with {JOBS} processes")
+    rerun_slow_rings(rundir, header, netlist)
     analyse(rundir, corner, temp_k, coef)
+
+
+def rerun_slow_rings(rundir, header, netlist):
+    """A held-out ring slower than the slowest the bench expects (FPA_MIN) holds fewer periods
+    than the settling rule needs; it is run once more, as long as its own measured rate needs
+    for NPER periods. A ring that is still short after that fails the bench in analyse."""
+    need = waves.SKIP + 2 * waves.WINDOW + 1
+    for vin in fit.HELD_OUT:
+        name = f"ring_{vin:.3f}"
+        data = read_table(rundir, name)
+        edges = waves.crossings(data["time"], data["v(ring)"], waves.vdd() / 2)
+        if len(edges) - 1 >= need:
+            continue
+        if len(edges) < 3:
+            raise Fail(f"{name}: {len(edges)} ring edges in {data['time'][-1] * 1e9:.0f} ns")
+        rate = (len(edges) - 1) / (edges[-1] - edges[0])
+        tstop = 1.1 * NPER / rate
+        print(f"note: VIN {vin} V: {len(edges) - 1} periods ({rate / 1e6:.1f} MHz), slower than "
+              f"the bench expects; run again for {tstop * 1e9:.0f} ns")
+        deck = ring_deck(header, netlist, [vin], "again", tstop=tstop)
+        with open(os.path.join(rundir, "ring_again.sp"), "w") as handle:
+            handle.write(deck)
+        run_ngspice(rundir, "ring_again.sp")
 
 
 def analyse(rundir, corner, temp_k, coef):
