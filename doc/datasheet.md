@@ -54,7 +54,7 @@ offset from the tester (code = offset + gain x VIN).
 | TEST | digital in | VDDD (0 / VDDD) | active high; enables TOUT. Synchronised on the ring clock and taken only when the ring count's low six bits wrap, so TOUT starts and stops on whole periods (finding R8) |
 | CODE[11:0] | digital out | VDDD | binary: the ring's rising edges in the last 2.000 us window, modulo 4096. Registered on the REFCLK rising edge at which VALID rises, and held until the next window's. The counted edges lie between REFCLK rising edges m-42 and m-2, where m is the edge at which VALID rises |
 | VALID | digital out | VDDD | high for one REFCLK cycle when CODE is new, once every 40 REFCLK cycles. The first VALID after SLEEP falls comes from a whole window that starts more than 41 REFCLK cycles (2.05 us) after the wake |
-| RING | digital out | VDDA, full swing; low in sleep | the restored ring clock. It drives the logic's clock input; the benches load it with 20 fF, and no larger load is verified |
+| RING | digital out | VDDA, full swing; low in sleep | the restored ring clock, at VDDA's levels at the logic too: it drives the logic's clock input on VDDD with no level shifter, and any VDDA and VDDD within 1.08 to 1.32 V may be combined (RING at the logic, below). The benches load it with 20 fF, or with the routed net and its first cell (13.2 fF of wire and an sg13g2_buf_4); no larger load is verified |
 | TOUT | digital out | VDDD | the ring divided by 64 while TEST is high (32 ring cycles high, 32 low); low while TEST is low and cleared at once by SLEEP. Drives a 10 pF tester pin from a tapered driver on VDDD, so its edges stay off the analog rail |
 | VDDA | supply | 1.08 to 1.32 V | the analog chain: divider, bias, op-amp, V-to-I, mirror, ring, restoring buffer |
 | VDDD | supply | 1.08 to 1.32 V | the logic and the TOUT driver. It is independent of VDDA |
@@ -62,6 +62,59 @@ offset from the tester (code = offset + gain x VIN).
 
 The top cell's pins, in the order of the IP's top subcircuit (the top cell of the SPICE
 netlist): VIN IBIAS REFCLK SLEEP TEST CODE[11:0] VALID RING TOUT VDDA VDDD VSS.
+
+### RING at the logic
+
+RING leaves the restoring buffer at VDDA's levels and enters the logic, on VDDD, with no
+level shifter. In the routed logic (`make flow`) its only load is the clock tree's root
+buffer, an sg13g2_buf_4 (clkbuf_0_ring_clk), at the end of 13.2 fF and 89 ohm of wire.
+The block bench ring_level simulates the ring core and the restoring buffer (extracted) on
+ideal leg currents at VIN 0.15, 0.55 and 0.70 V (the last over range, about 1.25 times the
+in-range top rate) into that buffer, from the kit's transistor netlist, through the routed
+net, with the buffer's routed load (52.6 fF); with equal rails and with the rails split
+each way, at each corner's process and temperature:
+
+    signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2
+    signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2 --at vdd=1.08 --at vddd=1.32
+    signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2 --at vdd=1.32 --at vddd=1.08
+
+(`--at vdd` sets VDDA, `--at vddd` VDDD), each with an --out folder of its own, on the
+design of commit 5720e6a. RING's levels are its peaks at the buffer's input; the duty
+cycle is the buffer output's at VDDD / 2 over the three rates, with its change from RING's
+own duty cycle at VDDA / 2 in brackets; the delay runs from RING at VDDA / 2 to the output
+at VDDD / 2 (the same within 0.2 ps at the three rates); the static current is the
+buffer's from VDDD with its input held at VDDA (RING high) and at 0 (RING low).
+
+| corner | VDDA / VDDD (V) | ring (MHz) | RING at the cell, high / low (V) | output duty cycle (%) | delay rise / fall (ps) | VDDD current, RING high / low (nA) | ring edges, missed |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 / 1.2 | 72.6 to 327.4 | 1.227 / -0.025 | 49.1 to 52.1 (-0.5 to -0.1) | 120.7 / 104.9 | 0.22 / 0.33 | 149, 0 |
+| tt | 1.08 / 1.32 | 80.1 to 356.9 | 1.109 / -0.027 | 50.0 to 52.6 (-1.9 to -0.4) | 140.7 / 88.5 | 40.7 / 0.44 | 163, 0 |
+| tt | 1.32 / 1.08 | 66.0 to 300.0 | 1.346 / -0.024 | 48.5 to 51.6 (+0.1 to +0.4) | 114.6 / 127.0 | 0.11 / 0.26 | 136, 0 |
+| ss_cold | 1.08 / 1.08 | 77.9 to 350.8 | 1.119 / -0.036 | 53.1 to 56.6 (-0.8 to -0.2) | 189.8 / 166.7 | 0.010 / 0.011 | 160, 0 |
+| ss_cold | 1.08 / 1.32 | 77.9 to 350.8 | 1.119 / -0.036 | 52.8 to 55.1 (-2.3 to -0.5) | 172.9 / 105.9 | 0.19 / 0.035 | 160, 0 |
+| ss_cold | 1.32 / 1.08 | 66.8 to 299.5 | 1.353 / -0.030 | 50.3 to 53.7 (+0.1 to +0.6) | 136.2 / 156.4 | 0.010 / 0.011 | 135, 0 |
+| ff_hot | 1.32 / 1.32 | 64.3 to 290.3 | 1.338 / -0.018 | 46.4 to 49.1 (-0.3 to -0.1) | 87.5 / 75.8 | 25.2 / 39.6 | 131, 0 |
+| ff_hot | 1.08 / 1.32 | 78.5 to 356.0 | 1.100 / -0.019 | 47.5 to 50.4 (-1.5 to -0.3) | 116.1 / 73.7 | 1498 / 39.6 | 162, 0 |
+| ff_hot | 1.32 / 1.08 | 64.3 to 290.3 | 1.339 / -0.017 | 46.5 to 49.7 (+0.1 to +0.2) | 95.6 / 104.2 | 9.7 / 32.7 | 131, 0 |
+
+Every ring edge passes at every corner and split (1327 edges, none missed or added), and
+RING swings from rail to rail of VDDA at the cell. A split moves the buffer's switching
+point against RING's levels: with RING at 1.08 V under VDDD 1.32 V the rising edge comes
+20.0 ps later than with equal rails at tt (28.6 ps at ff_hot) and the output's duty cycle
+falls by up to 2.3 points against RING's own (0.8 with equal rails); the other way round
+it rises by up to 0.6 points. Neither split takes the delay past the equal rails' worst
+(189.8 ps, ss_cold). The output's duty cycle stays within 46.4 to 56.6 %, the extremes
+set by RING's own duty cycle at ff_hot and ss_cold with equal rails, not by a split; at
+the flow's 2.554 ns clock each half period keeps about 1 ns, against the flip-flops'
+(sg13g2_dfrbpq_1) minimum pulse width of 0.14 ns high and 0.21 ns low for a sharp clock
+edge in the slow Liberty. With RING high at 1.08 V under VDDD 1.32 V the buffer's input
+PMOS sees 0.24 V and the buffer draws 1.50 uA from VDDD at ff_hot (40.7 nA at tt), against
+25.2 nA with equal rails: only while RING is high, about half of each period while the
+ring runs, beside the 8.7 to 37.0 uA that the buffer draws running at that split. RING is
+low in sleep, where the buffer draws 39.6 nA, as with equal rails. With RING at 1.32 V
+over VDDD 1.08 V its high level sits 0.24 V above the buffer's rail on a gate alone (the
+routed net holds no antenna diode): 9.7 nA at ff_hot. No level shifter is needed, and
+none is fitted.
 
 ## Operating conditions
 
@@ -327,6 +380,9 @@ at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the t
 ## Records made outside CI
 
 - `make vdda-sens`: the supply sensitivity above (nine short runs).
+- `signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2`, and the same
+  with `--at vdd=1.08 --at vddd=1.32` and with `--at vdd=1.32 --at vddd=1.08`: RING at the
+  logic (Pins), nine runs of about 2.5 min each on one core.
 - `make model-fit`: model/fit.json from a whole run's model bench.
 - `make plots`: the curves above.
 - `signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40` (and
