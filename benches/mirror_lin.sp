@@ -3,9 +3,11 @@ mirror_lin: the mirror's output currents against VIN, front end and ring replica
 * Load: ring_core itself, awake (SLEEP low). Its bias replicas are diodes on vddr and vssr,
 * so the mirror's outputs see the real replica voltages, the header and footer drop
 * included. The run is a DC sweep: the ring has no stable swing at DC and sits with every
-* inverter at its midpoint, where each stage passes its leg current I, so header and footer
-* carry 7 I besides the replicas' 2 I each, more than the running ring's mean: vddr and vssr
-* sit a little further from the rails than when running (vddr 1.179 V at tt, VIN 0.55 V),
+* inverter at its midpoint, where each stage passes its source leg's 3 I, so header and
+* footer carry 21 I besides the replicas' 2 I each, twice the running ring's mean (about 3.5
+* stages at 3 I): vddr and vssr sit a little further from the rails than when running (vddr
+* 1.164 / 1.040 / 1.289 V and vssr 0.029 / 0.031 / 0.034 V at tt / ss_cold / ff_hot, VIN
+* 0.55 V: signoff sim signoff/bazring.toml mirror_lin --corner tt,ss_cold,ff_hot -j 2),
 * which leaves the outputs slightly less headroom than in operation. 0 V sources measure
 * iin (into the follower's drain), ibn (into the NMOS replica) and ibp (out of the PMOS
 * replica). Device operating points are read by schematic name (xmir.xm5...): the mirror
@@ -20,7 +22,8 @@ mirror_lin: the mirror's output currents against VIN, front end and ring replica
 *                             (PSP gives a PMOS's vds and vdss as magnitudes)
 *   k_pmos3, k_nmos           I(M3)/I(M1) and I(M5)/I(M4) at VIN 0.55 V; vsg_in_v: vdda - v(iin)
 *                             there (stack budget: <= 0.705 V at ss_cold)
-* Run time at tt: about 5 s (signoff sim signoff/bazring.toml mirror_lin --corner tt).
+* Run time at tt: about 3 s on one core (signoff sim signoff/bazring.toml mirror_lin --corner tt:
+* ngspice 2.7 s, 3.5 s with signoff's start).
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0
 vin vsrc 0 dc 0.35

@@ -9,10 +9,13 @@
 * inductor from VS to inn closes the loop for the operating point and opens it
 * for ac; a 1 F capacitor injects the ac test signal at inn. T = -v(vs)/v(inn).
 * Follower drain load: the mirror cell itself, fed its 10 uA on ib by the bias
-* cell; its outputs go into diode stand-ins of the ring core's replicas (the same
-* W/L, two legs each), so the loop sees the real mirror input. IBIAS 10 uA is
+* cell; its outputs go into diode stand-ins of the ring core's replicas, so the loop
+* sees the real mirror input. The stand-ins (PMOS 12u/1u, NMOS 4u/1u, two fingers each)
+* are not today's replicas (ring_core: PMOS 8u/0.5u in two fingers, NMOS 3u/0.5u in one);
+* they set only the voltages of the mirror's outputs, behind its cascodes. IBIAS 10 uA is
 * pushed into ibias from vdda (ideal source); SLEEP low.
-* Run time at tt: about 2 s (signoff sim signoff/bazring.toml vtoi --corner tt).
+* Run time at tt: about 2.5 s on one core (signoff sim signoff/bazring.toml vtoi --corner tt:
+* ngspice 2.4 s, 2.9 s with signoff's start).
 vdda vdda 0 dc {vdd}
 vsl sleep 0 dc 0
 * --- chain 1: VIN 0.15 V ---
