@@ -18,7 +18,8 @@
 #   make tester-test   pytest of the tester procedure (tester/trim.py, tests/tester)
 #   make model-test    the model's own tests (pytest, tests/model)
 #   make model-fit RUN=build/signoff/bazring
-#                      model/fit.json from a sign-off run's model bench at the three corners
+#                      model/fit.json from a sign-off run's inl bench (the nine-point grid)
+#                      and model bench (the held-out inputs) at the three corners
 #   make plots RUN=build/signoff/bazring [RUN_CMD="..."] [PLOTS_FLAGS=--skip-spectrum]
 #                      the datasheet's PNGs and doc/figures.md from one sign-off run
 #   make vdda-sens     the code's sensitivity to VDDA at each corner (9 short runs, -j 2):
@@ -134,8 +135,10 @@ test: model-test tester-test $(COSIM_SO) layout
 # --- the model (model/) ---------------------------------------------------------
 # model-test: the model's own tests (an ideal quantiser against theory, the fit, a steady
 # input's code, the noise generator, the committed fit). model-fit: regenerates the
-# committed model/fit.json from the model bench's grids of a sign-off run (RUN is its out
-# folder: signoff run writes build/signoff/bazring).
+# committed model/fit.json from a sign-off run (RUN is its out folder, or several: signoff
+# run writes build/signoff/bazring): the cubic fitted to the inl bench's nine-point grid at
+# each corner, and its error at the model bench's held-out inputs. The model bench checks
+# the committed fit, so after a change to the design: run, make model-fit, commit.
 PYTEST ?= python3 -m pytest
 RUN    ?= build/signoff/bazring
 

@@ -20,10 +20,14 @@ Each failure met while designing, with its cause and its fix, a few lines each.
   at the output NMOS's Vgs (about 0.29 V), so the load cascode keeps only 0.13 V of
   Vds against about 4 kT/q (0.14 V) at 105 C and the first stage gives 30 dB in place
   of 35; a longer second stage lowers x further (a1 24 and 20 dB) and adds capacitance
-  on x (PM down to 50 deg). Kept: the original sizes. The budget stays missed by
-  8.6 dB at ff_hot, VIN 0.15 V (signoff/pending, opamp_loop_gain); the V-to-I's own
-  bow stays under 0.06 mV of VS - VD, inside its 0.05 % INL budget, and the rows that
-  it feeds (inl, ratio, trim) are met.
+  on x (PM down to 50 deg). Kept: the original sizes. The 60 dB budget stayed missed by
+  8.6 dB at ff_hot, VIN 0.15 V; the V-to-I's own bow stays under 0.06 mV of VS - VD,
+  inside its 0.05 % INL budget, and the rows that it feeds (inl, ratio, trim) are met.
+  The plan of record (Budgets, op-amp) has since replaced the loop gain, a means, by its
+  end: VS - VD bows by at most 0.1 mV over VD 0.075..0.275 V at every corner. vtoi_loop
+  prints that bow, vsvd_bow_mv: 0.020 / 0.003 / 0.055 mV (tt / ss_cold / ff_hot,
+  `signoff sim signoff/bazring.toml vtoi_loop --corner tt,ss_cold,ff_hot -j 1`), so the
+  budget holds and its pending row is gone.
 - **VD node slower than the plan's 50 ns (issue 7).** The vd_node bench (divider and
   awake op-amp, `signoff sim signoff/bazring.toml vd_node --corner C`) gave tau 55 / 74 /
   35 ns at tt / ss_cold / ff_hot, 46 / 66 / 29 ns of it from the divider alone. Cause: the
@@ -189,6 +193,37 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   tests/faults/sleep_holds_p0_only.patch ties off the hold gates of p1 to p6 in the
   ring_stage instances and in layout/ring_core.py alike (LVS still matches), and its
   [[fault]] entry rebuilds the core with `make layout`.
+- **CI did not fit a two-core machine (issue 11).** On 2 cores the fresh-clone `make test`
+  ran 2 h 47 min and ended SIGNOFF FAIL: the trim bench at ff_hot passed its 20-minute
+  time-out; it used 19,919 s of CPU. Cause, measured on a copy of the ratio deck at tt:
+  90 % of ngspice's time is device evaluation at about 4.4 Newton iterations a point, so
+  a run costs its points; every kicked ring run took steps of at most 25 ps whatever its
+  period (31,750 points at VIN 0.15 V, 9,065 at 0.55 V) and lasted 34 periods of a bound
+  (8e12 Hz per A) 1.6 times under the real rate, where 29 periods settle; ring_fmax ran
+  the ratio bench's VIN 0.15 V run too, which no figure of it uses; the model bench
+  refitted a nine-point grid that the inl bench simulates as well, and its fault reran it
+  at three corners. Fix: every ring run lasts 31 periods at FPA_MIN = 11.2e12 Hz per A
+  (the slowest of 93 runs at three corners with 30 samples each is 11.46e12) with steps
+  of at most 1/130 of the fastest expected period (FPA_MAX = 15.5e12), trapezoidal,
+  reltol 1e-3: the step error falls as its square, -0.07 % at T/153 and -0.03 % at T/230
+  against a 3 to 5 ps reference at both 72.7 and 258.4 MHz, at most -0.09 % at T/134, and
+  it is the same fraction of the period at every input, so it cancels in ratio and INL;
+  reltol 1e-3 moves f by 0.004 % against 1e-4 at 4,000 fewer iterations; vntol and abstol
+  saved nothing. A step left to the integrator's error control (trtol 0.3 to 7, no cap)
+  was 0.23 % low at as many points. ring_fmax has its own bench (fmax) at VIN 0.55 V; the
+  model bench checks the committed model (fitted to the inl bench's grid by make
+  model-fit) at its five held-out inputs. Figures before and after, tt / ss_cold /
+  ff_hot: ratio 3.555 / 3.541 / 3.552 and 3.557 / 3.544 / 3.554; span 371.4 / 364.0 / 357.4
+  and 371.5 / 364.1 / 357.5; inl 0.236 / 0.227 / 0.266 % and 0.225 / 0.217 / 0.273 %;
+  ring_inl 0.222 / 0.185 / 0.186 % and 0.214 / 0.175 / 0.190 %; the 30 samples' ratio
+  3.312 to 3.841 and 3.315 to 3.843 (sample 25 lowest in both); ring_fmax 313.15 and
+  313.24 MHz. The first two 12-period windows of all 186 runs agree within 0.020 %.
+- **The follower_narrow fault stopped the model bench at ss_cold instead of failing a
+  row.** With the follower 0.4 um wide the ring at VIN 0.525 V clips at 171 MHz, 8.96e12
+  Hz per A, under the bench's FPA_MIN: 25 periods ran where 29 are needed, and a run that
+  can't make its figure is no catch. Fix: the model bench runs such a ring once more, as
+  long as its own measured rate needs for 31 periods (a ring still short after that fails
+  the bench); the fault then fails model_match at every corner (20.7 / 41.8 / 16.0 %).
 - **Fixed run lengths would have cut the settling windows after extraction.** Cause: the
   ratio, inl and wake benches ran a fixed time (0.9 us at VIN 0.15 V), about 44 periods at
   ss_cold on the first cut. Fix: each run lasts 34 periods of the slowest ring the bench
