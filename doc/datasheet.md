@@ -21,8 +21,8 @@ edges of a ring oscillator whose frequency rises with VIN.
   follower).
 - A wide-swing cascode mirror feeds that current into the bias replicas of a power-gated,
   current-starved seven-stage ring (each stage an NMOS switch starved by an NMOS sink leg
-  at 6 I under an always-on PMOS source leg at 3 I). A restoring buffer brings the ring to
-  a full-swing clock, RING.
+  at 6 I under an always-on PMOS source leg at 3 I; see Ring stage, below, for why and at
+  what cost). A restoring buffer brings the ring to a full-swing clock, RING.
 - Logic on VDDD counts RING with a Gray counter. It samples the count on REFCLK (20 MHz)
   through two flops and differences it every 40 REFCLK cycles: CODE, with a VALID pulse.
   A window across a stop of REFCLK raises no VALID.
@@ -42,6 +42,102 @@ offset from the tester (code = offset + gain x VIN).
  IBIAS 10 uA -->[bias]            [mirror] --ibp, ibn--> [ring_core] --p6--> [restore] --> RING
  RING --> [logic: Gray counter, 2-flop sync on REFCLK, 40-cycle window, /64] --> CODE, VALID, TOUT
 ```
+
+## Ring stage
+
+Each of the seven stages is a current-starved inverter of the current-source-load kind: an
+NMOS switch, whose gate is the stage's input, over an NMOS sink leg at 6 I, and an always-on
+PMOS source leg at 3 I from the ring's gated rail to the output. With the input low the
+switch is off and the source leg charges the output at 3 I. With the input high the switch
+conducts and the sink leg draws 6 I, the source leg's 3 I and 3 I out of the output, so the
+output falls at 3 I too. Two diode replicas in the core, each fed 2 I by the mirror, set
+the legs' gates: a PMOS replica of 2/3 of a source leg and an NMOS replica of 1/3 of a sink
+leg (one finger of 3u/0.5u). Stages and replicas sit behind one PMOS header and one NMOS
+footer.
+
+Why this stage: both edges run at the same current, and the next stage judges both at one
+device, its switch, so where the switch trips drops out of the period. The complementary
+starved pair of the first cut (PMOS leg, inverter pair, NMOS leg, each leg at I) trips its
+two edges on different devices, whose overdrives add at the slow, cold corner and subtract
+at the fast, hot one. Its ring alone on ideal leg currents bent by +0.72 % of span at tt,
++2.40 % at ss_cold and -2.43 % at ff_hot (nine points), and no resizing brought both
+extreme corners within 1 % (the closest, +1.05 and -1.23 % at the middle of three-point
+screens, cut the span to 80 counts; the design failures, Ring stage linearity, attempt 1).
+This stage's ring alone bends 0.222, 0.185 and 0.186 % (row ring_inl of
+`signoff run signoff/ring_core.toml`), the whole chain 0.236, 0.227 and 0.266 % (row inl).
+
+What it costs, from the block bench ring_cost
+(`signoff sim signoff/bazring.toml ring_cost --corner tt,ss_cold,ff_hot -j 1`, on this
+design): the extracted ring core alone on ideal leg currents at VIN 0.35 V (I = 12.73 uA,
+each replica fed 2 I), driving the extracted restoring buffer. Beside it, run the same way
+for comparison only, the first cut's ring core with the complementary pair, from its
+schematic as committed in c07302e (its own wire estimates: 1 fF a phase, 20 fF a bias
+line). The first cut runs its legs at I, not 3 I, so its currents are not like for like.
+In brackets below: the first cut's figure.
+
+Static current. A stage whose output is low passes its source leg's 3 I through its
+switch and sink leg. The bench takes stage 3's source leg (the first cut's PMOS leg): what
+it carries while its output is not rising is static; seven stages carry it.
+
+| corner | ring frequency (MHz) | ring core's VDDA current (uA) | static, seven stages (uA) | share |
+|---|---|---|---|---|
+| tt | 166.4 (140.7) | 216.1 (49.4) | 134.7 (-0.7) | 62 % |
+| ss_cold | 178.2 (134.1) | 205.5 (42.3) | 127.9 (-0.9) | 62 % |
+| ff_hot | 145.6 (101.4) | 228.8 (58.4) | 135.6 (+2.8) | 59 % |
+
+The first cut's stage has no static path: by the same split its figure is within 3 uA of
+zero. The ring core's current holds the PMOS replica's 2 I (25.5 uA); the NMOS replica's
+comes from the mirror. In the whole chain at tt the ring core draws 217.7 uA at I = 12.7 uA,
+0.261 mW of the power row's 0.390 mW
+(`signoff sim signoff/bazring.toml ring_path --corner tt`).
+
+Mismatch. The ring's frequency shift per mV of gate offset on one device (a source in
+series with its gate, +-2 mV), in % per mV:
+
+| device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| NMOS replica (first cut: 4u/1u, two fingers) | 0.83 (0.57) | 0.69 (0.64) | 0.96 (0.40) |
+| one sink leg (first cut: NMOS leg) | 0.123 (0.084) | 0.100 (0.094) | 0.145 (0.060) |
+| PMOS replica | 0.17 (0.36) | 0.44 (0.28) | 0.10 (0.47) |
+| one source leg (first cut: PMOS leg) | 0.025 (0.052) | 0.062 (0.040) | 0.015 (0.068) |
+| one switch (first cut: pair NMOS, PMOS) | 0.005 (0.004, 0.005) | 0.002 (0.013, 0.014) | 0.010 (0.011, 0.016) |
+
+The ring moves 0.280 % per mV of VIN, so 1 mV on the NMOS replica reads as 3.0, 2.5 and
+3.4 mV of VIN (1.9, 2.6, 1.2) and 1 mV on one sink leg as 0.44, 0.36 and 0.52 mV (0.27,
+0.38, 0.18). Per relative change of the current that it sets (the shift over the device's
+gm/Id, from the same bench), the NMOS replica weighs 0.75, 0.54 and 1.05 on the frequency
+(0.59, 0.56, 0.51) and the PMOS replica 0.19, 0.41 and -0.13 (0.44, 0.30, 0.64); at ff_hot
+more source-leg current slows the ring. So the fall at 6 I - 3 I doubles the NMOS side's
+weight at ff_hot (2.05 times the first cut's), raises it 1.28 times at tt, and not at
+ss_cold (0.96 times), where the source legs keep 0.41 of the weight.
+
+Flicker. A device's own gate noise in 122 Hz to 250 kHz (the model's band; mostly flicker,
+each device diode-connected at its current) is slow against the ring and moves it as a
+gate offset does. Its part in VIN at 0.35 V, in uVrms:
+
+| devices | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| NMOS replica | 96 (40) | 71 (49) | 123 (28) |
+| seven sink legs (NMOS legs) | 22 (22) | 16 (27) | 28 (16) |
+| PMOS replica | 22 (27) | 50 (22) | 15 (34) |
+| seven source legs (PMOS legs) | 7 (14) | 16 (12) | 5 (19) |
+| seven switches (pairs) | 1 (5) | 0.4 (18) | 3 (17) |
+| all of the ring's, root-sum-square | 101 (55) | 90 (64) | 127 (53) |
+
+The NMOS replica weighs more per mV than the first cut's at every corner and is noisier:
+32, 29 and 36 uVrms of gate noise against 21, 19 and 24 for the first cut's larger replica.
+In the whole chain
+(`signoff sim signoff/bazring.toml noise_split --corner tt,ss_cold,ff_hot --samples 0 -j 2`)
+it gives 102, 104 and 92 uVrms at VIN 0.35 V (129, 131 and 116 at 0.55 V), the largest part
+after the mirror's input device. That screen, like the model, refers the legs' NMOS gate
+line to VIN as though the ring followed that line alone, where the table weighs each device
+as the sensitivity run gives.
+
+Supply. The whole chain loses 7.80, 6.29 and 8.99 % of its code at VIN 0.35 V per 100 mV of
+VDDA (`make vdda-sens`; Supply sensitivity, below). The ring alone, VDDA moved 60 mV either
+way about each corner's supply with the leg currents held (ring_cost): -7.9, -7.2 and
+-8.1 % per 100 mV (-10.1, +3.2, -13.7). This stage's ring slows by about the same share at
+every corner; the first cut's ranges from +3.2 to -13.7 %.
 
 ## Pins
 
