@@ -1,7 +1,8 @@
 * ring_lin: the ring's own f(I): ring_core and restore on ideal leg currents, nine points
 * (issue: corners and mismatch, part 1; plan: Linearity). The mirror and the front end are
-* left out: ideal sources feed each replica K*I, K = 2 (each source leg carries 2*I, each sink
-* leg 4*I: see ring_core), with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
+* left out: ideal sources feed each replica K*I, K = 2 (the replicas are 2/3 of a source leg
+* and 1/3 of a sink leg, so each source leg carries 3*I and each sink leg 6*I: see ring_core),
+* with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
 * Prints (post/ring_lin.py): inl_pct (% of span, best-fit line), inl_mid_pct (the residual
 * at VIN 0.35 V, signed: + is compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
 * Kick [R7]: .ic puts every phase at its sleep-hold level, so the ring starts with one edge.
