@@ -129,9 +129,10 @@ The NMOS replica weighs more per mV than the first cut's at every corner and is 
 In the whole chain
 (`signoff sim signoff/bazring.toml noise_split --corner tt,ss_cold,ff_hot --samples 0 -j 2`)
 it gives 102, 104 and 92 uVrms at VIN 0.35 V (129, 131 and 116 at 0.55 V), the largest part
-after the mirror's input device. That screen, like the model, refers the legs' NMOS gate
-line to VIN as though the ring followed that line alone, where the table weighs each device
-as the sensitivity run gives.
+after the mirror's input device. That screen refers the legs' NMOS gate line to VIN as
+though the ring followed that line alone; the model bench weighs the two lines as the ring
+does (its own ring-alone run: ibp_weight, the PMOS line's weight over the NMOS line's, 0.23,
+0.75 and -0.12; Model, below), and this table weighs each device as the sensitivity run gives.
 
 Supply. The whole chain loses 7.80, 6.29 and 8.99 % of its code at VIN 0.35 V per 100 mV of
 VDDA (`make vdda-sens`; Supply sensitivity, below). The ring alone, VDDA moved 60 mV either

@@ -28,8 +28,27 @@ bench of bazring.toml that holds the ring simulates the drawn core's extracted n
 | # | finding | fix lives in | covered by |
 |---|---|---|---|
 | F1 | span had no margin for the drawn core | cells/ring_core.spice: the stage's legs at 3*I and 6*I (replicas a fraction of a leg), no trim pairs; the core drawn (layout/ring_core.py, interleaved order 0 6 1 5 2 4 3) and its extracted netlist in every ring bench | row span (ratio bench) on the extracted core at every corner and over 30 mismatch samples, and ring_lin's span_counts, in the two whole runs |
-| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the ratio bench at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three); flow/constraint.sdc: the ring clock at 1.25 times that row's highest figure, 313.15 MHz: 2.554 ns, with a 5 % derate | row ring_fmax (measured) in the whole run; the flow bench (`make flow`) at that clock: rows flow_setup, flow_hold, flow_drc and flow_period, and the goal logic_clock_margin_ns, in the whole run |
+| F2 | ring_fmax_ff was not the ring's highest frequency | signoff/bazring.toml: the project's row ring_fmax, the fmax bench (the ratio bench's VIN 0.55 V run alone) at 1.08 V, 27 and -40 C on each corner's process (with the new stage the slow process at 1.08 V runs fastest, so the row takes all three); flow/constraint.sdc: the ring clock at 1.25 times that row's highest figure, 313.15 MHz: 2.554 ns, with a 5 % derate | row ring_fmax (measured) in the whole run; the flow bench (`make flow`) at that clock: rows flow_setup, flow_hold, flow_drc and flow_period, and the goal logic_clock_margin_ns, in the whole run |
 | F3 | sleep current over 1 uA when SLEEP's high level is below VDDA | cells/bias.spice: a SLEEP input stage with a stacked long PMOS pull-up that makes sleepa/sleepb at VDDA's level, and every cell on VDDA driven from them (cells/bazring.spice) | the project's row sleep_split (sleep bench, SLEEP high at 1.08 V, VDDA at the corner's rail, ff_hot), bazring.toml whole run |
 | F4 | a window across a REFCLK gap raises VALID with a wrong code | rtl/ref_gap.sv (ring edges between synchronised REFCLK edges, bound 24: a REFCLK interval over 28 ring periods is always a gap, one of at most 23 never), rtl/window.sv (a gap clears the window in progress) | logic bench cases refclk_stop_* (410.3 and 50 MHz), refclk_missing_pulse_313mhz and _50mhz, refclk_random_gaps, ring_600mhz_no_valid; its monitors require no VALID for a window that holds a gap and a VALID from a whole window within 83 REFCLK edges after it (row logic, `make logic-bench`) |
 | F5 | the mirror's NMOS side copied with an input-dependent error | cells/mirror.spice: a self-biased NMOS wide-swing cascode (vcn = nd + I*Rsb), so M4/M5's drains rise with I as their Vdsat does; a weaker vcp diode so M1..M3 keep Vsd 0.2..0.3 V | block bench mirror_lin (`signoff sim signoff/bazring.toml mirror_lin --corner CORNER`): each output's INL against VIN and the saturation margins of M4, M5 and their cascodes at VIN 0.55 V; rows inl and trim in the whole run |
 | M1 | the ring alone bent 2.4 % each way at the extreme corners | cells/ring_core.spice: each stage an NMOS switch starved by an NMOS sink leg (6*I) under an always-on PMOS source leg (3*I), so both edges run at 3*I and cross the next stage at one switch point; header and footer sized against the stage's remaining bend (doc/failures.md, Ring stage linearity, attempts 1 to 4) | the ring alone on ideal leg currents: row ring_inl (ring_lin bench on the extracted core) in ring_core.toml's whole run; the whole chain: rows inl and trim in bazring.toml's whole run |
+
+Findings of the review of the built specification (F6 to F10) and what it noted beside
+them. F6 to F10 are the next issue's work: each stands open in signoff/pending under the
+key named here, and no run covers it yet.
+
+| # | finding | fix lives in | covered by |
+|---|---|---|---|
+| F6 | over-range VIN drives the ring past the logic's bounds, and the converter falls silent | not built | open: pending row plan_over_range |
+| F7 | a short REFCLK gap still raises VALID with a code that is too high | not built | open: pending row plan_refclk_gap_rate |
+| F8 | the ring's rails drop millivolts that a capacitance-only extraction cannot see | not built | open: pending row plan_rail_drop |
+| F9 | the INL margin is thin over the supply and temperature range | not built (the design target of 0.35 % is missed at 1.08 V: 0.388 % at ff, -40 C, 0.369 % at tt) | open: pending row inl_low_rail; the two points from `signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40` and `--corner tt --at vdd=1.08` |
+| F10 | mismatch moves the INL by about 0.1 % (one sigma) | not built | open: pending row plan_inl_mismatch |
+| noted: the ring stage judged | the stage is kept; its costs go into the datasheet | doc/datasheet.md, Ring stage: the stage named, why it was chosen (the complementary pair's 2.4 % each way), its static current, mismatch and flicker weight by device and supply sensitivity beside the first cut's stage | block bench ring_cost (`signoff sim signoff/bazring.toml ring_cost --corner tt,ss_cold,ff_hot -j 1`), ring_path at tt, noise_split, `make vdda-sens`; not in CI (no row) |
+| noted: RING reaches the VDDD logic at VDDA's level | the datasheet states RING's level at the logic at both splits; no level shifter | doc/datasheet.md, RING at the logic | block bench ring_level at the three corners, equal rails and both splits (`signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2 --at vdd=1.08 --at vddd=1.32`, and the reverse): every ring edge passes the logic's first clock cell; not in CI (no row) |
+| noted: the model's noise leaves out the ibp line | the model bench weighs the two bias lines as the ring does: a ring-alone run gives each line's weight (alpha_ibn, alpha_ibp), and .noise of both lines and their difference keeps their correlation | model/bench.py | rows noise (stretch) and sndr at every corner, the whole run; the figure ibp_weight |
+| noted: stale figures in comments | benches/vtoi.sp, benches/mirror_lin.sp, cells/bias.spice, benches/ring_lin.sp, benches/frontend_wake.sp: each figure now names the run that gives it, or is marked an estimate | those files | the runs each comment names |
+| noted: the code falls 7.8 % per 100 mV of VDDA | stated, not designed out: a regulated ring supply is a next candidate of the plan (Beyond the specification, 4) | doc/datasheet.md, Supply sensitivity and Tester procedure (trim at the field's VDDA) | `make vdda-sens` (doc/vdda_sens.md); not in CI |
+| noted: Rvi is rppd (TC1 +170 ppm/K) | not built | open: pending row plan_drift |
+
