@@ -6,8 +6,17 @@
 * seven phases 1 ns before each wake and prints sleep_edges, the most edges over
 * the three sleeps (neighbouring phases that agree, p6 and p0 too): the held
 * state p0..p6 = 0101010 has exactly one.
-* Integration: trapezoidal, steps of at most 100 ps (levels only are read).
-* Run time: 1.3 to 1.6 min a corner, from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
+* Integration: trapezoidal, reltol 1e-3, and a step cap of about T/38 of the ring at the
+* lock's corners, tstep = 1 / (NSTEP * FPA_MAX * I) with I = VIN/2/13.75 kohm and FPA_MAX
+* the fastest Hz per A expected (158 ps at VIN 0.35 V), as in the convert bench: levels
+* only are read. At that step the ring runs about 1 % slow and its periods wobble
+* (ring_step bench), which moves the phases at which the three sleeps fall; on this deck
+* the planted fault tests/faults/sleep_holds_p0_only.patch (applied by hand, then
+* `make layout`) gave sleep_edges 3, 3 and 5 at tt, ss_cold and ff_hot, and the design
+* 1 at each.
+* Run time: 0.75 to 0.9 min a corner on one core (1.25 to 1.45 min before: 100 ps steps,
+* reltol 1e-4), from `signoff sim signoff/bazring.toml sleep_state --corner
+* tt,ss_cold,ff_hot -j 2` on the extracted core.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -20,13 +29,16 @@ rsrc vsrc vin 10k
 xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
-.option method=trapezoidal
+.option method=trapezoidal reltol=1e-3
+.csparam fpa_max = 15.5e12
+.csparam nstep = 32
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(sleep) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
-tran 100p 1250n 0 100p
+let tstep = 1 / (nstep * fpa_max * 0.35 / 2 / 13.75e3)
+tran $&tstep 1250n 0 $&tstep
 wrdata phases v(sleep) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 .endc
 .end

@@ -8,9 +8,16 @@
 *   3. after a 40 ns sleep, falls at 2460 ns;
 *   4. after a 13 ns sleep, falls at 3173 ns (another instant of the ring's phase);
 * each watched for 700 ns. The final value is the kicked awake ring's frequency at
-* the same input (a second transient, kicked as every ring run is [R7]).
+* the same input (a second transient, kicked as every ring run is [R7]), run for NPER
+* periods of the slowest ring expected (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm,
+* below every corner and mismatch sample; the slowest seen is 11.8e12): post/wake.py
+* needs 29 periods (4 skipped, two 12-period windows that agree).
 * post/wake.py prints wake_ns (worst of the twelve wakes) and mode_err_pct.
-* Run time: 9.5 to 10.0 min a corner, from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
+* Run time: 9.2 to 9.9 min a corner on one core (8.9 to 9.6 min before the reference
+* runs were cut to NPER periods, which saves 3 % of the points; the difference is within
+* the spread of the shared machine), from `signoff sim signoff/bazring.toml wake --corner
+* tt,ss_cold,ff_hot -j 2` on the extracted core. Nearly all of it is the 3873 ns of each
+* wake run at 100 ps: the twelve wakes, their 700 ns watches and the 1 us sleep.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -25,13 +32,18 @@ cring ring 0 20f
 * p0 low at the start: the sleep state for the wake runs, the kick for the reference run [R7]
 .ic v(xdut.p0)=0
 * Integration: trapezoidal with steps of at most 100 ps and reltol 1e-3 (1.6 times
-* faster than 1e-4): the ring runs within 0.8 % of its converged frequency at
-* 225 MHz, and the wakes and their kicked
-* reference use the same steps.
+* faster than 1e-4). The wakes and their kicked reference use the same step, so its
+* frequency error is common to both: -0.07, -0.42 and -0.99 % at VIN 0.15, 0.35 and
+* 0.55 V (the kicked ring at tt against steps of T/350; ring_step bench). The error goes
+* with the square of step over period, so on a period 1 % longer or shorter than the
+* final one it differs by 2 % of itself: the 1 % criterion moves by 0.02 % of the
+* frequency at most. The step is not scaled with the period: RING's edges take 70 to
+* 90 ps at every input, and a longer step at 0.15 V spread single periods of RING by
+* 1.3 to 2.8 % (doc/failures.md, Benches), against a 1 % criterion on each period.
 .option method=trapezoidal reltol=1e-3
 * slowest expected Hz for each A of I = VIN/2/13.75 kohm, and the periods of a reference run
-.csparam fpa_min = 8e12
-.csparam nper = 34
+.csparam fpa_min = 10.5e12
+.csparam nper = 31
 .control
 set wr_singlescale
 set wr_vecnames

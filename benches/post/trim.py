@@ -6,6 +6,8 @@ TOUT period T gives the count 64 x 2 us / T; the period used at each input is th
 last whole one of its phase, and the first period after TEST rises or VIN steps is
 never used [R8], so each phase must hold at least two whole periods. The error is
 |code - prediction| in % of the span that the same gain gives over 0.15 to 0.55 V.
+The phases are trim.sp's: TEST is high at 0.5 V until 1.5 us and at 0.2 V from 4.11 us
+to the end of the run (the deck sizes that phase in ring cycles of the slowest ring).
 """
 import os
 import sys
@@ -15,7 +17,7 @@ import waves
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..")))
 from tester import trim as tester  # noqa: E402  (the project's root, found from this file)
 
-PHASES = {"0.5": (0.0, 1.7e-6), "0.2": (4.15e-6, 8.3e-6)}  # TEST high at these inputs (trim.sp)
+PHASES = {"0.5": (0.0, 1.5e-6), "0.2": (4.11e-6, float("inf"))}  # TEST high at these inputs (trim.sp)
 CODE_AFTER = (4.1e-6, 4.3e-6)  # the VALID of the window 2.1..4.1 us at 0.35 V
 
 

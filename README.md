@@ -38,9 +38,10 @@ ring_core, restore, toutdrv), wired by `cells/bazring.spice` (the analog chain
 `tester/trim.py`. Benches: `benches/*.sp` (plain ngspice decks) with their post scripts
 in `benches/post/`; the benches that no row of the IP names (ring_lin, mirror_lin,
 ring_path, ring_op, ring_wake, toutdrv, vtoi_loop, frontend_wake, vd_node, vdda_sens,
-noise_split) look at one block or one part of the chain while designing: ring_lin is the
-ring alone on ideal leg currents (it also carries ring_core.toml's row), mirror_lin the
-mirror's outputs against VIN, noise_split the chain's noise by device. Tests: the
+noise_split, ring_step) look at one block or one part of the chain while designing:
+ring_lin is the ring alone on ideal leg currents (it also carries ring_core.toml's row),
+mirror_lin the mirror's outputs against VIN, noise_split the chain's noise by device,
+ring_step the kicked ring against the simulator's step. Tests: the
 logic's (`tests/logic/`), the model's and the tester's pytest tests (`tests/model/`,
 `tests/tester/`, with their inputs in `tests/cases/`), and the planted faults
 (`tests/faults/`). The ring core is drawn by `layout/ring_core.py` (klayout.db with the

@@ -194,6 +194,33 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   ss_cold on the first cut. Fix: each run lasts 34 periods of the slowest ring the bench
   expects (`fpa_min` Hz for each A of I), and the post scripts fail when fewer than the
   29 settling periods ran.
+- **A step scaled with each input's period spread single periods.** Tried for the wake
+  bench (and its reference): a cap of 1 / (NSTEP FPA_MAX I), T/NSTEP of the fastest ring
+  expected at each input (FPA_MAX 15.5e12 Hz per A), in place of 100 ps. On the kicked
+  ring at tt (`signoff sim signoff/bazring.toml ring_step --corner tt --at nstep=32,300
+  -j 2`, then `--at nstep=48,64` and `--at tstep_ps=100 --at trtol1=0,1`): at NSTEP 32
+  (T/37, 370 ps at VIN 0.15 V) single periods of RING spread by 2.8 % at 0.15 V and 4.0 %
+  at 0.2 V (0.08 and 0.18 % at 100 ps), those of the phase p0 by 0.4 to 0.5 %, and the
+  first two 12-period windows differed by 0.10 and 0.15 %, over the benches' 0.05 %
+  settling rule; NSTEP 48 and 64 still spread RING by 2.9 and 1.3 % at 0.15 V. Cause:
+  RING's edges take 70 to 90 ps at every input (restore does not slow with the ring), so
+  a longer step cannot place their crossings, and the stage's fast internal nodes do not
+  slow with I either, so the ring's own periods wobble at T/37 to T/56. Fix: the wake
+  bench keeps 100 ps at every input (its criterion is each period within 1 %) and only
+  its reference runs are shortened (31 periods at 10.5e12 Hz per A, 3 % of its points).
+  The scaled step (NSTEP 32, T/37 to T/40, the step the 0.55 V runs had) is kept where
+  edges are only counted or levels read (convert, sleep_state), with its -1.0 %
+  frequency error stated in their headers.
+- **The d_cosim benches ran with trtol 1.** Cause: ngspice lowers trtol from 7 to 1 in a
+  circuit that holds XSPICE devices (the log says "Reducing trtol to 1 for xspice 'A'
+  devices"), so the trim bench took 105 to 116 thousand time points in 8.3 us where its
+  100 ps cap makes 83 thousand, and convert 50 to 67 thousand in 4.26 us. Fix: `set
+  xtrtol=7` in both decks keeps the 7 of the other ring benches. It costs accuracy at
+  0.5 V: the ring's step error there goes from -0.71 to -0.79 % (ring_step, tt) and TOUT's
+  periods, whose edges now fall on the 100 ps grid, spread by 0.05 % (0.004 % before);
+  the trim figure moved by +0.08, +0.07 and -0.06 % of span at tt, ss_cold and ff_hot
+  (`signoff sim signoff/bazring.toml trim --corner tt,ss_cold,ff_hot -j 2`, before and
+  after, with the shorter stimulus), within the code's own +-0.13 % quantisation.
 
 ## Mirror and sleep input (issue 6)
 
