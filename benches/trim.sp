@@ -18,9 +18,10 @@
 *   later, before the window opens at 2.1 us, and VIN has 0.59 us to settle at 0.35 V;
 * - the window's last sample is REFCLK's edge at 4.1003 us; TEST rises and VIN steps
 *   at 4.11 us, and the 0.2 V phase lasts NCYC = 230 cycles at 0.2 V: 3.01 us (the
-*   4.15 us before were sized for a TOUT period of 1.05 us there). The tester's order (0.5 V, then
-*   0.2 V with TEST held high across the step) would add the 0.5 V phase after the
-*   window; here it runs in the logic's start-up, which the first window waits for.
+*   4.15 us before were sized for a TOUT period of 1.05 us there). The tester's order
+*   (0.5 V, then 0.2 V with TEST held high across the step) would add the 0.5 V phase
+*   after the window; here it runs in the logic's start-up, which the first window
+*   waits for anyway.
 * Integration: trapezoidal with steps of at most 100 ps and reltol 1e-3 (1.6 times
 * faster than 1e-4). ngspice lowers trtol from 7 to 1 for a circuit that holds XSPICE
 * devices (the ring then took 105 to 116 thousand points in 8.3 us, where 100 ps steps
