@@ -9,7 +9,8 @@
 * for 1.08 V, I = 20 uA: the slowest seen 12.7e12 Hz per A (ss, 1.08 V, -40 C), the
 * fastest 15.7e12 (ff, 1.08 V, -40 C); 31 periods at 11.5e12 leave 34 at the slowest, and
 * steps of 1/130 of the period at 16.5e12 give 137 steps a period at the fastest.
-* Run time: see the README (Run times); about 25 s a run on one free core.
+* Run time: 25 s a run on one core, from `taskset -c 5 signoff sim signoff/bazring.toml fmax
+* --corner tt` (its two points, 50 s of CPU).
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}

@@ -9,7 +9,8 @@
 * the fastest expected period (FPA_MAX). The step is the same fraction of the period at
 * every input, so its error is a common factor that the best-fit line takes up.
 * post/inl.py fails when fewer than the settling windows ran.
-* Run time: see the README (Run times); about 3 min a corner on one free core.
+* Run time: 3.7 min a corner (nine transients) on one core at tt, from
+* `taskset -c 3 signoff sim signoff/bazring.toml inl --corner tt` (CPU time).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

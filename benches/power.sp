@@ -3,7 +3,8 @@
 * from its own source and the logic and TOUT driver sit on VDDD, so neither is in
 * the figure. Kicked tran [R7]; post/power.py averages VDDA's current over whole
 * ring periods once the ring has settled and prints power_mw.
-* Run time at tt: about 40 s, from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
+* Run time at tt: 51 s on one core, from `taskset -c 2 signoff sim signoff/bazring.toml power
+* --corner tt` (CPU time).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

@@ -19,7 +19,8 @@
 *   (-0.09 % at T/134, the fastest sample's); reltol 1e-3 moves it by 0.004 % against
 *   1e-4 (build-local copies of this deck). The step is the same fraction of the period
 *   at both inputs, so its error is a common factor that cancels in the ratio.
-* Run time: see the README (Run times); about 40 s a run on one free core.
+* Run time: 50 s a run (its two transients) on one core at tt, from
+* `taskset -c 2 signoff sim signoff/bazring.toml ratio --corner tt --samples 0` (CPU time).
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}

@@ -15,7 +15,8 @@
 * (ss_cold, VIN 0.15 V); 31 periods at 10.5e12 leave 32.5 at the slowest, and 1/130 of the
 * period at 15.5e12 gives 141 steps a period at the fastest. The step is the same fraction
 * of the period at every input, so its error is a common factor that the line takes up.
-* Run time: see the README (Run times); about 2 min a corner on one free core.
+* Run time: 2.8 min a corner (nine transients) on one core at tt, from
+* `taskset -c 4 signoff sim signoff/ring_core.toml ring_lin --corner tt` (CPU time).
 * K, and the sizing of each run
 .csparam k_rep = 2
 .csparam fpa_min = 10.5e12

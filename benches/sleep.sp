@@ -8,7 +8,8 @@
 * sleep_hi: SLEEP's high level. SLEEP comes at VDDD's level, which may sit anywhere in
 * 1.08..1.32 V whatever VDDA is; the default is the corner's rail (row sleep), and the
 * project's row sleep_split sets 1.08 V with VDDA at the corner's rail [F3].
-* Run time at ff_hot (its corner): about 1.2 min, from the fresh-clone CI run (make test: both sign-off runs side by side, on the extracted core).
+* Run time at ff_hot (its corner): 1.2 min a run on one core (two runs, with the row sleep_split:
+* 149 s of CPU), from `taskset -c 3 signoff sim signoff/bazring.toml sleep --corner ff_hot`.
 .include ../cells/bazring.spice
 .param sleep_hi={vdd}
 vdda vdda 0 {vdd}

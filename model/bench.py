@@ -49,8 +49,8 @@ Exits non-zero (with a line "error: ...") on an ngspice error, a missing output,
 that did not settle, a model/fit.json without this corner, or a figure that is not a
 finite number.
 
-Run time: see the README (Run times); about 4 CPU-minutes a corner, 2.5 minutes on two
-free cores.
+Run time: 3.2 CPU-minutes a corner, 1.7 minutes on two cores (at tt, from `taskset -c 6,7
+signoff sim signoff/bazring.toml model --corner tt --samples 0`).
 """
 import concurrent.futures
 import csv
