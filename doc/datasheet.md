@@ -2,8 +2,10 @@
 
 Rail-sense voltage-to-frequency converter, IHP SG13G2, sg13_lv devices. Product IP.
 
-Every figure below is from one run unless it names another: `make test` on this commit,
-whose sign-off run is `signoff run signoff/bazring.toml` (verdict SIGNOFF PASS) beside
+Every figure below is from one run unless it names another: `make test` in `.ci/run` on a
+fresh clone of commit 807c669 on two cores (the README's Results; the commits after it
+change comments and documents only), whose sign-off run is
+`signoff run signoff/bazring.toml` (verdict SIGNOFF PASS) beside
 `signoff run signoff/ring_core.toml` (SIGNOFF PASS), at the specification's three corners
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, resistors and capacitors wcs; ff_hot: ff,
 1.32 V, 105 C, bcs). The ring core and its restoring buffer are simulated from their
@@ -63,8 +65,8 @@ at the fast, hot one. Its ring alone on ideal leg currents bent by +0.72 % of sp
 +2.40 % at ss_cold and -2.43 % at ff_hot (nine points), and no resizing brought both
 extreme corners within 1 % (the closest, +1.05 and -1.23 % at the middle of three-point
 screens, cut the span to 80 counts; the design failures, Ring stage linearity, attempt 1).
-This stage's ring alone bends 0.222, 0.185 and 0.186 % (row ring_inl of
-`signoff run signoff/ring_core.toml`), the whole chain 0.236, 0.227 and 0.266 % (row inl).
+This stage's ring alone bends 0.215, 0.177 and 0.190 % (row ring_inl of
+`signoff run signoff/ring_core.toml`), the whole chain 0.223, 0.216 and 0.272 % (row inl).
 
 What it costs, from the block bench ring_cost
 (`signoff sim signoff/bazring.toml ring_cost --corner tt,ss_cold,ff_hot -j 1`, on this
@@ -248,24 +250,24 @@ build/signoff/bazring/spec/table.md). Rows set at one corner give that corner's 
 | divider_r: divider resistance seen from VIN | >= 1 | 1.321 (ff_hot) | 2.110 | 3.065 (ss_cold) | Mohm | met |
 | follower_headroom: rail minus the follower's gate, VIN 0.55 V | >= 0.1 | 0.271 (ss_cold) | 0.431 | 0.583 (ff_hot) | V | met |
 | vtoi_pm: phase margin of the V-to-I loop | >= 60 | 81.1 (ff_hot) | 91.5 | 99.9 (ss_cold) | deg | met |
-| ratio: f(0.55 V) / f(0.15 V), extracted ring | >= 3 | 3.541 (ss_cold) | 3.555 | 3.555 (tt) | x | met |
-| ratio_mismatch: 30 mismatch samples at tt | >= 3 | 3.312 (sample 25) | | 3.841 (sample 3) | x | met |
-| inl: frequency INL, best-fit line, 9 inputs, extracted ring | <= 0.5 | 0.227 (ss_cold) | 0.236 | 0.266 (ff_hot) | % of span | met |
-| monotonic: smallest rise between neighbouring inputs | >= 1 | 98.46 (ff_hot) | 98.60 | 98.60 (tt) | % of mean rise | met |
-| span: counts a window, 0.55 V minus 0.15 V | >= 250 | 357.4 (ff_hot) | 371.4 | 371.4 (tt) | counts | met |
+| ratio: f(0.55 V) / f(0.15 V), extracted ring | >= 3 | 3.544 (ss_cold) | 3.557 | 3.557 (tt) | x | met |
+| ratio_mismatch: 30 mismatch samples at tt | >= 3 | 3.315 (sample 25) | | 3.843 | x | met |
+| inl: frequency INL, best-fit line, 9 inputs, extracted ring | <= 0.5 | 0.216 (ss_cold) | 0.223 | 0.272 (ff_hot) | % of span | met |
+| monotonic: smallest rise between neighbouring inputs | >= 1 | 98.43 (ff_hot) | 98.69 | 98.69 (tt) | % of mean rise | met |
+| span: counts a window, 0.55 V minus 0.15 V | >= 250 | 357.5 (ff_hot) | 371.5 | 371.5 (tt) | counts | met |
 | power: analog supply, tt, 27 C, VIN 0.35 V, TEST low | <= 1.0 | | 0.390 | | mW | met |
 | sleep: analog supply current in sleep, ff_hot, bench bias excluded | <= 1 | | | 0.320 | uA | met |
 | wake: SLEEP falling to within 1 % of the final frequency | <= 500 | 119.1 (ff_hot) | 138.7 | 194.4 (ss_cold) | ns | met |
-| trim: code at 0.35 V from TOUT periods at 0.2 and 0.5 V | <= 2 | 0.251 (tt) | 0.251 | 0.505 (ss_cold) | % of span | met |
-| model_match: model against the transistors at five held-out inputs | <= 1.5 | 0.0017 (tt) | 0.0017 | 0.0166 (ff_hot) | % | met |
-| sndr: -1 dBFS 10.13 kHz in 250 kHz, from the model | >= 38 | 44.70 (ff_hot) | 45.13 | 45.35 (ss_cold) | dB | met |
-| sndr_42 (stretch) | >= 42 | 44.70 (ff_hot) | 45.13 | 45.35 (ss_cold) | dB | met |
-| noise (stretch): input-referred in 250 kHz, estimate from .noise | <= 150 | 286.7 (ff_hot) | 299.0 | 304.7 (ss_cold) | uVrms | missed |
+| trim: code at 0.35 V from TOUT periods at 0.2 and 0.5 V | <= 2 | 0.226 (ff_hot) | 0.333 | 0.570 (ss_cold) | % of span | met |
+| model_match: model against the transistors at five held-out inputs | <= 1.5 | 0.0024 (tt) | 0.0024 | 0.0188 (ss_cold) | % | met |
+| sndr: -1 dBFS 10.13 kHz in 250 kHz, from the model | >= 38 | 44.47 (ff_hot) | 45.39 | 45.44 (ss_cold) | dB | met |
+| sndr_42 (stretch) | >= 42 | 44.47 (ff_hot) | 45.39 | 45.44 (ss_cold) | dB | met |
+| noise (stretch): input-referred in 250 kHz, estimate from .noise | <= 150 | 292.7 (tt) | 292.7 | 305.4 (ss_cold) | uVrms | missed |
 | logic: the logic bench's failed checks | <= 0 | | 0 | | failures | met |
 | flow_setup: worst setup slack, slow and fast Liberty | >= 0 | | 0.329 | | ns | met |
 | flow_hold: worst hold slack, slow and fast Liberty | >= 0 | | 0.108 | | ns | met |
 | flow_drc: kit DRC violations of the routed, filled layout | <= 0 | | 0 | | violations | met |
-| ring_fmax_ff (measured): highest ring frequency at ff_hot, VIN 0.55 V | | | | 248.75 | MHz | measured |
+| ring_fmax_ff (measured): highest ring frequency at ff_hot, VIN 0.55 V | | | | 248.77 | MHz | measured |
 | flow_period (measured): ring clock period the flow closes | | | 2.554 | | ns | measured |
 | goal logic_clock_margin_ns: 1000 / (1.25 ring_fmax_ff) - flow_period | >= 0 | | 0.662 | | ns | met |
 
@@ -273,12 +275,14 @@ The noise stretch row is missed: flicker noise of the mirror's PMOS input, the r
 NMOS replica and the mirror's ibn output dominates (see Model, below, and Open items).
 
 The project's own rows in the same run: ring_fmax (the ring's highest frequency, VIN
-0.55 V, at 1.08 V and 27 or -40 C on each process) 253.6 to 313.15 MHz, highest at ff,
+0.55 V, at 1.08 V and 27 or -40 C on each process; fmax bench) 253.66 to 313.18 MHz, highest at ff,
 1.08 V, -40 C, which sets the logic's clock; sleep_split (SLEEP high at 1.08 V, ff_hot)
 0.341 uA; mirror_ibn_inl and mirror_ibp_inl at most 0.085 and 0.075 % of span;
 mirror_m4_sat and mirror_m5_sat +0.028 and +0.022 V at ss_cold; wake_mode at most 0.039 %;
-sleep_edges 1 at every corner; converts (tt) codes 145, 331 and 513 at VIN 0.15, 0.35 and
-0.55 V, each equal to the ring edges counted in its window; cosim_code 600;
+sleep_edges 1 at every corner; converts (tt) codes 144, 330 and 512 at VIN 0.15, 0.35 and
+0.55 V, each equal to the ring edges counted in its window (the convert bench steps at
+most 1/32 of the fastest expected period, so its ring runs about 1 % slow: its codes count
+that run's edges, and the ratio and inl benches measure the frequency); cosim_code 600;
 reset_unknowns 0.
 
 ## Main curves
@@ -305,7 +309,7 @@ corner (row wake: 194.4 ns there, worst of twelve wakes).
 ![Model spectrum](spectrum.png)
 
 The model's output spectrum at tt: 4096 codes of a -1 dBFS tone of 83 cycles (10.13 kHz),
-coherent, no window, with the noise estimate in (row sndr: 45.13 dB). The largest spur is
+coherent, no window, with the noise estimate in (row sndr: 45.39 dB). The largest spur is
 the second harmonic, the ring's remaining bow.
 
 ![The drawn ring core](ring_core.png)
@@ -339,43 +343,56 @@ The model (`model/bazring_model.py`, numpy and scipy) builds the window code fro
 parts:
 
 - the ring frequency, a cubic in VIN - 0.35 V (four parameters a corner), fitted by least
-  squares (`model/fit.py`) to the nine-point grid 0.15 to 0.55 V that the model bench
-  simulates on the whole analog chain with the extracted ring core, kicked and measured as
-  the inl bench's runs; the committed coefficients are model/fit.json, written by
-  `make model-fit` from the same working-tree run as the curves;
+  squares (`model/fit.py`) to the nine-point grid 0.15 to 0.55 V of the inl bench (the
+  whole analog chain with the extracted ring core, kicked and measured as every ring run);
+  the committed coefficients are model/fit.json, written by `make model-fit` from a whole
+  run of this design (grid error at most 0.017 %);
 - counter quantisation: the phase in cycles is the integral of f(VIN + vn) over time, and
   each code is floor(phase) sampled every 2 us and differenced;
 - noise vn: seeded Gaussian noise (seed 7) with the input-referred spectrum that .noise
-  gives at that corner: the V-to-I and mirror output current noise at the legs' gate line,
-  referred to VIN through the chain's DC gain, and one ring stage's noise at its switching
-  point (its jitter, v_n over the slope, as white frequency noise, and its legs' slow
-  noise).
+  gives at that corner: the V-to-I's and the mirror's output current noise at the legs'
+  two gate lines, ibn and ibp, each referred to VIN through its own DC gain and weighted
+  as the ring weighs them (with their correlation), and one ring stage's noise at its
+  switching point (its jitter, v_n over the slope, as white frequency noise, and its
+  legs' slow noise).
 
-The fit is checked against fresh transistor runs at five held-out inputs, 0.175, 0.225,
-0.325, 0.425 and 0.525 V (design review, finding R4). The SNDR is that of 4096 codes of a
--1 dBFS tone (full scale 0.15 to 0.55 V) of 83 cycles in 4096 windows (10.13 kHz),
-coherent, with no window (finding R5), over the whole 250 kHz band, with the noise
-estimate in. The noise figure is an estimate from .noise, input-referred, from 122 Hz
-(the record's first bin) to 250 kHz, the worst of VIN 0.15, 0.35 and 0.55 V.
+The weights come from a run of the ring alone on ideal replica currents at VIN 0.35 V in
+the model bench: 2 % more current into the NMOS replica raises f by alpha_ibn = 0.773,
+0.541 and 1.100 times that share (tt, ss_cold, ff_hot), 2 % more out of the PMOS replica
+by alpha_ibp = 0.178, 0.407 and -0.134. To first order a stage follows its sink leg alone
+(it falls at 6 I - 3 I and rises at 3 I), but the source legs keep a weight that reaches
+three quarters of the sink legs' at ss_cold and turns negative at ff_hot.
+
+The bench checks the committed model against fresh transistor runs at five inputs that no
+fit has seen, 0.175, 0.225, 0.325, 0.425 and 0.525 V (design review, finding R4). The SNDR
+is that of 4096 codes of a -1 dBFS tone (full scale 0.15 to 0.55 V) of 83 cycles in 4096
+windows (10.13 kHz), coherent, with no window (finding R5), over the whole 250 kHz band,
+through the committed model with the noise estimate in. The noise figure is an estimate
+from .noise, input-referred, from 122 Hz (the record's first bin) to 250 kHz, the worst of
+VIN 0.15, 0.35 and 0.55 V.
 
 | corner | model_err_pct (limit 1.5 %) | sndr_db (38 dB; 42 dB stretch) | sndr_db without noise | noise_uvrms (150, stretch) |
 |---|---|---|---|---|
-| tt | 0.0017 | 45.13 | 46.01 | 299.0 |
-| ss_cold | 0.0118 | 45.35 | 46.16 | 304.7 |
-| ff_hot | 0.0166 | 44.70 | 45.30 | 286.7 |
+| tt | 0.0024 | 45.39 | 46.31 | 292.7 |
+| ss_cold | 0.0188 | 45.44 | 46.34 | 305.4 |
+| ff_hot | 0.0162 | 44.47 | 45.11 | 295.4 |
 
-The noise is nearly all flicker: of about 290 uVrms at tt, VIN 0.55 V, the mirror's PMOS
-input M1 gives 183 uV, the ring core's NMOS replica diode 129 uV, the mirror's ibn output
-M2 103 uV, each op-amp input device 67 uV, and the divider's thermal noise 93 uV
-(`signoff sim signoff/bazring.toml noise_split --corner tt`). Three recorded attempts
-(doc/failures.md, Noise) reached 211 to 231 uVrms at best and were not kept, for their cost
-to the wake budget.
+The noise is nearly all flicker. At tt, VIN 0.55 V, the V-to-I and mirror give 285.9 uVrms
+at VIN (the ibn line alone would give 292.4 and the ibp line alone 349.2; their common part
+is the divider's, the op-amp's and the mirror input's), one ring stage 21.2 uV of jitter and
+58.8 uV of its legs' slow noise. By device (noise_split, which refers the ibn line alone:
+`signoff sim signoff/bazring.toml noise_split --corner tt`) the mirror's PMOS input M1, the
+ring core's NMOS replica diode, the mirror's ibn output M2, the op-amp's input devices and
+the divider's thermal noise lead. Three recorded attempts (doc/failures.md, Noise) reached
+211 to 231 uVrms at best and were not kept, for their cost to the wake budget.
 
 The model's own tests, `make model-test` (run by `make test`): an ideal quantiser against
-theory, a fit that reproduces the curve it was made from, and the code of a steady input.
-The planted fault tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in
-place of 4 um) clips the tone at the top of the range; the row sndr catches it (faults:
-passed in the run named above).
+theory, a fit that reproduces the curve it was made from, the code of a steady input, and
+the committed fit. The planted fault tests/faults/follower_narrow.patch (the V-to-I's
+follower 0.4 um wide in place of 4 um) stops the ring rising above VIN 0.40 to 0.45 V; the
+row model_match catches it at every corner (16 to 42 % at the upper held-out inputs; faults:
+passed in the run named above). After a change to the design: a whole run, `make model-fit
+RUN=build/signoff/bazring`, and commit model/fit.json, or model_match judges a stale model.
 
 ## Logic and its flow
 
@@ -392,7 +409,9 @@ stay below 460 MHz (it runs at 70 to 313 MHz).
 
 The logic goes through the stock OpenROAD flow (platform ihp-sg13g2, sg13g2_stdcell;
 `make flow`, which runs `bash flow/run.sh`). The ring clock is 1.25 times the row
-ring_fmax: 1.25 x 313.15 MHz = 391.44 MHz, a 2.554 ns period; REFCLK 50 ns; a 5 % derate
+ring_fmax: 2.554 ns, set at 1.25 x 313.15 MHz (391.44 MHz) when the flow was closed; this
+run's ring_fmax, 313.18 MHz, asks for 2.5544 ns, so the flow's clock is 0.4 ps faster than
+it needs; REFCLK 50 ns; a 5 % derate
 on every delay; the Gray bus into the first REFCLK flops has a max delay of one ring
 period. On the routed design (OpenRCX parasitics with the metal fill grounded, OpenSTA
 one Liberty corner at a time): setup slack 0.329 ns at slow (1.08 V, 125 C) and 1.629 ns
@@ -400,7 +419,7 @@ at fast (1.32 V, -40 C); hold slack 0.108 ns at fast and 0.259 ns at slow. The k
 KLayout DRC (maximal rule set, antenna and density rules) on the filled GDS finds 0
 violations (the router's own count is 0 too). 466 cells (100 flip-flops), 8695 um2 of
 cells in a 187 x 187 um die with a 120 x 120 um core. The goal logic_clock_margin_ns is
-1000 / (1.25 x 248.75) - 2.554 = 0.662 ns.
+1000 / (1.25 x 248.77) - 2.554 = 0.662 ns.
 
 ## Tester procedure
 
@@ -416,10 +435,11 @@ edges in 2.000 us, so a TOUT period T stands for the count 64 x 2 us / T = 128 u
    TOUT period after TEST rises, and the first after every VIN step** (design review,
    finding R8). TEST takes effect only when the ring count wraps, and the input settles
    after a step. Take a later whole period as T_0p5. The sign-off's trim bench takes the
-   last whole period of each phase. Its phases last 1.66 us from the wake at 0.5 V and
-   4.15 us from the step to 0.2 V, and each holds at least three TOUT rises. In the run
-   below, the periods it used began 1.26 us after the wake at 0.5 V and 3.34 us after the
-   step to 0.2 V; earlier periods are not verified.
+   last whole period of each phase. Its phases last 1.46 us from the wake at 0.5 V and
+   3.01 us from the step to 0.2 V, and each holds at least three TOUT rises. In the run
+   below, the periods it used began 0.99 to 1.02 us after the wake at 0.5 V (SLEEP falls
+   at 40 ns) and 1.75 to 2.26 us after the step to 0.2 V; earlier periods are not
+   verified.
 4. Step VIN to 0.2 V, again discard the first whole period, and take a later one as
    T_0p2.
 5. Lower TEST. TOUT stops after a whole high half and stays low.
@@ -434,17 +454,17 @@ It prints `gain = ... counts/V` and `offset = ... counts`, then the VIN of each 
 and the expected (unquantised) code of each VIN given.
 
 Example: the trim bench at tt in the sign-off run named under Specification rows
-measured the counts 192.199 at 0.2 V and 467.952 at 0.5 V, that is TOUT periods of
-665.976 ns and 273.532 ns, and then the code 331 at 0.35 V with TEST low:
+measured the counts 192.208 at 0.2 V and 467.346 at 0.5 V, that is TOUT periods of
+665.945 ns and 273.887 ns, and then the code 331 at 0.35 V with TEST low:
 
-    $ python3 tester/trim.py 6.659764e-07 2.735323e-07 --code 331 --vin 0.35
-    gain = 919.177 counts/V
-    offset = 8.36364 counts
-    vin(331) = 0.351006 V
-    code(0.35) = 330.076
+    $ python3 tester/trim.py 6.659452e-07 2.738870e-07 --code 331 --vin 0.35
+    gain = 917.127 counts/V
+    offset = 8.78266 counts
+    vin(331) = 0.351333 V
+    code(0.35) = 329.777
 
-The code read 0.92 counts above the prediction, an error of 0.251 % of span (the trim
-row's figure at tt in that run; 0.505 % at ss_cold, 0.292 % at ff_hot; the limit is 2 %).
+The code read 1.22 counts above the prediction, an error of 0.333 % of span (the trim
+row's figure at tt in that run; 0.570 % at ss_cold, 0.226 % at ff_hot; the limit is 2 %).
 
 From Python:
 
@@ -467,11 +487,11 @@ bench's post script uses the same arithmetic by importing the script, so the tri
 judges this procedure.
 
 Timer resolution (arithmetic on the example's figures, not a simulation): an error dT in
-a period moves its count by count x dT / T = count^2 x dT / 128 us. At 0.5 V (467.95
-counts, 273.5 ns) that is 1.71 counts for each ns; at 0.2 V (192.20 counts, 666.0 ns) it
+a period moves its count by count x dT / T = count^2 x dT / 128 us. At 0.5 V (467.35
+counts, 273.9 ns) that is 1.71 counts for each ns; at 0.2 V (192.21 counts, 665.9 ns) it
 is 0.29 counts. Either count enters the prediction at 0.35 V with half its weight, so 1 ns
-of error at 0.5 V moves the prediction by 0.86 counts, 0.23 % of the 371-count span, and
-at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the trim row's
+of error at 0.5 V moves the prediction by 0.85 counts, 0.23 % of the 367-count span that
+the example's gain gives, and at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the trim row's
 2 % nearly whole.
 
 ## Records made outside CI
@@ -480,22 +500,29 @@ at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the t
 - `signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2`, and the same
   with `--at vdd=1.08 --at vddd=1.32` and with `--at vdd=1.32 --at vddd=1.08`: RING at the
   logic (Pins), nine runs of about 2.5 min each on one core.
-- `make model-fit`: model/fit.json from a whole run's model bench.
+- `make model-fit`: model/fit.json from a whole run's inl bench (the grid) and model bench
+  (the held-out inputs).
 - `make plots`: the curves above.
 - `signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40` (and
   `--corner tt --at vdd=1.08`): the whole chain's INL at the low rail, off the lock's
-  corners, 0.407 % and 0.383 % on this design (Open items).
+  corners, 0.388 % and 0.369 % on this design with this issue's benches (Open items).
+- `signoff sim signoff/bazring.toml ring_cost --corner tt,ss_cold,ff_hot -j 1`: the ring
+  stage's costs (Ring stage), 15 to 18 min a corner on one core.
 
 ## Open items
 
 From signoff/pending, which `make test` prints:
 
-- the noise stretch row, missed at every corner (286.7 to 304.7 uVrms against 150) after
+- the noise stretch row, missed at every corner (292.7 to 305.4 uVrms against 150) after
   three recorded attempts;
-- plan budgets missed, none of them a row of the specification: the op-amp's loop gain
-  at VIN 0.15 V (58.2 / 60.5 / 51.4 dB against 60 dB), the whole chain's INL at the low
-  rail off the lock's corners (0.407 % against the 0.35 % design target; the row's 0.5 %
-  holds), the ring's supply current (216 uA against 150 uA) and its sleep current
+- budgets of the plan of record missed, none of them a row of the specification: the whole
+  chain's INL at the low rail off the lock's corners (0.388 % at ff, 1.08 V, -40 C against
+  the 0.35 % design target; the row's 0.5 % holds), and the ring core's sleep current
   (0.208 uA against 0.2 uA);
-- two divergences from the plan of record, for its owner: the ring stage's topology and
-  the bias cell's added sleepa port with the mirror's self-biased cascode.
+- parts of the plan of record not built yet: the over-range current limit and the row
+  ring_sat (design review F6), REFCLK gaps judged against the ring's own rate (F7), the
+  ring's rails with their resistance (F8), INL over mismatch at the low rail (F10), drift
+  after a room-temperature trim, the six analog blocks still to be drawn, and the modes and
+  the assembled macro;
+- the mirror's NMOS cascode M4c, 9 mV into triode at ff_hot, VIN 0.55 V, which no row
+  covers (its ibn output's INL there is 0.085 %, within 0.1 %).
