@@ -10,14 +10,16 @@ cubic fitted to the inl bench's nine-point grid of an earlier run (make model-fi
 bench checks that model against fresh transistor runs at five inputs that no fit has seen
 [R4], and makes the model's noise estimate from .noise.
 
-What it simulates (decks written into SIGNOFF_DIR, at most JOBS ngspice processes at once):
-- ring_a.sp, ring_b.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
+What it simulates (ten decks written into SIGNOFF_DIR, one simulation each, longest first,
+at most JOBS ngspice processes at once):
+- ring_NNN.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
   (.ic on p0 with the chain awake, run length and steps sized as the inl bench's, frequency
   once two 12-period windows agree) at the held-out inputs 0.175, 0.225, 0.325, 0.425 and
-  0.525 V, in two decks of about equal run length;
-- ring_weight.sp: the ring's weight on its two bias lines: ring_core and restore on ideal
-  replica currents 2 I at VIN 0.35 V, kicked three times: as fed, with the PMOS replica's
-  current (the ibp line) 2 % higher, and with the NMOS replica's (ibn) 2 % higher;
+  0.525 V;
+- weight_base.sp, weight_p.sp, weight_n.sp: the ring's weight on its two bias lines:
+  ring_core and restore on ideal replica currents 2 I at VIN 0.35 V, kicked three times
+  with the same steps: as fed, with the PMOS replica's current (the ibp line) 2 % higher,
+  and with the NMOS replica's (ibn) 2 % higher;
   alpha_p and alpha_n are d ln f / d ln I of each line, and r = alpha_p / alpha_n. A stage
   rises at 3 Ip and falls at 6 In - 3 Ip, so to first order f follows In alone (r = 0);
   r measures what the legs' real ratio and the stage's fixed delays leave of Ip;
@@ -49,7 +51,7 @@ Exits non-zero (with a line "error: ...") on an ngspice error, a missing output,
 that did not settle, a model/fit.json without this corner, or a figure that is not a
 finite number.
 
-Run time: 3.2 CPU-minutes a corner, 1.7 minutes on two cores (at tt, from `taskset -c 6,7
+Run time: 3.6 CPU-minutes a corner, 1.1 minutes on four cores (at tt, from `taskset -c 2-5
 signoff sim signoff/bazring.toml model --corner tt --samples 0`).
 """
 import concurrent.futures
@@ -84,8 +86,9 @@ NOISE_VIN = [0.15, 0.35, 0.55]
 GAIN_DV = 5e-3             # VIN step for each bias line's DC gain, V
 F_LO = 1 / (model.N_CODES * model.TW)   # 122 Hz: the record's first bin
 F_HI = 0.5 / model.TW                   # 250 kHz: Nyquist at 500 kS/s
-JOBS = 2                                # ngspice processes at once, one thread each
-RING_DECKS = 2                          # held-out ring runs split in this many decks
+# ngspice processes at once, one thread each: the cores this process may use, at most
+# four (signoff runs other benches beside it; in its faults phase, few)
+JOBS = max(1, min(4, len(os.sched_getaffinity(0))))
 
 
 class Fail(Exception):
@@ -133,7 +136,7 @@ def ring_deck(header, netlist, points, part, tstop=None):
         tstop_here = tstop or length
         runs.append(f"alter vvin dc = {vin}\ntran {tstep:.6e} {tstop_here:.6e} 0 {tstep:.6e}\n"
                     f"wrdata ring_{vin:.3f} v(ring)")
-    return f"""* model bench, ring runs part {part}: kicked ring at VIN {', '.join(f'{v:g}' for v in points)} V
+    return f"""* model bench, {part}: kicked ring at VIN {', '.join(f'{v:g}' for v in points)} V
 {chain_lines(header, netlist)}.ic v(xdut.p0)=0
 * Integration and sizing as the inl bench's: trapezoidal, reltol 1e-3, steps of at most
 * 1/{NSTEP} of the fastest expected period
@@ -149,21 +152,23 @@ save v(ring)
 """
 
 
-def weight_deck(header, netlist):
-    """The ring alone on ideal replica currents at WEIGHT_VIN: as fed, then each line's
-    replica current WEIGHT_STEP higher; the same steps in all three runs."""
+def weight_deck(header, netlist, line):
+    """The ring alone on ideal replica currents at WEIGHT_VIN: as fed (line None), or with
+    one line's replica current ("p" or "n") WEIGHT_STEP higher; the same steps in all three."""
     i_rep = K_REP * WEIGHT_VIN / 2 / RVI_NOM
+    i_p = i_rep * (WEIGHT_STEP if line == "p" else 1)
+    i_n = i_rep * (WEIGHT_STEP if line == "n" else 1)
     tstop, tstep = run_length(WEIGHT_VIN / 2 / RVI_NOM)
-    tran = f"tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}"
-    return f"""* model bench: the ring's weight on its bias lines ibp and ibn, ring_core and restore
-* on ideal replica currents {K_REP} I, I = {WEIGHT_VIN} V / 2 / {RVI_NOM:g} ohm
+    name = f"weight_{line or 'base'}"
+    return f"""* model bench: the ring's weight on its bias lines ibp and ibn ({name}), ring_core and
+* restore on ideal replica currents {K_REP} I, I = {WEIGHT_VIN} V / 2 / {RVI_NOM:g} ohm
 .include {header}
 .include {netlist}
 vdda vdda 0 {{vdd}}
 vslp slp 0 0
 vslpb slpb 0 {{vdd}}
-iibn vdda ibn dc {i_rep:.6e}
-iibp ibp 0 dc {i_rep:.6e}
+iibn vdda ibn dc {i_n:.6e}
+iibp ibp 0 dc {i_p:.6e}
 xring ibp ibn slp slpb p0 p1 p2 p3 p4 p5 p6 vdda 0 ring_core
 xrest p6 ring slpb vdda 0 restore
 * the logic's clock input and wire (estimate), as in the ring benches
@@ -176,15 +181,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ring)
-{tran}
-wrdata weight_base v(ring)
-alter iibp dc = {i_rep * WEIGHT_STEP:.6e}
-{tran}
-wrdata weight_p v(ring)
-alter iibp dc = {i_rep:.6e}
-alter iibn dc = {i_rep * WEIGHT_STEP:.6e}
-{tran}
-wrdata weight_n v(ring)
+tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}
+wrdata {name} v(ring)
 .endc
 .end
 """
@@ -301,13 +299,6 @@ option numdgt=9
 .endc
 .end
 """
-
-
-def split_points(points, n=RING_DECKS):
-    """n groups of about equal run length: every run holds about the same number of steps
-    (its length and its step both scale with 1 / I), so the runs are dealt in turn."""
-    groups = [sorted(points)[k::n] for k in range(n)]
-    return [g for g in groups if g]
 
 
 # Lines of an ngspice log that void the run (ngspice -b exits 0 after most of them). A
@@ -454,10 +445,12 @@ def body():
     env("SIGNOFF_VDD")
     coef = committed_fit(corner)
 
-    decks = {f"ring_{part}.sp": ring_deck(header, netlist, group, part)
-             for part, group in zip("ab", split_points(fit.HELD_OUT))}
-    decks.update({"ring_weight.sp": weight_deck(header, netlist),
-                  "chain_noise.sp": chain_noise_deck(header, netlist),
+    # longest first: the chain's ring runs, the ring alone, the chain's .noise, the stage's
+    decks = {f"ring_{vin * 1000:.0f}.sp": ring_deck(header, netlist, [vin], "held-out input")
+             for vin in fit.HELD_OUT}
+    decks.update({f"weight_{line or 'base'}.sp": weight_deck(header, netlist, line)
+                  for line in (None, "p", "n")})
+    decks.update({"chain_noise.sp": chain_noise_deck(header, netlist),
                   "stage_noise.sp": stage_noise_deck(header, netlist)})
     for name, text in decks.items():
         with open(os.path.join(rundir, name), "w") as handle:
@@ -490,7 +483,7 @@ def rerun_slow_rings(rundir, header, netlist):
         tstop = 1.1 * NPER / rate
         print(f"note: VIN {vin} V: {len(edges) - 1} periods ({rate / 1e6:.1f} MHz), slower than "
               f"the bench expects; run again for {tstop * 1e9:.0f} ns")
-        deck = ring_deck(header, netlist, [vin], "again", tstop=tstop)
+        deck = ring_deck(header, netlist, [vin], "run again, longer", tstop=tstop)
         with open(os.path.join(rundir, "ring_again.sp"), "w") as handle:
             handle.write(deck)
         run_ngspice(rundir, "ring_again.sp")
