@@ -106,23 +106,11 @@ CMP_SIZES = {"sn": ("ring_stage", "xsn", 1), "sp": ("ring_stage", "xsp", 1),
              "rn": ("ring_core", "xrn", 2), "rp": ("ring_core", "xrp", 2)}
 
 
-def block(text, start, end):
-    out, inside = [], False
-    for line in text.splitlines():
-        if re.match(start, line):
-            inside = True
-        if inside:
-            out.append(line)
-            if re.match(end, line):
-                return out
-    raise bench.Fail(f"no block from '{start}' to '{end}'")
-
-
 def csl_core(netlist):
     """The extracted ring_core as ring_core_w, with a series gate source (a VCVS between the
     gate and its net, so the gate's charge still flows from the net) on each device of
     DEVICES, and stage 3's source leg on its own rail sp3; vddr and the offsets are ports."""
-    lines = block(open(netlist).read(), r"\.subckt ring_core\b", r"\.ends ring_core\b")
+    lines = bench.cell_block(netlist, r"\.subckt ring_core\b", r"\.ends ring_core\b")
     found = {name: 0 for name, *_ in CSL_DEVICES}
     out = []
     for line in lines:
@@ -158,9 +146,9 @@ def cmp_core():
     """The first cut's ring core renamed (cmp_*), stage 3 as cmp_stage_t with series gate
     sources on its four devices and its PMOS leg on its own rail sp3; offsets are ports."""
     text = open(FIRST_CUT).read()
-    core = block(text, r"\.subckt ring_core\b", r"\.ends ring_core\b")
-    stage = block(text, r"\.subckt ring_stage\b", r"\.ends ring_stage\b")
-    dummy = block(text, r"\.subckt ring_dummy\b", r"\.ends ring_dummy\b")
+    core = bench.text_block(text, r"\.subckt ring_core\b", r"\.ends ring_core\b")
+    stage = bench.text_block(text, r"\.subckt ring_stage\b", r"\.ends ring_stage\b")
+    dummy = bench.text_block(text, r"\.subckt ring_dummy\b", r"\.ends ring_dummy\b")
     out = []
     for line in core:
         tok = line.split()
@@ -305,7 +293,7 @@ def static_split(data, window):
 
 
 def size_of(path, subckt, inst):
-    lines = block(open(path).read(), rf"\.subckt {subckt}\b", rf"\.ends {subckt}\b")
+    lines = bench.cell_block(path, rf"\.subckt {subckt}\b", rf"\.ends {subckt}\b")
     for line in lines:
         tok = line.split()
         if tok and tok[0] == inst:

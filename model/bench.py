@@ -128,6 +128,24 @@ def run_length(current):
     return NPER / (FPA_MIN * current), 1 / (NSTEP * FPA_MAX * current)
 
 
+def ring_control(lines):
+    """The end of a kicked ring deck: integration as the inl bench's (trapezoidal, reltol
+    1e-3, steps of at most 1/NSTEP of the fastest expected period), RING saved, the runs."""
+    body = "\n".join(lines)
+    return f"""* Integration and sizing as the inl bench's: trapezoidal, reltol 1e-3, steps of at most
+* 1/{NSTEP} of the fastest expected period
+.option method=trapezoidal reltol=1e-3
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(ring)
+{body}
+.endc
+.end
+"""
+
+
 def ring_deck(header, netlist, points, part, tstop=None):
     """Kicked ring runs at the given inputs, each sized by run_length, or as long as tstop."""
     runs = []
@@ -138,18 +156,7 @@ def ring_deck(header, netlist, points, part, tstop=None):
                     f"wrdata ring_{vin:.3f} v(ring)")
     return f"""* model bench, {part}: kicked ring at VIN {', '.join(f'{v:g}' for v in points)} V
 {chain_lines(header, netlist)}.ic v(xdut.p0)=0
-* Integration and sizing as the inl bench's: trapezoidal, reltol 1e-3, steps of at most
-* 1/{NSTEP} of the fastest expected period
-.option method=trapezoidal reltol=1e-3
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save v(ring)
-{chr(10).join(runs)}
-.endc
-.end
-"""
+{ring_control(runs)}"""
 
 
 def weight_deck(header, netlist, line):
@@ -175,17 +182,7 @@ xrest p6 ring slpb vdda 0 restore
 cring ring 0 20f
 * kick [R7]: every phase at its sleep-hold level, one edge (ring_lin bench)
 .ic v(p0)=0 v(p1)={{vdd}} v(p2)=0 v(p3)={{vdd}} v(p4)=0 v(p5)={{vdd}} v(p6)=0
-.option method=trapezoidal reltol=1e-3
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save v(ring)
-tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}
-wrdata {name} v(ring)
-.endc
-.end
-"""
+{ring_control([f"tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}", f"wrdata {name} v(ring)"])}"""
 
 
 def chain_noise_deck(header, netlist):
@@ -223,18 +220,23 @@ option numdgt=9
 """
 
 
-def cell_block(path, start, end):
-    """Lines of a cell file from the line matching start to the one matching end."""
-    lines = open(path).read().splitlines()
+def text_block(text, start, end, where="the netlist"):
+    """Lines of a netlist's text from the line matching start to the one matching end."""
     out, inside = [], False
-    for line in lines:
+    for line in text.splitlines():
         if re.match(start, line):
             inside = True
         if inside:
             out.append(line)
             if re.match(end, line):
                 return out
-    raise Fail(f"{path}: no block from '{start}' to '{end}'")
+    raise Fail(f"{where}: no block from '{start}' to '{end}'")
+
+
+def cell_block(path, start, end):
+    """Lines of a cell file from the line matching start to the one matching end."""
+    with open(path) as handle:
+        return text_block(handle.read(), start, end, path)
 
 
 def stage_noise_deck(header, netlist):
