@@ -4,13 +4,13 @@
 * at 1.25 times the highest. The ratio bench's run at VIN 0.55 V, alone: this row needs
 * no run at 0.15 V.
 * Kicked tran [R7]; post/fmax.py takes the frequency of RING after SKIP periods, once two
-* 12-period windows agree.
+* 10-period windows agree.
 * Run length and steps as the ratio bench's (its header gives the reasons), with bounds
 * for 1.08 V, I = 20 uA: the slowest seen 12.7e12 Hz per A (ss, 1.08 V, -40 C), the
-* fastest 15.7e12 (ff, 1.08 V, -40 C); 31 periods at 11.5e12 leave 34 at the slowest, and
+* fastest 15.7e12 (ff, 1.08 V, -40 C); 27 periods at 11.5e12 leave 29.8 at the slowest, and
 * steps of 1/130 of the period at 16.5e12 give 137 steps a period at the fastest.
-* Run time: 25 s a run on one core, from `taskset -c 5 signoff sim signoff/bazring.toml fmax
-* --corner tt` (its two points, 50 s of CPU).
+* Run time: 26 s a run on one core, from `taskset -c 4 signoff sim signoff/bazring.toml fmax
+* --corner tt` (its two points, 51 s of CPU, beside five other single-core runs; such times vary by about 10 % with the machine's load).
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}
@@ -28,7 +28,7 @@ cring ring 0 20f
 .option method=trapezoidal reltol=1e-3
 .csparam fpa_min = 11.5e12
 .csparam fpa_max = 16.5e12
-.csparam nper = 31
+.csparam nper = 27
 .csparam nstep = 130
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 * inl bench: ring frequency at nine inputs, VIN 0.15 to 0.55 V in 0.05 V steps
 * Rows: inl (INL against a best-fit line, % of span), monotonic (smallest rise).
 * Each input: operating point with the chain awake and p0 held low by .ic, kick
-* released at t = 0 [R7]; post/inl.py takes each frequency once two 12-period
+* released at t = 0 [R7]; post/inl.py takes each frequency once two 10-period
 * windows agree, fits the line and prints inl_pct and rise_min_pct.
 * Run length and steps as the ratio bench's (its header gives the reasons and the
 * step's error, -0.07 % at 1/153 of the period and -0.09 % at 1/134): NPER periods of the slowest ring
@@ -9,8 +9,9 @@
 * the fastest expected period (FPA_MAX). The step is the same fraction of the period at
 * every input, so its error is a common factor that the best-fit line takes up.
 * post/inl.py fails when fewer than the settling windows ran.
-* Run time: 3.7 min a corner (nine transients) on one core at tt, from
-* `taskset -c 3 signoff sim signoff/bazring.toml inl --corner tt` (CPU time).
+* Run time: 3.6 min a corner (nine transients) on one core at tt, from
+* `taskset -c 3 signoff sim signoff/bazring.toml inl --corner tt` (CPU time,
+* beside five other single-core runs; such times vary by about 10 % with the machine's load).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -24,7 +25,7 @@ cring ring 0 20f
 .option method=trapezoidal reltol=1e-3
 .csparam fpa_min = 11.2e12
 .csparam fpa_max = 15.5e12
-.csparam nper = 31
+.csparam nper = 27
 .csparam nstep = 130
 .control
 set wr_singlescale

@@ -9,19 +9,20 @@
 * Run length and steps as the ratio bench's (its header gives the reasons and the step's
 * error): NPER periods of the slowest ring expected (FPA_MIN Hz for each A of I), steps of at
 * most 1/NSTEP of the fastest expected period (FPA_MAX), trapezoidal (gear damps the ring),
-* reltol 1e-3; post/ring_lin.py fails when fewer than the settling windows ran (29 periods:
-* 4 skipped, two windows of 12). The ring alone on ideal currents: the slowest seen is
+* reltol 1e-3; post/ring_lin.py fails when fewer than the settling windows ran (24 periods:
+* 4 skipped, two windows of 10). The ring alone on ideal currents: the slowest seen is
 * 11.0e12 Hz per A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12), the fastest 14.3e12
-* (ss_cold, VIN 0.15 V); 31 periods at 10.5e12 leave 32.5 at the slowest, and 1/130 of the
+* (ss_cold, VIN 0.15 V); 27 periods at 10.5e12 leave 28.3 at the slowest, and 1/130 of the
 * period at 15.5e12 gives 141 steps a period at the fastest. The step is the same fraction
 * of the period at every input, so its error is a common factor that the line takes up.
 * Run time: 2.8 min a corner (nine transients) on one core at tt, from
-* `taskset -c 4 signoff sim signoff/ring_core.toml ring_lin --corner tt` (CPU time).
+* `taskset -c 5 signoff sim signoff/ring_core.toml ring_lin --corner tt` (CPU time,
+* beside five other single-core runs; such times vary by about 10 % with the machine's load).
 * K, and the sizing of each run
 .csparam k_rep = 2
 .csparam fpa_min = 10.5e12
 .csparam fpa_max = 15.5e12
-.csparam nper = 31
+.csparam nper = 27
 .csparam nstep = 130
 vdda vdda 0 {vdd}
 vslp slp 0 0

@@ -10,7 +10,8 @@
 * post/ring_step.py prints, at each input, the frequency of RING (f_VIN_mhz), the spread
 * of single periods after the first four, on RING and on the ring core's phase p0, in %
 * of their mean (spread_ring_VIN_pct, spread_p0_VIN_pct), the difference of the first
-* two 12-period windows of RING (windows_VIN_pct; the benches' settling rule asks at
+* two windows of RING (windows_VIN_pct, WINDOW periods each as benches/post/waves.py sets
+* it; 12 when doc/failures.md's figures were made; the benches' settling rule asks at
 * most 0.05 %), and the accepted time points (points_VIN).
 * Run time at tt on one core: 1.0 min at nstep 32, 1.4 at 100 ps, 4.1 at nstep 300
 * (`signoff sim signoff/bazring.toml ring_step --corner tt --at nstep=32,300 -j 2`).

@@ -11,13 +11,13 @@
 * the same input (a second transient, kicked as every ring run is [R7]), run for NPER
 * periods of the slowest ring expected (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm,
 * below every corner and mismatch sample; the slowest seen is 11.8e12): post/wake.py
-* needs 29 periods (4 skipped, two 12-period windows that agree).
+* needs 24 periods (4 skipped, two 10-period windows that agree).
 * post/wake.py prints wake_ns (worst of the twelve wakes) and mode_err_pct.
-* Run time: 9.2 to 9.9 min a corner on one core (8.9 to 9.6 min before the reference
-* runs were cut to NPER periods, which saves 3 % of the points; the difference is within
-* the spread of the shared machine), from `signoff sim signoff/bazring.toml wake --corner
-* tt,ss_cold,ff_hot -j 2` on the extracted core. Nearly all of it is the 3873 ns of each
-* wake run at 100 ps: the twelve wakes, their 700 ns watches and the 1 us sleep.
+* Run time: 11.0 min at tt on one core (`taskset -c 6 signoff sim signoff/bazring.toml wake
+* --corner tt`, CPU time, beside five other single-core runs; such times vary by about 10 %
+* with the machine's load; 9.2 to 9.9 min a corner in quieter runs). Nearly all of it is
+* the 3873 ns of each wake run at 100 ps: the twelve wakes, their 700 ns watches and the
+* 1 us sleep.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -43,7 +43,7 @@ cring ring 0 20f
 .option method=trapezoidal reltol=1e-3
 * slowest expected Hz for each A of I = VIN/2/13.75 kohm, and the periods of a reference run
 .csparam fpa_min = 10.5e12
-.csparam nper = 31
+.csparam nper = 27
 .control
 set wr_singlescale
 set wr_vecnames

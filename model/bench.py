@@ -14,7 +14,7 @@ What it simulates (ten decks written into SIGNOFF_DIR, one simulation each, long
 at most JOBS ngspice processes at once):
 - ring_NNN.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
   (.ic on p0 with the chain awake, run length and steps sized as the inl bench's, frequency
-  once two 12-period windows agree) at the held-out inputs 0.175, 0.225, 0.325, 0.425 and
+  once two 10-period windows agree) at the held-out inputs 0.175, 0.225, 0.325, 0.425 and
   0.525 V;
 - weight_base.sp, weight_p.sp, weight_n.sp: the ring's weight on its two bias lines:
   ring_core and restore on ideal replica currents 2 I at VIN 0.35 V, kicked three times
@@ -51,8 +51,9 @@ Exits non-zero (with a line "error: ...") on an ngspice error, a missing output,
 that did not settle, a model/fit.json without this corner, or a figure that is not a
 finite number.
 
-Run time: 3.6 CPU-minutes a corner, 1.1 minutes on four cores (at tt, from `taskset -c 2-5
-signoff sim signoff/bazring.toml model --corner tt --samples 0`).
+Run time: 3.4 CPU-minutes a corner (at tt, one core: `taskset -c 7 signoff sim
+signoff/bazring.toml model --corner tt --samples 0`, beside five other single-core runs; such times vary by about 10 % with the machine's load); 1.1 minutes on four
+cores.
 """
 import concurrent.futures
 import csv
@@ -77,7 +78,7 @@ K_B = 1.380649e-23
 RVI_NOM = 13.75e3          # the plan's Rvi, only to size run lengths as the inl bench does
 FPA_MIN = 11.2e12          # Hz per A of nominal I, below every corner and sample (inl bench)
 FPA_MAX = 15.5e12          # Hz per A, above every corner and sample (inl bench)
-NPER = 31                  # run length in periods of the slowest expected ring (inl bench)
+NPER = 27                  # run length in periods of the slowest expected ring (inl bench)
 NSTEP = 130                # steps a period of the fastest expected ring (inl bench)
 WEIGHT_VIN = 0.35          # where the ring's weight on its two bias lines is measured
 WEIGHT_STEP = 1.02         # the replica current's step for that weight

@@ -1,10 +1,10 @@
 """Post script of the ring_step bench: the kicked ring's frequency against the step.
 
 At each input: f_VIN_mhz, RING's frequency by the benches' settling rule where two
-12-period windows agree (else from the last window); spread_ring_VIN_pct and
+WINDOW-period windows agree (else from the last window); spread_ring_VIN_pct and
 spread_p0_VIN_pct, the spread (largest minus smallest) of single periods after the
 first four, on RING and on the phase p0, in % of their mean; windows_VIN_pct, the
-difference of the first two 12-period windows of RING in %; points_VIN, the accepted
+difference of the first two WINDOW-period windows of RING in %; points_VIN, the accepted
 time points. A design bench: a spread or a window difference is printed, not judged.
 """
 import waves

@@ -10,9 +10,13 @@ import sys
 
 # A ring frequency counts as settled once two neighbouring windows of WINDOW
 # periods agree within SETTLE_REL [R7]; the first SKIP periods after the kick
-# are never used.
+# are never used. Ten periods: over 186 kicked runs of the whole chain (the ratio
+# bench at three corners with 30 mismatch samples each) the first two 10-period
+# windows agree within 0.022 % (12-period windows: 0.020 %), and no window drifts
+# from the next (mean change 0.0001 %, sd 0.005 %): the ring is settled from the
+# fourth period, and a window measures its own scatter (doc/failures.md, Benches).
 SKIP = 4
-WINDOW = 12
+WINDOW = 10
 SETTLE_REL = 5e-4
 
 

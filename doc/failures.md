@@ -217,12 +217,27 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   and 371.5 / 364.1 / 357.5; inl 0.236 / 0.227 / 0.266 % and 0.225 / 0.217 / 0.273 %;
   ring_inl 0.222 / 0.185 / 0.186 % and 0.214 / 0.175 / 0.190 %; the 30 samples' ratio
   3.312 to 3.841 and 3.315 to 3.843 (sample 25 lowest in both); ring_fmax 313.15 and
-  313.24 MHz. The first two 12-period windows of all 186 runs agree within 0.020 %.
+  313.24 MHz. The first two 12-period windows of all 186 runs agree within 0.020 % (the
+  windows are 10 periods since; next entry).
+- **Eight cores came within a minute of the 25-minute budget (issue 11).** With the runs
+  above, the fresh-clone `make test` took 24.1 min on eight cores (72.5 min on two): the
+  lock's rows start first, the 30 mismatch samples among them, every core is busy for
+  about 20 minutes, and the CPU time of each run grows by about 20 % when all eight cores
+  run (10,234 s of user time against 8,538 s on two). Fix, each a cut of work or of idle
+  cores, none of a row: the settling windows are 10 periods, not 12, and a run lasts 27
+  periods at FPA_MIN, not 31 (13 % of every kicked ring run: over the 186 runs above the
+  first two 10-period windows agree within 0.022 %, 12-period ones within 0.020 %, and no
+  window drifts from the next, mean change 0.0001 %, sd 0.005 %, so the ring is settled
+  from the fourth period and the window measures its scatter); the model bench runs one
+  deck a simulation, up to four at once, so that its rerun under the fault at three
+  corners uses the idle cores of the faults phase (224 to 164 s there); and the project's
+  rows are listed longest run first (converts, sleep_split), since the last of them
+  started at 19.1 minutes.
 - **The follower_narrow fault stopped the model bench at ss_cold instead of failing a
   row.** With the follower 0.4 um wide the ring at VIN 0.525 V clips at 171 MHz, 8.96e12
   Hz per A, under the bench's FPA_MIN: 25 periods ran where 29 are needed, and a run that
   can't make its figure is no catch. Fix: the model bench runs such a ring once more, as
-  long as its own measured rate needs for 31 periods (a ring still short after that fails
+  long as its own measured rate needs for NPER periods (a ring still short after that fails
   the bench); the fault then fails model_match at every corner (20.7 / 41.8 / 16.0 %).
 - **Fixed run lengths would have cut the settling windows after extraction.** Cause: the
   ratio, inl and wake benches ran a fixed time (0.9 us at VIN 0.15 V), about 44 periods at
