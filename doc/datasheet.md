@@ -345,8 +345,10 @@ parts:
 - the ring frequency, a cubic in VIN - 0.35 V (four parameters a corner), fitted by least
   squares (`model/fit.py`) to the nine-point grid 0.15 to 0.55 V of the inl bench (the
   whole analog chain with the extracted ring core, kicked and measured as every ring run);
-  the committed coefficients are model/fit.json, written by `make model-fit` from a whole
-  run of this design (grid error at most 0.017 %);
+  the committed coefficients are model/fit.json, written by `make model-fit` from the inl
+  and model benches' runs at the three corners on this design and these benches
+  (`signoff sim signoff/bazring.toml inl --corner tt,ss_cold,ff_hot` and the same for
+  model; grid error at most 0.018 %);
 - counter quantisation: the phase in cycles is the integral of f(VIN + vn) over time, and
   each code is floor(phase) sampled every 2 us and differenced;
 - noise vn: seeded Gaussian noise (seed 7) with the input-referred spectrum that .noise
