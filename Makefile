@@ -17,6 +17,8 @@
 #                      build/gds/restore.gds
 #   make tester-test   pytest of the tester procedure (tester/trim.py, tests/tester)
 #   make model-test    the model's own tests (pytest, tests/model)
+#   make bench-test    the benches' own tests (pytest, tests/benches): the kicked ring runs'
+#                      stopping rule against the post scripts'
 #   make model-fit RUN=build/signoff/bazring
 #                      model/fit.json from a sign-off run's inl bench (the nine-point grid)
 #                      and model bench (the held-out inputs) at the three corners
@@ -43,10 +45,10 @@ SIGNOFF   ?= signoff
 TOP      := bazring_logic
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: help lint synth logic-bench reset-test flow cosim sim test clean layout tester-test model-test model-fit plots vdda-sens
+.PHONY: help lint synth logic-bench reset-test flow cosim sim test clean layout tester-test model-test bench-test model-fit plots vdda-sens
 
 help:
-	@sed -n '4,24p' Makefile
+	@sed -n '4,26p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:
@@ -123,7 +125,7 @@ sim: $(COSIM_SO) layout
 # The two run side by side (the ring core's run is short and its output is printed after
 # the other's); the last line of each run is its verdict (only SIGNOFF PASS is signed
 # off), and a failing one fails the target. Then the list of open items.
-test: model-test tester-test $(COSIM_SO) layout
+test: model-test tester-test bench-test $(COSIM_SO) layout
 	@rc=0; mkdir -p $(BUILD); \
 	  $(SIGNOFF) run signoff/ring_core.toml > $(BUILD)/ring_core_run.log 2>&1 & pid=$$!; \
 	  $(SIGNOFF) run signoff/bazring.toml || rc=1; \
@@ -144,6 +146,9 @@ RUN    ?= build/signoff/bazring
 
 model-test:
 	$(PYTEST) -q -p no:cacheprovider tests/model
+
+bench-test:
+	$(PYTEST) -q -p no:cacheprovider tests/benches
 
 model-fit:
 	python3 model/fit.py $(RUN) --out model/fit.json
