@@ -1,14 +1,16 @@
-* convert bench: the whole chain converting, logic through d_cosim (the project's
-* row converts, tt, at VIN 0.15, 0.35 and 0.55 V from the row's `at`).
-* SLEEP is high for the first 40 ns and falls; the logic releases its reset at the
-* second REFCLK edge after that (100.3 ns), and its first code comes with VALID at
-* 4.2 us, from the window 2.1..4.1 us. post/convert.py counts RING's rising edges
-* between the two REFCLK edges that bound the window and prints code_err_counts
-* (the difference) and code.
+* convert bench: the whole chain converting, logic through d_cosim (the lock's row
+* converts, tt, at VIN 0.55, 0.35 and 0.15 V from the row's `at`).
+* SLEEP falls at 40 ns; the logic's first code comes with VALID at 4.2 us, from the window
+* 2.1..4.1 us. post/convert.py counts RING's rising edges between the two REFCLK edges
+* that bound that window and prints code_err_counts (code minus those edges) and code.
+* Run: 4.26 us. Step: at most 1 / (NSTEP * FPA_MAX * I), I = VIN/2/13.75 kohm, T/28 to
+* T/30 of the ring at the lock's corners, trapezoidal, xtrtol 7 (ngspice would lower trtol
+* to 1 for XSPICE devices). The code is compared with the edges of the same run, so the
+* step's error moves both alike: the ring runs about 1.6 % slow (code 509 at VIN 0.55 V,
+* tt, against 512 at T/37 and 517 edges at T/350); the ratio and inl benches measure f.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* Run time at tt: 1.6, 3.0 and 4.3 min at VIN 0.15, 0.35 and 0.55 V on one core (4.1,
-* 5.5 and 6.7 min before: 100 ps at every input, trtol 1), from
-* `signoff sim signoff/bazring.toml convert --corner tt -j 2` on the extracted core.
+* One core at tt: 1.4, 2.6 and 3.7 min at VIN 0.15, 0.35 and 0.55 V
+* (`taskset -c 0 signoff sim signoff/bazring.toml convert --corner tt --at vin=0.55`).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 .param vin=0.35
@@ -29,23 +31,11 @@ xdut vin ibias refclk sleep test
 cring ring 0 20f
 * TOUT's pad load (specification: the brief)
 ctout tout 0 10p
-* Integration: trapezoidal, reltol 1e-3, and a step cap that scales with the input's
-* period, tstep = 1 / (NSTEP * FPA_MAX * I) with I = VIN/2/13.75 kohm and FPA_MAX the
-* fastest Hz per A expected (15.5e12): T/37 to T/40 of the ring at the lock's corners
-* at every input (370, 158 and 101 ps at VIN 0.15, 0.35 and 0.55 V), the step that the
-* 0.55 V run had before. ngspice lowers trtol from 7 to 1 for a circuit that holds
-* XSPICE devices; xtrtol keeps the 7 of the benches without them, so the step is the
-* cap wherever the ring runs. The code is compared with the ring edges of the same run,
-* so the step's errors move the code and the counted edges alike: the frequency about
-* -1 % at every input (ring_step bench, tt), and single periods of RING spread by up to
-* 2.8 % at 0.15 V, where the step is four times RING's 90 ps edge. The code is not a
-* frequency measure (the ratio and inl benches are): at tt it reads 144, 330 and 512
-* where 100 ps steps with trtol 1 gave 145, 331 and 513 and the ring at T/350 runs
-* 145.4, 332.6 and 517.0 edges in 2 us.
 .option method=trapezoidal reltol=1e-3
 .csparam vin_v = {vin}
+* the fastest Hz per A expected (FPA_MAX), and the step's share of its period (NSTEP)
 .csparam fpa_max = 15.5e12
-.csparam nstep = 32
+.csparam nstep = 24
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,10 +1,10 @@
 * power bench: analog supply power at VIN 0.35 V, TEST low (row power, tt)
-* VDDA feeds the whole analog chain (bazring_analog); the bench's 10 uA bias comes
-* from its own source and the logic and TOUT driver sit on VDDD, so neither is in
-* the figure. Kicked tran [R7]; post/power.py averages VDDA's current over whole
-* ring periods once the ring has settled and prints power_mw.
-* Run time at tt: 51 s on one core, from `taskset -c 2 signoff sim signoff/bazring.toml power
-* --corner tt` (CPU time).
+* VDDA feeds the whole analog chain (bazring_analog); the bench's 10 uA bias and the
+* logic and TOUT driver (on VDDD) are not in the figure. Kicked ring run [R7] that lasts
+* until two 10-period windows agree (benches/lib/ring_run.ngs, about 26 periods);
+* post/power.py averages VDDA's current over those 20 whole periods.
+* Step: at most 100 ps (T/60 at tt), frequency within 0.4 % of a fine step's.
+* One core: 17 s at tt (`taskset -c 0 signoff sim signoff/bazring.toml power --corner tt`).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -15,15 +15,20 @@ rsrc vsrc vin 10k
 xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 .ic v(xdut.p0)=0
-* Integration: trapezoidal with steps of at most 100 ps: the ring runs within
-* 0.4 % of its converged frequency at 225 MHz, enough for a power figure.
 .option method=trapezoidal
+* a rate under every process, supply, temperature and sample (Hz per A of I), for the
+* run's first look only; the crossing level of RING
+.csparam fpa_min = 8e12
+.csparam rr_half = {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+set rr_node = "v(ring)"
 save v(ring) i(vdda)
-tran 100p 500n 0 100p
+let ii = 0.35 / 2 / 13.75e3
+let tstep = 100p
+source $ROOT/benches/lib/ring_run.ngs
 wrdata ring.txt v(ring) i(vdda)
 .endc
 .end

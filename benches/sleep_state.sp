@@ -1,22 +1,14 @@
-* sleep_state bench: the edges the ring holds in sleep (the project's row
-* sleep_edges, every corner): a case of the second review of the plan, where a
-* ring held by p0 alone was left with three edges.
-* VIN 0.35 V; the ring runs kicked [R7] and sleeps three times, at three phases
-* of its period and for 30 ns, 300 ns and 100 ns. post/sleep_state.py reads the
-* seven phases 1 ns before each wake and prints sleep_edges, the most edges over
-* the three sleeps (neighbouring phases that agree, p6 and p0 too): the held
-* state p0..p6 = 0101010 has exactly one.
-* Integration: trapezoidal, reltol 1e-3, and a step cap of about T/38 of the ring at the
-* lock's corners, tstep = 1 / (NSTEP * FPA_MAX * I) with I = VIN/2/13.75 kohm and FPA_MAX
-* the fastest Hz per A expected (158 ps at VIN 0.35 V), as in the convert bench: levels
-* only are read. At that step the ring runs about 1 % slow and its periods wobble
-* (ring_step bench), which moves the phases at which the three sleeps fall; on this deck
-* the planted fault tests/faults/sleep_holds_p0_only.patch (applied by hand, then
-* `make layout`) gave sleep_edges 3, 3 and 5 at tt, ss_cold and ff_hot, and the design
-* 1 at each.
-* Run time: 0.75 to 0.9 min a corner on one core (1.25 to 1.45 min before: 100 ps steps,
-* reltol 1e-4), from `signoff sim signoff/bazring.toml sleep_state --corner
-* tt,ss_cold,ff_hot -j 2` on the extracted core.
+* sleep_state bench: the edges the ring holds in sleep (the project's row sleep_edges,
+* every corner; second review of the plan, case 1: a ring held by p0 alone kept three).
+* VIN 0.35 V; the ring runs kicked [R7] and sleeps three times, at three phases of its
+* period, for 30, 300 and 100 ns. post/sleep_state.py reads the seven phases 1 ns before
+* each wake and prints sleep_edges, the most edges over the three sleeps (neighbouring
+* phases at one level, p6 and p0 too): the held state p0..p6 = 0101010 has one.
+* Run: 1250 ns. Step: at most 1 / (NSTEP * FPA_MAX * I), I = VIN/2/13.75 kohm, about T/38
+* (158 ps): levels only are read; the ring runs about 1 % slow (ring_step bench), which
+* moves only the phases at which the sleeps fall.
+* One core: 0.75 to 0.9 min a corner (`signoff sim signoff/bazring.toml sleep_state
+* --corner tt,ss_cold,ff_hot -j 2`).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
