@@ -9,7 +9,7 @@
 * step's error moves both alike: the ring runs about 1.6 % slow (code 509 at VIN 0.55 V,
 * tt, against 512 at T/37 and 517 edges at T/350); the ratio and inl benches measure f.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* One core at tt: 1.4, 2.6 and 3.7 min at VIN 0.15, 0.35 and 0.55 V
+* One core at tt: 1.5, 2.8 and 3.7 min at VIN 0.15, 0.35 and 0.55 V (codes 143, 328, 509)
 * (`taskset -c 0 signoff sim signoff/bazring.toml convert --corner tt --at vin=0.55`).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
