@@ -2,7 +2,8 @@
 * converts, tt, at VIN 0.55, 0.35 and 0.15 V from the row's `at`).
 * SLEEP falls at 40 ns; the logic's first code comes with VALID at 4.2 us, from the window
 * 2.1..4.1 us. post/convert.py counts RING's rising edges between the two REFCLK edges
-* that bound that window and prints code_err_counts (code minus those edges) and code.
+* that bound that window and prints code_err_counts (the code's difference from that count)
+* and code.
 * Run: 4.26 us. Step: at most 1 / (NSTEP * FPA_MAX * I), I = VIN/2/13.75 kohm, T/28 to
 * T/30 of the ring at the lock's corners, trapezoidal, xtrtol 7 (ngspice would lower trtol
 * to 1 for XSPICE devices). The code is compared with the edges of the same run, so the
