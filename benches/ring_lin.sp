@@ -6,24 +6,23 @@
 * Prints (post/ring_lin.py): inl_pct (% of span, best-fit line), inl_mid_pct (the residual
 * at VIN 0.35 V, signed: + is compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
 * Kick [R7]: .ic puts every phase at its sleep-hold level, so the ring starts with one edge.
-* Run length and steps as the ratio bench's (its header gives the reasons and the step's
-* error): NPER periods of the slowest ring expected (FPA_MIN Hz for each A of I), steps of at
-* most 1/NSTEP of the fastest expected period (FPA_MAX), trapezoidal (gear damps the ring),
-* reltol 1e-3; post/ring_lin.py fails when fewer than the settling windows ran (24 periods:
-* 4 skipped, two windows of 10). The ring alone on ideal currents: the slowest seen is
-* 11.0e12 Hz per A (ff_hot, VIN 0.15 V; ss 1.32 V 105 C 11.5e12), the fastest 14.3e12
-* (ss_cold, VIN 0.15 V); 27 periods at 10.5e12 leave 28.3 at the slowest, and 1/130 of the
-* period at 15.5e12 gives 141 steps a period at the fastest. The step is the same fraction
-* of the period at every input, so its error is a common factor that the line takes up.
-* Run time: 2.8 min a corner (nine transients) on one core at tt, from
-* `taskset -c 5 signoff sim signoff/ring_core.toml ring_lin --corner tt` (CPU time,
-* beside five other single-core runs; such times vary by about 10 % with the machine's load).
+* post/ring_lin.py takes each frequency on the phase p0 once two 10-period windows agree
+* (benches/post/waves.py). Run length: benches/lib/ring_run.ngs stops each run half a
+* period after two 10-period windows of p0 agree within 0.04 % (about 25 periods).
+* Step: at most 1/NSTEP of the fastest expected period (FPA_MAX Hz per A of I), about T/78
+* at tt, trapezoidal (gear damps the ring), reltol 1e-3. Its error, -0.25 % of the
+* frequency at T/78 (-K/N^2, K = 15.3, benches/post/ringstep.py), is a common factor that
+* the best-fit line takes up; the printed frequencies and span are corrected for it. p0 is
+* counted, not RING, whose 70 to 90 ps edges this step can't place (see benches/inl.sp).
+* Run time: 1.3 min of CPU a corner (nine transients) at tt, from `taskset -c 7 ngspice -b
+* run.sp` on the run folder of `signoff sim signoff/ring_core.toml ring_lin --corner tt`.
 * K, and the sizing of each run
 .csparam k_rep = 2
-.csparam fpa_min = 10.5e12
+* FPA_MIN only times ring_run's first look: under the slowest rate seen, 11.0e12 Hz per A
+.csparam fpa_min = 8e12
 .csparam fpa_max = 15.5e12
-.csparam nper = 27
-.csparam nstep = 130
+.csparam nstep = 65
+.csparam rr_half = {vdd/2}
 vdda vdda 0 {vdd}
 vslp slp 0 0
 vslpb slpb 0 {vdd}
@@ -40,16 +39,16 @@ cring ring 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(ring)
+save v(p0)
+set rr_node = "v(p0)"
 foreach vin 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
   let ii = $vin / 2 / 13.75e3
   let iirep = ii * k_rep
   alter iibn dc = $&iirep
   alter iibp dc = $&iirep
-  let tstop = nper / (fpa_min * ii)
   let tstep = 1 / (nstep * fpa_max * ii)
-  tran $&tstep $&tstop 0 $&tstep
-  wrdata ring_$vin v(ring)
+  source benches/lib/ring_run.ngs
+  wrdata ring_$vin v(p0)
 end
 .endc
 .end

@@ -2,6 +2,7 @@
 Prints the INL against a least-squares line in % of span (inl_pct), the residual at
 VIN 0.35 V signed (inl_mid_pct: + compressive, - expansive), the ratio of the end
 frequencies, the span in ring counts per 2 us window and the end frequencies."""
+import ringstep
 import waves
 
 VIN = [0.15 + 0.05 * k for k in range(9)]
@@ -9,7 +10,7 @@ WINDOW_S = 2e-6
 
 
 def body():
-    f = [waves.ring_frequency(f"ring_{x:.2f}") for x in VIN]
+    f = [ringstep.frequency(f"ring_{x:.2f}", "v(p0)")[1] for x in VIN]
     res = waves.line_residuals(VIN, f)
     for x, y, r in zip(VIN, f, res):
         print(f"f_{x * 1000:.0f}mv_mhz = {y / 1e6:.6g}")
