@@ -2,14 +2,15 @@
 # Times in ns, loads in pF (the units of the sg13g2_stdcell Liberty).
 
 # --- clocks ---------------------------------------------------------------
-# Ring clock: 1.25 times the highest ring frequency (design review F2). The
-# project's row ring_fmax measured 313.15 MHz (ratio bench at ff, 1.08 V,
-# -40 C, VIN 0.55 V, on the extracted ring; README, Results), so
-# 1.25 x 313.15 = 391.44 MHz: period 1000 / 391.44 = 2.5547 ns, taken down
-# to 2.554 ns. The row ring_fmax_ff (ff_hot, 1.32 V, 105 C) measured
-# 248.75 MHz, for which the goal logic_clock_margin_ns allows up to
-# 1000 / (1.25 x 248.75) = 3.216 ns.
-set ring_period 2.554
+# Ring clock: 1.25 times the highest ring frequency (design review F2, F15). The
+# project's row ring_fmax (fmax bench: ff, 1.08 V, -40 C, VIN 0.55 V, extracted ring,
+# corrected for the step's error) measured 313.44 MHz; runs at T/274 and T/547
+# extrapolated to a zero step give 313.434 MHz, so 1.25 x 313.434 = 391.79 MHz asks for
+# a period of at most 1000 / 391.79 = 2.5524 ns, taken down to 2.550 ns (2.4 ps, 0.09 %,
+# of room for the figure's error, under 0.02 %). The row ring_fmax_ff (ff_hot, 1.32 V,
+# 105 C) measured 249.0 MHz, for which the goal logic_clock_margin_ns allows up to
+# 1000 / (1.25 x 249.0) = 3.213 ns.
+set ring_period 2.550
 create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
 
 # REFCLK: 20 MHz (the specification), 50 ns.
