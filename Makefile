@@ -19,9 +19,9 @@
 #   make model-test    the model's own tests (pytest, tests/model)
 #   make bench-test    the benches' own tests (pytest, tests/benches): the kicked ring runs'
 #                      stopping rule against the post scripts'
-#   make model-fit RUN=build/signoff/bazring
-#                      model/fit.json from a sign-off run's inl bench (the nine-point grid)
-#                      and model bench (the held-out inputs) at the three corners
+#   make model-fit RUN=build/signoff/bazring [RUN_CMD="..."]
+#                      the published model/fit.json from a sign-off run's model bench
+#                      (its fit points and held-out inputs) at the three corners
 #   make plots RUN=build/signoff/bazring [RUN_CMD="..."] [PLOTS_FLAGS=--skip-spectrum]
 #                      the datasheet's PNGs and doc/figures.md from one sign-off run
 #   make vdda-sens     the code's sensitivity to VDDA at each corner (9 short runs, -j 2):
@@ -135,12 +135,15 @@ test: model-test tester-test bench-test $(COSIM_SO) layout
 	  exit $$rc
 
 # --- the model (model/) ---------------------------------------------------------
-# model-test: the model's own tests (an ideal quantiser against theory, the fit, a steady
-# input's code, the noise generator, the committed fit). model-fit: regenerates the
-# committed model/fit.json from a sign-off run (RUN is its out folder, or several: signoff
-# run writes build/signoff/bazring): the cubic fitted to the inl bench's nine-point grid at
-# each corner, and its error at the model bench's held-out inputs. The model bench checks
-# the committed fit, so after a change to the design: run, make model-fit, commit.
+# model-test: the model's own tests (an ideal quantiser against theory, the fit and the
+# model bench's fitting path, a steady input's code, the noise generator, the published
+# fit, the bench's reading of its logs). model-fit: regenerates the published
+# model/fit.json from a sign-off run (RUN is its out folder, or several: signoff run
+# writes build/signoff/bazring): at each corner the cubic fitted to the model bench's own
+# fit points (RUN/spec/model/CORNER/points.csv), as the bench fits them, its residual and
+# its error at the held-out inputs; RUN_CMD, the command that made RUN, goes into its
+# generated_by line. The model bench fits its own curve in CI and only
+# prints how far fit.json is from it (fitjson_dev_pct), so no row reads fit.json.
 PYTEST ?= python3 -m pytest
 RUN    ?= build/signoff/bazring
 
@@ -151,7 +154,7 @@ bench-test:
 	$(PYTEST) -q -p no:cacheprovider tests/benches
 
 model-fit:
-	python3 model/fit.py $(RUN) --out model/fit.json
+	python3 model/fit.py $(RUN) --out model/fit.json $(if $(RUN_CMD),--command "$(RUN_CMD)")
 
 # --- layout of the ring core and restore (KLayout with the kit's PCells) -----------
 KLAYOUT ?= klayout

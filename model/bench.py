@@ -1,59 +1,59 @@
-"""The model bench (command bench `model`, signoff/bazring.toml): rows model_match, sndr,
-sndr_42 and noise, at each corner, on the extracted ring [R4, R5].
+"""The model bench: the model fitted to its own transistor runs at each corner, checked, and
+its SNDR and noise (command bench `model`, signoff/bazring.toml) [R4, R5, F11].
 
-Run through signoff, which sets SIGNOFF_HEADER (models, corner, options), SIGNOFF_NETLIST
-(the cells, ring_core and restore extracted) and SIGNOFF_DIR (this run's folder):
-    signoff sim signoff/bazring.toml model --corner tt --samples 0 --out build/signoff/h_model
+Rows (signoff/bazring.limits.toml): model_match (model_err_pct), sndr and sndr_42
+(sndr_db), noise (noise_uvrms), at each corner, on the extracted ring core and restore.
+Run: signoff sim signoff/bazring.toml model --corner tt --samples 0
 
-The model is model/bazring_model.py with the committed model/fit.json: at each corner a
-cubic fitted to the inl bench's nine-point grid of an earlier run (make model-fit). This
-bench checks that model against fresh transistor runs at five inputs that no fit has seen
-[R4], and makes the model's noise estimate from .noise.
+What it does at a corner (decks written into SIGNOFF_DIR, one simulation each, at most
+JOBS ngspice processes at once):
+- ring_NNN.sp: kicked ring runs of the whole analog chain [R7] at the five fit inputs
+  0.15, 0.25, 0.35, 0.45, 0.55 V (model/fit.py FIT_INPUTS; the ends of full scale among
+  them, since the SNDR tone swings it) and at the five held-out inputs 0.175, 0.225,
+  0.325, 0.425, 0.525 V (HELD_OUT). The model's cubic (model/fit.py, four parameters) is
+  fitted to the fit inputs; model_err_pct is its worst error at the held-out inputs, in %
+  of the simulated frequency; fit_resid_pct, its worst residual at its own five points,
+  is the fit's own check and no row.
+- weight_base.sp, weight_p.sp, weight_n.sp: the ring alone on ideal replica currents 2 I
+  at VIN 0.35 V, as fed and with the ibp or the ibn replica's current 2 % higher: each
+  line's weight alpha = d ln f / d ln I, and r = alpha_p / alpha_n.
+- chain_noise.sp: .noise of the chain at VIN 0.15, 0.35, 0.55 V at the legs' gate lines
+  ibn, ibp and their difference (the cross-spectrum), each line referred to VIN through
+  its own DC gain (two operating points at VIN +- 5 mV) and weighted as the ring weighs
+  them: S_x = (S_n / g_n^2 + r^2 S_p / g_p^2 + 2 r Re S_np / (g_n g_p)) / (1 + r)^2,
+  Re S_np = (S_n + S_p - S_diff) / 2.
+- stage_noise.sp: .noise of one ring stage at its switching point, its bias from this
+  corner's vtoi cell: its jitter (white frequency noise) and its legs' slow noise, referred
+  to VIN through this run's fit.
+noise_uvrms is the worst of the three inputs, 122 Hz to 250 kHz, an estimate from .noise;
+sndr_db is that of 4096 codes of a -1 dBFS coherent tone of 83 cycles through this run's
+fit with that noise in (sndr_nonoise_db without it). fitjson_dev_pct, no row, is how far
+the published model/fit.json (make model-fit) is from this run's fit: the worst
+difference of the two curves over 0.15..0.55 V in % of this run's frequency; no row reads
+fit.json. Files: points.csv (make model-fit reads it), spectrum.csv, codes.txt, noise.csv.
 
-What it simulates (ten decks written into SIGNOFF_DIR, one simulation each, longest first,
-at most JOBS ngspice processes at once):
-- ring_NNN.sp: the whole analog chain, kicked ring runs as the inl bench's [R7]
-  (.ic on p0 with the chain awake, run length and steps sized as the inl bench's, frequency
-  once two 10-period windows agree) at the held-out inputs 0.175, 0.225, 0.325, 0.425 and
-  0.525 V;
-- weight_base.sp, weight_p.sp, weight_n.sp: the ring's weight on its two bias lines:
-  ring_core and restore on ideal replica currents 2 I at VIN 0.35 V, kicked three times
-  with the same steps: as fed, with the PMOS replica's current (the ibp line) 2 % higher,
-  and with the NMOS replica's (ibn) 2 % higher;
-  alpha_p and alpha_n are d ln f / d ln I of each line, and r = alpha_p / alpha_n. A stage
-  rises at 3 Ip and falls at 6 In - 3 Ip, so to first order f follows In alone (r = 0);
-  r measures what the legs' real ratio and the stage's fixed delays leave of Ip;
-- chain_noise.sp: .noise of the whole analog chain at its operating point at VIN 0.15,
-  0.35, 0.55 V, three outputs each: the legs' gate lines ibn and ibp (the V-to-I's and the
-  mirror's output current noise as each leg sees it) and their difference, which gives the
-  two lines' cross-spectrum; the 10 kohm source resistance is the driver's, made noiseless.
-  Two operating points at VIN +- 5 mV give each line's signed DC gain from VIN;
-- stage_noise.sp: .noise of one ring stage (ring_stage, cells/ring_core.spice, as
-  written: its short-circuit current noise is its devices', which the drawn core's wiring
-  capacitance does not change) biased at its switching point (input tied to output
-  through 1 Gohm), its bias lines held by replicas fed 2 I from this corner's vtoi cell
-  (I = VD / Rvi), output the stage's short-circuit current noise.
+Kicked ring runs: benches/lib/ring_run.ngs stops each run once two 10-period windows of
+rises agree within 0.04 % (after 4 skipped periods: 24 periods and a half when the first
+pair agrees, as every run did at the three corners), so its length comes from the ring's
+own rate [F16]. The rises counted are those of the ring core's phase p0 through VDD/2,
+not of RING: RING's edges take 70 to 90 ps at every input, and at steps longer than about
+100 ps single periods of RING scatter (at VIN 0.15 V, ff_hot: 1.7 % at this step, 0.7 %
+at 1/90) where those of p0 scatter by 0.06 % at most; the frequency is the ring's either
+way. Steps: at most 1/NSTEP (70) of the fastest expected period (FPA_MAX), T/82 to T/87
+of the ring's own period over the corners, trapezoidal, reltol 1e-3. Against steps of
+1/520 (T/605 to T/625) at tt the frequency is -0.22 % at VIN 0.15 V and -0.21 % at
+0.55 V, and against 1/130 -0.16 to -0.17 % at all five held-out inputs: a common factor,
+which cancels in model_match (fit and check at the same step) and leaves SNDR the curve's
+shape.
 
-The chain's input-referred noise: each line's noise referred to VIN through its own DC
-gain, x_n = v_n / g_n and x_p = v_p / g_p, weighted as the ring weighs them,
-    x = (x_n + r x_p) / (1 + r),
-    S_x = (S_n / g_n^2 + r^2 S_p / g_p^2 + 2 r Re S_np / (g_n g_p)) / (1 + r)^2,
-with Re S_np = (S_n + S_p - S_diff) / 2 from the difference output.
+Exits non-zero (a line "error: ...") on an ngspice error in a log other than what
+ring_run.ngs prints on purpose, a missing output, a ring that did not settle, or a figure
+that is not a finite number.
 
-What it prints: model_err_pct (worst error of the committed model at the held-out inputs,
-% of the simulated frequency), sndr_db (4096 codes of a -1 dBFS tone of 83 cycles,
-coherent, no window, in 250 kHz, through the committed model with the noise estimate in)
-and noise_uvrms (input-referred, in 122 Hz..250 kHz, worst of the three inputs; an
-estimate from .noise), the held-out frequencies, and the lines' weights.
-Files: held.csv, spectrum.csv, codes.txt, noise.csv.
-
-Exits non-zero (with a line "error: ...") on an ngspice error, a missing output, a ring
-that did not settle, a model/fit.json without this corner, or a figure that is not a
-finite number.
-
-Run time: 3.4 CPU-minutes a corner (at tt, one core: `taskset -c 7 signoff sim
-signoff/bazring.toml model --corner tt --samples 0`, beside five other single-core runs; such times vary by about 10 % with the machine's load); 1.1 minutes on four
-cores.
+Run time at tt on one core: 2.6 CPU-minutes, 155 s of user time (`taskset -c 2 signoff
+sim signoff/bazring.toml model --corner tt --samples 0`, with other runs on the other
+cores; 244 s when the machine was loaded further); ten chain ring runs of 9 to 12 s
+each, three ring-alone runs of 8 s, the chain's .noise 19 s.
 """
 import concurrent.futures
 import csv
@@ -75,11 +75,10 @@ import bazring_model as model  # noqa: E402
 import fit  # noqa: E402
 
 K_B = 1.380649e-23
-RVI_NOM = 13.75e3          # the plan's Rvi, only to size run lengths as the inl bench does
-FPA_MIN = 11.2e12          # Hz per A of nominal I, below every corner and sample (inl bench)
+RVI_NOM = 13.75e3          # the plan's Rvi, only to size steps and first looks
+FPA_MIN = 11.2e12          # Hz per A of nominal I, below every corner (ring_run.ngs's first look)
 FPA_MAX = 15.5e12          # Hz per A, above every corner and sample (inl bench)
-NPER = 27                  # run length in periods of the slowest expected ring (inl bench)
-NSTEP = 130                # steps a period of the fastest expected ring (inl bench)
+NSTEP = 70                 # steps a period of the fastest expected ring (header: step study)
 WEIGHT_VIN = 0.35          # where the ring's weight on its two bias lines is measured
 WEIGHT_STEP = 1.02         # the replica current's step for that weight
 K_REP = 2                  # each replica is fed K_REP * I by the mirror (cells/ring_core.spice)
@@ -102,9 +101,9 @@ def env(name):
     return os.environ[name]
 
 
-def chain_lines(header, netlist, vin_ac=False):
+def chain_lines(header, netlist, vin_ac=False, vin=0.15):
     """The whole analog chain as the ring benches drive it (VIN through 10 kohm)."""
-    vsrc = "vvin vsrc 0 dc 0.35 ac 1" if vin_ac else "vvin vsrc 0 dc 0.15"
+    vsrc = "vvin vsrc 0 dc 0.35 ac 1" if vin_ac else f"vvin vsrc 0 dc {vin:g}"
     noisy = " noisy=0" if vin_ac else ""
     return f"""\
 .include {header}
@@ -124,40 +123,45 @@ cring ring 0 20f
 """
 
 
-def run_length(current):
-    """(tstop, tstep) of a kicked ring run at nominal leg-defining current I (inl bench)."""
-    return NPER / (FPA_MIN * current), 1 / (NSTEP * FPA_MAX * current)
+RING_RUN = os.path.join(ROOT, "benches", "lib", "ring_run.ngs")
+# the node whose rises are counted: the ring core's phase p0 (header: RING's fast edges)
+CHAIN_P0 = "v(xdut.p0)"
+RING_P0 = "v(p0)"
 
 
-def ring_control(lines):
+def ring_control(current, name, node):
     """The end of a kicked ring deck: integration as the inl bench's (trapezoidal, reltol
-    1e-3, steps of at most 1/NSTEP of the fastest expected period), RING saved, the runs."""
-    body = "\n".join(lines)
-    return f"""* Integration and sizing as the inl bench's: trapezoidal, reltol 1e-3, steps of at most
-* 1/{NSTEP} of the fastest expected period
+    1e-3), steps of at most 1/NSTEP of the fastest expected period at leg-defining current
+    I = current, the ring core's phase p0 (node) saved, one run that
+    benches/lib/ring_run.ngs stops once two 10-period windows of p0 agree, written to the
+    file name."""
+    tstep = 1 / (NSTEP * FPA_MAX * current)
+    return f"""* Integration: trapezoidal, reltol 1e-3, steps of at most 1/{NSTEP} of the fastest expected
+* period; the run lasts until the frequency of the phase p0 has settled
+* (benches/lib/ring_run.ngs)
 .option method=trapezoidal reltol=1e-3
+.csparam fpa_min = {FPA_MIN:g}
+.csparam rr_half = {{vdd/2}}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(ring)
-{body}
+save {node}
+set rr_node = "{node}"
+let ii = {current:.6e}
+let tstep = {tstep:.6e}
+source {RING_RUN}
+wrdata {name} {node}
 .endc
 .end
 """
 
 
-def ring_deck(header, netlist, points, part, tstop=None):
-    """Kicked ring runs at the given inputs, each sized by run_length, or as long as tstop."""
-    runs = []
-    for vin in points:
-        length, tstep = run_length(vin / 2 / RVI_NOM)
-        tstop_here = tstop or length
-        runs.append(f"alter vvin dc = {vin}\ntran {tstep:.6e} {tstop_here:.6e} 0 {tstep:.6e}\n"
-                    f"wrdata ring_{vin:.3f} v(ring)")
-    return f"""* model bench, {part}: kicked ring at VIN {', '.join(f'{v:g}' for v in points)} V
-{chain_lines(header, netlist)}.ic v(xdut.p0)=0
-{ring_control(runs)}"""
+def ring_deck(header, netlist, vin, part):
+    """A kicked ring run of the whole chain at one input."""
+    return f"""* model bench, {part}: kicked ring at VIN {vin:g} V
+{chain_lines(header, netlist, vin=vin)}.ic v(xdut.p0)=0
+{ring_control(vin / 2 / RVI_NOM, f"ring_{vin:.3f}", CHAIN_P0)}"""
 
 
 def weight_deck(header, netlist, line):
@@ -166,7 +170,6 @@ def weight_deck(header, netlist, line):
     i_rep = K_REP * WEIGHT_VIN / 2 / RVI_NOM
     i_p = i_rep * (WEIGHT_STEP if line == "p" else 1)
     i_n = i_rep * (WEIGHT_STEP if line == "n" else 1)
-    tstop, tstep = run_length(WEIGHT_VIN / 2 / RVI_NOM)
     name = f"weight_{line or 'base'}"
     return f"""* model bench: the ring's weight on its bias lines ibp and ibn ({name}), ring_core and
 * restore on ideal replica currents {K_REP} I, I = {WEIGHT_VIN} V / 2 / {RVI_NOM:g} ohm
@@ -183,7 +186,7 @@ xrest p6 ring slpb vdda 0 restore
 cring ring 0 20f
 * kick [R7]: every phase at its sleep-hold level, one edge (ring_lin bench)
 .ic v(p0)=0 v(p1)={{vdd}} v(p2)=0 v(p3)={{vdd}} v(p4)=0 v(p5)={{vdd}} v(p6)=0
-{ring_control([f"tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}", f"wrdata {name} v(ring)"])}"""
+{ring_control(WEIGHT_VIN / 2 / RVI_NOM, name, RING_P0)}"""
 
 
 def chain_noise_deck(header, netlist):
@@ -306,9 +309,39 @@ option numdgt=9
 
 # Lines of an ngspice log that void the run (ngspice -b exits 0 after most of them). A
 # "singular matrix" warning is not among them: gmin or source stepping follows it, and
-# only their failure ("source stepping failed") or an aborted analysis voids the run.
+# only their failure ("source stepping failed") or an aborted analysis voids the run; a
+# failed measure ("meas ... failed!") or an interrupted analysis does.
 BAD_LOG = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|source stepping failed|"
-                     r"no such|not found|cannot|can't", re.IGNORECASE)
+                     r"no such|not found|cannot|can't|too many iterations|failed!|interrupted|"
+                     r"^ring_run:", re.IGNORECASE)
+# What benches/lib/ring_run.ngs prints on purpose, and nothing else of its kind: each stop
+# ("N : condition met: stop when ...") is followed by ngspice's report of the pause, and
+# its measures rr_a, rr_b, rr_t, rr_u and rr_v fail while their rise has not yet run.
+STOP_MET = re.compile(r"^\s*\d+ : condition met: stop\s+when time > \S+\s*$")
+AFTER_STOP = re.compile(r"^\s*(doAnalyses: (Too many iterations without convergence|pause requested)"
+                        r"|(tran )?simulation interrupted)\s*$")
+RR_MEASURE = re.compile(r"^\s*(Error: measure\s+rr_[abtuv]\s+when\(WHEN\) : out of interval"
+                        r"|meas tran rr_[abtuv] when v\([\w.]+\)=\S+ rise=\d+ failed!)\s*$")
+
+
+def bad_lines(lines):
+    """The lines of a log that void its run: BAD_LOG's, less ring_run.ngs's own (above)."""
+    bad, after_stop = [], 0
+    for line in lines:
+        if not line.strip():
+            continue
+        if STOP_MET.match(line):
+            after_stop = 2
+            continue
+        if after_stop and AFTER_STOP.match(line):
+            after_stop -= 1
+            continue
+        after_stop = 0
+        if RR_MEASURE.match(line):
+            continue
+        if BAD_LOG.search(line):
+            bad.append(line.strip())
+    return bad
 
 
 def say(name, value):
@@ -324,7 +357,8 @@ def run_ngspice(rundir, deck):
     with open(log, "w") as handle:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle,
                             stderr=subprocess.STDOUT).returncode
-    bad = [line.strip() for line in open(log) if BAD_LOG.search(line)]
+    with open(log) as handle:
+        bad = bad_lines(handle)
     if rc != 0 or bad:
         raise Fail(f"{deck}: ngspice exit {rc}; " + "; ".join(bad[:3]) + f" (see {log})")
     return time.time() - start
@@ -387,9 +421,7 @@ def chain_noise(rundir, vin, temp_k, r):
 
 def line_weights(rundir):
     """alpha_p, alpha_n (d ln f / d ln I of each line) and r = alpha_p / alpha_n."""
-    f0 = waves.ring_frequency("weight_base")
-    f_p = waves.ring_frequency("weight_p")
-    f_n = waves.ring_frequency("weight_n")
+    f0, f_p, f_n = (ring_frequency(f"weight_{line}", RING_P0)[0] for line in ("base", "p", "n"))
     alpha_p = math.log(f_p / f0) / math.log(WEIGHT_STEP)
     alpha_n = math.log(f_n / f0) / math.log(WEIGHT_STEP)
     if not alpha_n > 0:
@@ -430,14 +462,19 @@ def stage_noise(rundir, vin, coef):
     return white, slow, sigma_period, i_edge
 
 
-def committed_fit(corner):
-    """The corner's coefficients from the committed model/fit.json (make model-fit)."""
+def published_fit(corner):
+    """The corner's coefficients from the published model/fit.json (make model-fit), or
+    None with the reason; no row reads them."""
     path = os.path.join(ROOT, "model", "fit.json")
-    with open(path) as handle:
-        data = json.load(handle)
-    if corner not in data.get("corners", {}):
-        raise Fail(f"{path} has no fit at {corner}: make model-fit from a run at every corner")
-    return data["corners"][corner]["coef"]
+    try:
+        with open(path) as handle:
+            return json.load(handle)["corners"][corner]["coef"], None
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        return None, f"{path}: no fit at {corner} ({type(error).__name__}: {error})"
+
+
+def ring_name(vin):
+    return f"ring_{vin * 1000:.0f}.sp"
 
 
 def body():
@@ -446,11 +483,13 @@ def body():
     corner = env("SIGNOFF_CORNER")
     temp_k = float(env("SIGNOFF_TEMP")) + 273.15
     env("SIGNOFF_VDD")
-    coef = committed_fit(corner)
 
-    # longest first: the chain's ring runs, the ring alone, the chain's .noise, the stage's
-    decks = {f"ring_{vin * 1000:.0f}.sp": ring_deck(header, netlist, [vin], "held-out input")
-             for vin in fit.HELD_OUT}
+    # the chain's ring runs (fit inputs, then held-out), the ring alone, the chain's
+    # .noise, the stage's .noise
+    decks = {ring_name(vin): ring_deck(header, netlist, vin, "fit input")
+             for vin in fit.FIT_INPUTS}
+    decks.update({ring_name(vin): ring_deck(header, netlist, vin, "held-out input")
+                  for vin in fit.HELD_OUT})
     decks.update({f"weight_{line or 'base'}.sp": weight_deck(header, netlist, line)
                   for line in (None, "p", "n")})
     decks.update({"chain_noise.sp": chain_noise_deck(header, netlist),
@@ -465,44 +504,50 @@ def body():
         times = {name: future.result() for name, future in futures.items()}
     print("note: ngspice run times (s): " + ", ".join(f"{n} {t:.0f}" for n, t in times.items())
           + f"; all {time.time() - start:.0f} s with {JOBS} processes")
-    rerun_slow_rings(rundir, header, netlist)
-    analyse(rundir, corner, temp_k, coef)
+    analyse(rundir, corner, temp_k)
 
 
-def rerun_slow_rings(rundir, header, netlist):
-    """A held-out ring slower than the slowest the bench expects (FPA_MIN) holds fewer periods
-    than the settling rule needs; it is run once more, as long as its own measured rate needs
-    for NPER periods. A ring that is still short after that fails the bench in analyse."""
-    need = waves.SKIP + 2 * waves.WINDOW + 1
-    for vin in fit.HELD_OUT:
-        name = f"ring_{vin:.3f}"
-        data = read_table(rundir, name)
-        edges = waves.crossings(data["time"], data["v(ring)"], waves.vdd() / 2)
-        if len(edges) - 1 >= need:
-            continue
-        if len(edges) < 3:
-            raise Fail(f"{name}: {len(edges)} ring edges in {data['time'][-1] * 1e9:.0f} ns")
-        rate = (len(edges) - 1) / (edges[-1] - edges[0])
-        tstop = 1.1 * NPER / rate
-        print(f"note: VIN {vin} V: {len(edges) - 1} periods ({rate / 1e6:.1f} MHz), slower than "
-              f"the bench expects; run again for {tstop * 1e9:.0f} ns")
-        deck = ring_deck(header, netlist, [vin], "run again, longer", tstop=tstop)
-        with open(os.path.join(rundir, "ring_again.sp"), "w") as handle:
-            handle.write(deck)
-        run_ngspice(rundir, "ring_again.sp")
+def ring_frequency(name, node=CHAIN_P0):
+    """A kicked run's settled frequency (the post scripts' rule [R7]) and its periods run,
+    from the rises of node through VDD/2."""
+    data = read_table(os.environ["SIGNOFF_DIR"], name)
+    edges = waves.crossings(data["time"], data[node], waves.vdd() / 2)
+    return waves.settled_frequency(edges, name), len(edges) - 1
 
 
-def analyse(rundir, corner, temp_k, coef):
-    """Figures and files from the simulations' outputs in rundir, for the committed model coef."""
-    # frequency at every held-out input, the inl bench's way [R7], against the model
-    f_of = {vin: waves.ring_frequency(f"ring_{vin:.3f}") for vin in fit.HELD_OUT}
+def analyse(rundir, corner, temp_k):
+    """Figures and files from the simulations' outputs in rundir."""
+    # frequency at every input, by the post scripts' settling rule [R7] on the rises of p0
+    runs = {vin: ring_frequency(f"ring_{vin:.3f}") for vin in fit.FIT_INPUTS + fit.HELD_OUT}
+    f_of = {vin: f for vin, (f, _) in runs.items()}
+    print("note: periods run (rises of p0 after the kick): "
+          + ", ".join(f"{vin:g} V {n}" for vin, (_, n) in sorted(runs.items())))
+    for vin in sorted(f_of):
+        say(f"f_{vin * 1000:.0f}mv_mhz", f_of[vin] / 1e6)
+
+    # this run's model: the cubic fitted to its own fit inputs [F11]
+    fitted = [f_of[v] for v in fit.FIT_INPUTS]
+    coef = fit.fit(fit.FIT_INPUTS, fitted)
+    print("note: this run's fit, f(VIN) = c0 + c1 x + c2 x^2 + c3 x^3, x = VIN - 0.35 V: "
+          + ", ".join(f"c{k} = {c:.6e}" for k, c in enumerate(coef)))
+    resid = fit.errors_pct(coef, fit.FIT_INPUTS, fitted)
+    # the fit's own check, no row: a cubic's residual at the five points it was fitted to
+    say("fit_resid_pct", fit.worst_pct(resid))
     held = [f_of[v] for v in fit.HELD_OUT]
     held_err = fit.errors_pct(coef, fit.HELD_OUT, held)
-    for vin in fit.HELD_OUT:
-        say(f"f_{vin * 1000:.0f}mv_mhz", f_of[vin] / 1e6)
     for vin, err in zip(fit.HELD_OUT, held_err):
         say(f"err_{vin * 1000:.0f}mv_pct", err)
-    say("model_err_pct", max(abs(e) for e in held_err))
+    say("model_err_pct", fit.worst_pct(held_err))
+
+    # how far this run's fit is from the published model/fit.json (no row reads it)
+    published, why = published_fit(corner)
+    if published is None:
+        print(f"note: fitjson_dev_pct not made: {why}")
+    else:
+        say("fitjson_dev_pct", fit.deviation_pct(coef, published))
+        print("note: fitjson_dev_pct is the worst difference of model/fit.json's curve from "
+              f"this run's over {model.VIN_LO:g}..{model.VIN_HI:g} V, in % of this run's "
+              "frequency")
 
     # the ring's weight on its two bias lines
     alpha_p, alpha_n, r = line_weights(rundir)
@@ -546,18 +591,20 @@ def analyse(rundir, corner, temp_k, coef):
     _, sndr_quiet = model.sndr_record(coef)
     print(f"note: SNDR of 4096 codes, -1 dBFS tone of {model.TONE_CYCLES} cycles "
           f"({model.TONE_CYCLES / (model.N_CODES * model.TW):.1f} Hz), coherent, no window, "
-          f"in {F_HI / 1e3:.0f} kHz, through the committed model (model/fit.json) at this "
-          f"corner; noise of VIN {worst[2]:g} V in; seed {model.SEED}")
+          f"in {F_HI / 1e3:.0f} kHz, through this run's fit at this corner; noise of VIN {worst[2]:g} V in; seed {model.SEED}")
     say("sndr_nonoise_db", sndr_quiet)
     say("sndr_db", sndr)
 
     # files for the datasheet's plots and for make model-fit
-    with open(os.path.join(rundir, "held.csv"), "w", newline="") as handle:
+    with open(os.path.join(rundir, "points.csv"), "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["vin_v", "f_hz", "model_hz", "err_pct"])
-        for vin, f, err in zip(fit.HELD_OUT, held, held_err):
-            out.writerow([f"{vin:.3f}", f"{f:.9e}", f"{float(model.frequency(vin, coef)):.9e}",
-                          f"{err:.6f}"])
+        out.writerow(["vin_v", "f_hz", "role", "model_hz", "err_pct", "periods"])
+        for role, inputs in (("fit", fit.FIT_INPUTS), ("held_out", fit.HELD_OUT)):
+            for vin in inputs:
+                f = f_of[vin]
+                f_model = float(model.frequency(vin, coef))
+                out.writerow([f"{vin:.3f}", f"{f:.9e}", role, f"{f_model:.9e}",
+                              f"{(f_model - f) / f * 100:.6f}", runs[vin][1]])
     full_scale = (model.frequency(model.VIN_HI, coef) - model.frequency(model.VIN_LO, coef)) \
         * model.TW / 2
     power = model.spectrum(codes.astype(float))

@@ -1,25 +1,26 @@
-"""Fit of the ring frequency curve, and the generator of model/fit.json.
+"""Fit of the ring frequency curve, and the generator of the published model/fit.json.
 
-At each corner the inl bench simulates the nine-point grid VIN = 0.15..0.55 V in 0.05 V
-steps on the extracted ring, and the model's curve is fitted to it by least squares, four
+At each corner the model bench (model/bench.py) simulates the whole analog chain on the
+extracted ring at five fit inputs, FIT_INPUTS (0.15, 0.25, 0.35, 0.45, 0.55 V, the ends
+of full scale among them), and fits the model's curve to them by least squares, four
 parameters:
     f(VIN) = c0 + c1 x + c2 x^2 + c3 x^3,   x = VIN - 0.35 V
-(a line, plus the bow that the ring's INL shows, plus its skew). The model bench checks
-the committed fit against fresh transistor runs at five held-out inputs [R4].
+(a line, plus the bow that the ring's INL shows, plus its skew). It checks that fit
+against its own runs at five held-out inputs, HELD_OUT [R4], and takes SNDR and noise from
+it [F11].
 
-As a command, this file writes model/fit.json from sign-off runs' folders:
+As a command, this file writes the published model model/fit.json from model bench runs:
     python3 model/fit.py RUN [RUN ...] [--out model/fit.json]    (make model-fit RUN=...)
 where each RUN is the out folder of `signoff run` or `signoff sim` (build/signoff/bazring).
-At each of the three corners it reads the grid from RUN/spec/inl/CORNER/post.log (the
-inl bench's f_NNNmv_mhz figures) and the held-out frequencies from
-RUN/spec/model/CORNER/held.csv (the model bench's), each found in exactly one of the runs;
-it fits the grid and records the fit's error at both.
+At each of the three corners it reads the bench's points.csv (RUN/spec/model/CORNER, its
+fit inputs and held-out inputs with their frequencies), found in exactly one of the runs,
+fits the fit inputs as the bench does and records the fit's residual at them and its
+error at the held-out inputs.
 """
 import argparse
 import csv
 import json
 import os
-import re
 import sys
 
 import numpy as np
@@ -27,7 +28,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bazring_model as model  # noqa: E402
 
-GRID = [round(0.15 + 0.05 * k, 3) for k in range(9)]          # fitted inputs, V
+FIT_INPUTS = [0.15, 0.25, 0.35, 0.45, 0.55]                    # fitted inputs, V
 HELD_OUT = [0.175, 0.225, 0.325, 0.425, 0.525]                 # checked inputs, V [R4]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FORM = "f(VIN) = c0 + c1 x + c2 x^2 + c3 x^3 in Hz, x = VIN - 0.35 V"
@@ -47,38 +48,42 @@ def errors_pct(coef, vin, f):
     return ((model.frequency(vin, coef) - f) / f * 100).tolist()
 
 
-FIGURE = re.compile(r"^f_(\d+)mv_mhz = (\S+)$")
+def worst_pct(errors):
+    return max(abs(e) for e in errors)
 
 
-def read_inl_grid(path):
-    """(vin, f) of the nine grid points from the inl bench's post.log."""
-    found = {}
+def deviation_pct(coef, other, lo=model.VIN_LO, hi=model.VIN_HI, points=401):
+    """Worst difference of curve other from curve coef over lo..hi, in % of coef's frequency."""
+    vin = np.linspace(lo, hi, points)
+    f = model.frequency(vin, coef)
+    return float(np.max(np.abs(model.frequency(vin, other) - f) / f) * 100)
+
+
+def read_points(path):
+    """(fit points, held-out points) from the model bench's points.csv: rows of vin_v, f_hz
+    and role (fit or held_out), each list of (vin, f) sorted by input; lines starting with
+    '#' are comments."""
     with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match:
-                found[round(int(match[1]) / 1000, 3)] = float(match[2]) * 1e6
-    if sorted(found) != GRID:
-        raise ValueError(f"grid inputs {sorted(found)}, expected {GRID}")
-    return [(v, found[v]) for v in GRID]
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    found = {"fit": [], "held_out": []}
+    for row in rows:
+        if row["role"] not in found:
+            raise ValueError(f"{path}: role {row['role']!r} is neither fit nor held_out")
+        found[row["role"]].append((float(row["vin_v"]), float(row["f_hz"])))
+    for role, inputs in (("fit", FIT_INPUTS), ("held_out", HELD_OUT)):
+        have = sorted(v for v, _ in found[role])
+        if len(have) != len(inputs) or not np.allclose(have, inputs):
+            raise ValueError(f"{path}: {role} inputs {have}, expected {inputs}")
+    return sorted(found["fit"]), sorted(found["held_out"])
 
 
-def read_held(path):
-    """(vin, f) of the held-out inputs from the model bench's held.csv."""
-    with open(path) as handle:
-        rows = [(float(r["vin_v"]), float(r["f_hz"])) for r in csv.DictReader(handle)]
-    if not np.allclose(sorted(v for v, _ in rows), HELD_OUT):
-        raise ValueError(f"held-out inputs {sorted(v for v, _ in rows)}, expected {HELD_OUT}")
-    return sorted(rows)
-
-
-def corner_entry(grid, held):
-    vin, f = zip(*grid)
+def corner_entry(fit_points, held):
+    vin, f = zip(*fit_points)
     coef = fit(vin, f)
     hv, hf = zip(*held)
     return {"coef": coef,
-            "grid_err_pct": max(abs(e) for e in errors_pct(coef, vin, f)),
-            "held_out_err_pct": max(abs(e) for e in errors_pct(coef, hv, hf))}
+            "fit_resid_pct": worst_pct(errors_pct(coef, vin, f)),
+            "held_out_err_pct": worst_pct(errors_pct(coef, hv, hf))}
 
 
 def only_one(runs, corner, *parts):
@@ -93,23 +98,24 @@ def only_one(runs, corner, *parts):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("run", nargs="+",
-                        help="out folder of a sign-off run (holds spec/inl/CORNER/post.log and "
-                             "spec/model/CORNER/held.csv)")
+                        help="out folder of a sign-off run (holds spec/model/CORNER/points.csv)")
     parser.add_argument("--out", default="model/fit.json")
+    parser.add_argument("--command", default="",
+                        help="the command that made the run folders, for generated_by")
     args = parser.parse_args()
     runs = " ".join(args.run)
-    result = {"generated_by": f"make model-fit RUN='{runs}' (python3 model/fit.py {runs}); "
+    made = f", from the runs of `{args.command}`" if args.command else ""
+    result = {"generated_by": f"make model-fit RUN='{runs}' (python3 model/fit.py {runs}){made}; "
                               "do not edit by hand",
               "form": FORM, "x0_v": model.X0, "corners": {}}
     for corner in CORNERS:
         try:
-            grid_path = only_one(args.run, corner, "inl", "post.log")
-            held_path = only_one(args.run, corner, "model", "held.csv")
-            entry = corner_entry(read_inl_grid(grid_path), read_held(held_path))
+            path = only_one(args.run, corner, "model", "points.csv")
+            entry = corner_entry(*read_points(path))
         except (ValueError, KeyError, OSError) as error:
             print(f"error: {error}")
             return 1
-        entry["source"] = f"{grid_path} (grid), {held_path} (held-out)"
+        entry["source"] = path
         result["corners"][corner] = entry
     with open(args.out, "w") as handle:
         json.dump(result, handle, indent=2)

@@ -1,6 +1,8 @@
-"""Tests of the Bazring model (model/bazring_model.py, model/fit.py): an ideal quantiser
-against theory, a fit that reproduces the curve it was made from, the code of a steady
-input, the noise generator and the committed fit. Run: make model-test."""
+"""Tests of the Bazring model (model/bazring_model.py, model/fit.py, model/bench.py): an ideal
+quantiser against theory, a fit that reproduces the curve it was made from, the model
+bench's fitting path (its points file, fit, residual, held-out error and the deviation of
+two curves), the code of a steady input, the noise generator, the published fit and the
+bench's reading of its ngspice logs. Run: make model-test."""
 import csv
 import json
 import os
@@ -17,6 +19,7 @@ import fit  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 SPAN = 367.0                           # counts a window over full scale (the tt chain's)
 LINE = [331.0 / model.TW, SPAN / 0.4 / model.TW, 0.0, 0.0]   # ideal linear curve, Hz
+GRID = [round(0.15 + 0.05 * k, 3) for k in range(9)]          # the inl bench's inputs, V
 
 
 def test_differenced_quantiser_error_power():
@@ -56,7 +59,7 @@ def test_coherent_tone_has_no_leakage():
 def test_steady_input_code():
     """A steady input gives the count f * TW, constant within one, and the right mean."""
     n = 1000
-    coef = fit.fit(fit.GRID, [model.frequency(v, LINE) for v in fit.GRID])
+    coef = fit.fit(GRID, [model.frequency(v, LINE) for v in GRID])
     vin = 0.3372
     expected = float(model.frequency(vin, LINE)) * model.TW
     codes = model.convert(lambda t: vin + 0 * t, coef, n, phi0=0.61)
@@ -75,8 +78,8 @@ def read_case(name):
 def test_fit_reproduces_its_curve():
     """A cubic is reproduced exactly, and the simulated tt grid within 0.1 %."""
     cubic = [1.65e8, 4.6e8, -2.0e7, 3.0e7]
-    f = [model.frequency(v, cubic) for v in fit.GRID]
-    assert np.allclose(fit.fit(fit.GRID, f), cubic, rtol=1e-9, atol=1e-3)
+    f = [model.frequency(v, cubic) for v in GRID]
+    assert np.allclose(fit.fit(GRID, f), cubic, rtol=1e-9, atol=1e-3)
     vin, f = read_case("model_grid_tt.csv")
     coef = fit.fit(vin, f)
     assert len(coef) == 4
@@ -110,13 +113,72 @@ def test_noise_lowers_sndr_as_expected():
     assert quiet - noisy == pytest.approx(10 * np.log10(1 + added * 6), abs=0.3)
 
 
+def test_fit_path_of_the_bench():
+    """The model bench's points file at tt (tests/cases/model_points_tt.csv): its five fit
+    inputs and five held-out inputs are read back, the cubic through the fit inputs leaves
+    them within 0.05 % and the held-out inputs within the model_match limit, and the
+    file's own model column is that fit."""
+    path = os.path.join(CASES, "model_points_tt.csv")
+    fitted, held = fit.read_points(path)
+    assert [v for v, _ in fitted] == fit.FIT_INPUTS
+    assert [v for v, _ in held] == fit.HELD_OUT
+    entry = fit.corner_entry(fitted, held)
+    assert len(entry["coef"]) == 4
+    assert entry["fit_resid_pct"] < 0.05
+    assert entry["held_out_err_pct"] < 1.5
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    for row in rows:
+        f_model = float(model.frequency(float(row["vin_v"]), entry["coef"]))
+        assert f_model == pytest.approx(float(row["model_hz"]), rel=1e-8)
+
+
+def test_fit_path_rejects_missing_inputs(tmp_path):
+    """A points file short of one fit input is an error, never a smaller fit."""
+    with open(os.path.join(CASES, "model_points_tt.csv")) as handle:
+        lines = handle.read().splitlines()
+    short = tmp_path / "points.csv"
+    short.write_text("\n".join(line for line in lines if not line.startswith("0.550,")) + "\n")
+    with pytest.raises(ValueError):
+        fit.read_points(str(short))
+
+
+def test_curve_deviation():
+    """Two curves 1 % apart are 1 % apart everywhere; a curve is 0 % from itself."""
+    cubic = [1.65e8, 4.6e8, -2.0e7, 3.0e7]
+    assert fit.deviation_pct(cubic, cubic) == 0
+    assert fit.deviation_pct(cubic, [1.01 * c for c in cubic]) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_log_filter_of_the_ring_runs():
+    """The model bench accepts in an ngspice log exactly what benches/lib/ring_run.ngs prints
+    on purpose (tests/cases/ring_run_stop.log, from a run of the bench), and voids a run
+    for any other error, for a stop report that follows no stop, and for a failed measure
+    of its own."""
+    sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+    import bench
+    with open(os.path.join(CASES, "ring_run_stop.log")) as handle:
+        lines = handle.read().splitlines()
+    assert any(bench.STOP_MET.match(line) for line in lines)
+    assert bench.bad_lines(lines) == []
+    for extra in ["doAnalyses: Too many iterations without convergence",
+                  "tran simulation interrupted",
+                  "Error: measure  rr_x  when(WHEN) : out of interval",
+                  " meas tran f_lo when v(ring)=6.000000e-01 rise=25 failed!",
+                  "Error: no such vector ii",
+                  "ring_run: no two windows agree within 4e-4 in 6 pairs",
+                  "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1e-21: trouble with node vin"]:
+        assert bench.bad_lines(lines + [extra]) == [extra.strip()], extra
+
+
 def test_committed_fit():
-    """model/fit.json: generated (it says by what), three corners, four parameters each,
-    and its fit held within the model_match limit at the held-out inputs."""
+    """model/fit.json, the published model: generated (it says by what), three corners, four
+    parameters each, and its fit held within the model_match limit at the held-out inputs."""
     with open(os.path.join(ROOT, "model", "fit.json")) as handle:
         data = json.load(handle)
     assert list(data)[0] == "generated_by" and "model-fit" in data["generated_by"]
     assert sorted(data["corners"]) == sorted(fit.CORNERS)
     for entry in data["corners"].values():
-        assert len(entry["coef"]) <= 4
+        assert len(entry["coef"]) == 4
+        assert entry["fit_resid_pct"] < 0.05
         assert entry["held_out_err_pct"] < 1.5
