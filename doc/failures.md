@@ -207,7 +207,8 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   of at most 1/130 of the fastest expected period (FPA_MAX = 15.5e12), trapezoidal,
   reltol 1e-3: the step error falls as its square, -0.07 % at T/153 and -0.03 % at T/230
   against a 3 to 5 ps reference at both 72.7 and 258.4 MHz, at most -0.09 % at T/134, and
-  it is the same fraction of the period at every input, so it cancels in ratio and INL;
+  it is the same fraction of the period at every input, so it cancels in ratio and INL (within
+  one corner: its constant differs between corners, 9.3 to 15.4; next section);
   reltol 1e-3 moves f by 0.004 % against 1e-4 at 4,000 fewer iterations; vntol and abstol
   saved nothing. A step left to the integrator's error control (trtol 0.3 to 7, no cap)
   was 0.23 % low at as many points. ring_fmax has its own bench (fmax) at VIN 0.55 V; the
@@ -271,6 +272,74 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   the trim figure moved by +0.08, +0.07 and -0.06 % of span at tt, ss_cold and ff_hot
   (`signoff sim signoff/bazring.toml trim --corner tt,ss_cold,ff_hot -j 2`, before and
   after, with the shorter stimulus), within the code's own +-0.13 % quantisation.
+
+### Room in the two-core budget (issue 17)
+
+- **Ring runs were sized from a rate bound that the range crosses [F16].** Cause: every
+  kicked ring run lasted 27 periods of FPA_MIN = 11.2e12 Hz per A, and ss at 1.32 V, -40 C
+  runs at 11.04e12 (a mismatch sample there about 12 % slower). Fix:
+  benches/lib/ring_run.ngs, sourced by every kicked ring run (ratio, inl, fmax, ring_lin,
+  power, the model bench's runs and the wake bench's references): the transient pauses at
+  `stop when time > T` breakpoints and goes on with `resume`, and ends half a period after
+  the rise that closes the first pair of 10-period windows agreeing within 0.04 % (the
+  post scripts' rule is 0.05 %; tests/benches/test_ring_run.py holds the two equal), up to
+  six pairs. A run lasts what its own rate needs, about 25.5 periods, 15 to 20 % fewer
+  points than before at the lock's corners; the ratio deck at tt gave the same figures
+  (f_ratio 3.557, 258.39 MHz). The ratio bench at ss, 1.32 V, -40 C makes its figures
+  (f_lo 61.58 MHz, 11.29e12 Hz per A; ratio 3.540, span 312.8). At each pause ngspice
+  prints "doAnalyses: Too many iterations without convergence" (its pause message here)
+  and the measures of rises not yet run fail on purpose: the benches list them in
+  may_fail, and the model bench's log check accepts exactly those lines.
+- **RING can't be counted at coarse steps.** Cause: RING's edges take 70 to 90 ps at every
+  input, so steps of T/76 (tt, VIN 0.15 V, 180 ps) spread its single periods by 0.69 %
+  and the first two windows differed by 0.067 % and 0.055 % (the run settled at its third
+  pair, 45 periods); the model bench's study at T/56 to T/90 saw 0.24 to 1.91 % (1/56: no
+  pair agreed in six). Fix: ratio, inl, ring_lin and the model bench count the phase p0,
+  whose edges slow with the ring (the same frequency): its single periods spread by at most
+  0.06 %, and all 130 final runs of the four ring benches and the model bench's 30 settled
+  at their first pair (worst 0.019 %). Steps: T/78 at tt (NSTEP 65) for ratio, inl and
+  ring_lin; 1/70 of the fastest expected period for the model bench (its step error at the
+  five held-out inputs -0.159 to -0.167 % at tt, even: at 1/60 it was -0.21 % at 0.175 V
+  against -0.24 % elsewhere, and model_err rose to 0.031 %).
+- **The step's error is not one fraction of the period at every corner.** At T/N the ring
+  reads low by K / N^2 (whole chain against runs at T/312, extrapolated to a zero step): K =
+  15.3 at tt, VIN 0.55 V (-0.250 % at T/78, -0.131 % at T/108, -0.060 % at T/156), 14.9 at
+  tt, VIN 0.15 V, 15.4 at ff, 1.08 V, -40 C, but 9.3 at ff_hot, VIN 0.55 V. Fix:
+  benches/post/ringstep.py divides each frequency by 1 - 15.3 / N^2 with N read from the
+  run; the correction is exact within 0.005 % at the fmax bench's highest point, and reads
+  span and ring_fmax_ff at ff_hot about 0.07 % high (249.02 MHz against 248.86 at a zero
+  step, a clock margin 2 ps low). Ratio, inl and monotonic are quotients or residuals of
+  runs at nearly one N, so the correction moves them by under 0.02 % and 0.006 % of span.
+- **The bench that sets the logic's clock read low [F15].** Cause: fmax stepped at T/137
+  at ff, 1.08 V, -40 C: 313.18 MHz against 313.434 at a zero step (runs at T/274 and T/547
+  extrapolated; T/137 and T/274 give 313.440), -0.08 %. Fix: the fmax bench corrects its
+  figure as above (313.44 MHz, within 0.002 %), and the flow's ring clock is 2.550 ns,
+  under 1000 / (1.25 x 313.434) = 2.5524 ns (was 2.554 ns, 1.6 ps slow); at 2.550 ns
+  `make flow` gave setup slack 0.325 ns, hold 0.108 ns, DRC 0.
+- **The model bench read a committed fit that CI never made [F11, F14].** Fix: at each
+  corner the bench fits its cubic to its own runs at 0.15, 0.25, 0.35, 0.45 and 0.55 V
+  (fit residual at most 0.006 %), checks it at the five held-out inputs, and takes SNDR and
+  noise from it; model/fit.json is made by `make model-fit` from the bench's own points, and
+  the bench prints its distance from it (fitjson_dev_pct, no row). The planted fault
+  follower_narrow now fails sndr through that fit at every corner (-12.1 / -27.9 / 16.8 dB;
+  model_match 1.92 / 3.47 / 1.79 %): sndr is its `fails`, for the larger margin.
+- **A log filter that voided any line with "failed".** It would have voided the stage
+  noise deck's harmless "Dynamic gmin stepping failed" warnings (seen in earlier logs
+  before any run). Fix: only a failed measure ("... failed!") or "source stepping failed"
+  voids a run.
+- **A reference run that mixed two versions of the model bench.** The bench was edited
+  while a three-corner `signoff sim` ran, and signoff starts the bench from the tree at each
+  corner: two corners crashed. Fix: reference runs come from a clean copy (`git archive
+  HEAD`), and no bench is edited during a run.
+- **Cheaper steps where a figure needs no accuracy.** convert compares the code with the
+  ring edges of the same run: NSTEP 32 to 24 (T/28 to T/30) took VIN 0.55 V from 252 to
+  224 s at tt (code 512 to 509; NSTEP 20: 205 s, code 505, not taken). sleep: the chain
+  runs 100 ns before SLEEP rises (300 before) and the sleep is stepped at up to 50 ns (5
+  before): 23 s a run (72), 0.31991 uA at ff_hot both ways. power: one kicked run until
+  settled, averaged over its 20 settled periods: 17 s (43), 0.38969 mW (0.38975). The
+  time is the device models' per Newton iteration, and a longer step takes more of them,
+  so a coarser step saves less than its share of points (the whole chain at tt for about
+  46 periods: 16.0 s of CPU at T/78, 24.7 s at T/156, 31.0 s at T/312).
 
 ## Mirror and sleep input (issue 6)
 
