@@ -1,17 +1,13 @@
 * convert bench: the whole chain converting, logic through d_cosim (the lock's row
-* converts, tt, at VIN 0.55, 0.35 and 0.15 V from the row's `at`).
-* SLEEP falls at 40 ns; the logic's first code comes with VALID at 4.2 us, from the window
-* 2.1..4.1 us. post/convert.py counts RING's rising edges between the two REFCLK edges
-* that bound that window and prints code_err_counts (the code's difference from that count)
-* and code.
-* Run: 4.26 us. Step: at most 1 / (NSTEP * FPA_MAX * I), I = VIN/2/13.75 kohm, T/28 to
-* T/30 of the ring at the lock's corners, trapezoidal, xtrtol 7 (ngspice would lower trtol
-* to 1 for XSPICE devices). The code is compared with the edges of the same run, so the
-* step's error moves both alike: the ring runs about 1.6 % slow (code 509 at VIN 0.55 V,
-* tt, against 512 at T/37 and 517 edges at T/350); the ratio and inl benches measure f.
+* converts, tt, at VIN 0.55, 0.35 and 0.15 V from the row's `at`). SLEEP falls at 40 ns;
+* the first code comes with VALID at 4.2 us, from the window 2.1..4.1 us. post/convert.py
+* prints code and code_err_counts (the code less RING's rising edges in that window).
+* Run: 4.26 us. Step: 1/NSTEP of the fastest expected period, T/28 to T/30, trapezoidal,
+* xtrtol 7. The code is compared with the same run's edges, so the step's error (the ring
+* about 1.6 % slow) moves both alike; the ratio and inl benches measure f.
 * Needs build/cosim/bazring_logic.so (make cosim).
 * One core at tt: 1.5, 2.8 and 3.7 min at VIN 0.15, 0.35 and 0.55 V (codes 143, 328, 509)
-* (`taskset -c 0 signoff sim signoff/bazring.toml convert --corner tt --at vin=0.55`).
+* (`signoff sim signoff/bazring.toml convert --corner tt --at vin=0.55`).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 .param vin=0.35

@@ -1,21 +1,12 @@
-* fmax bench: the ring's frequency at VIN 0.55 V, the top of the specified range (the
-* project's row ring_fmax, at 1.08 V and 27 or -40 C on each corner's process: f rises as
-* the rail falls; second review of the first cut, F2). The logic's flow is constrained
-* at 1.25 times the highest. The ratio bench's run at VIN 0.55 V, alone: this row needs
-* no run at 0.15 V.
-* Kicked tran [R7]; post/fmax.py takes the frequency of RING after SKIP periods, once two
-* 10-period windows agree (benches/post/waves.py). Run length: benches/lib/ring_run.ngs
-* stops the run half a period after two 10-period windows agree within 0.04 % (about 25
-* periods). Step: at most 1/NSTEP of the period at FPA_MAX Hz per A (I = 20 uA), T/137 at
-* the highest point (ff, 1.08 V, -40 C), trapezoidal, reltol 1e-3; there it reads -0.082 %
-* low against runs at T/274 and T/547 extrapolated to a zero step (K = 15.4 in -K/N^2), and
-* post/fmax.py divides the frequency by 1 - K/N^2 with K = 15.3 and N from the run
-* (benches/post/ringstep.py): what remains is under 0.005 % there [F15] (elsewhere K
-* may be as low as 9.3, ff_hot, so a lower point may read up to 0.03 % high). Under load at 1.08 V the
-* slowest rate seen is 12.7e12 Hz per A, the fastest 15.7e12.
-* Run time: 18 s of CPU a run at ff, 1.08 V, -40 C, from `taskset -c 6 ngspice -b run.sp` on
-* the run folder of `signoff sim signoff/bazring.toml fmax --corner ff_hot --at vdd=1.08
-* --at temp=-40`.
+* fmax bench: the ring's frequency at VIN 0.55 V, kicked [R7] (the project's row ring_fmax,
+* at 1.08 V and 27 or -40 C on each corner's process; the flow's clock is set from it).
+* Run length: until two 10-period windows of RING agree within 0.04 % (benches/lib/ring_run.ngs).
+* Step: 1/NSTEP of the period at FPA_MAX Hz per A, T/137 at the highest point (ff, 1.08 V,
+* -40 C), trapezoidal, reltol 1e-3. There it reads 0.082 % low; post/fmax.py divides f by
+* 1 - K/N^2 (K = 15.3, N from the run; benches/post/ringstep.py), leaving under 0.005 %
+* there [F15] (up to 0.03 % high at a lower point, where K may be 9.3).
+* One core: 18 s a run (`signoff sim signoff/bazring.toml fmax --corner ff_hot --at vdd=1.08
+* --at temp=-40`).
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}

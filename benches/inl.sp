@@ -1,19 +1,12 @@
-* inl bench: ring frequency at nine inputs, VIN 0.15 to 0.55 V in 0.05 V steps
+* inl bench: ring frequency at nine inputs, VIN 0.15 to 0.55 V in 0.05 V steps, kicked [R7]
 * Rows: inl (INL against a best-fit line, % of span), monotonic (smallest rise).
-* Each input: operating point with the chain awake and p0 held low by .ic, kick
-* released at t = 0 [R7]; post/inl.py takes each frequency on the phase p0 once two
-* 10-period windows agree (benches/post/waves.py), fits the line and prints inl_pct and
-* rise_min_pct.
-* Run length: benches/lib/ring_run.ngs stops each run half a period after two 10-period
-* windows of p0 agree within 0.04 % (about 25 periods; up to six pairs of windows).
-* Step: at most 1/NSTEP of the fastest expected period (FPA_MAX Hz per A of I =
-* VIN/2/13.75 kohm), about T/78 at tt, trapezoidal, reltol 1e-3. Its error is -0.25 % of
-* the frequency at T/78 (-K/N^2, K = 15.3; build/h_ring step study at tt), a common factor
-* that the best-fit line takes up. p0 is counted, not RING: RING's edges take 70 to 90 ps
-* at every input, so at this step its single periods spread by 0.7 % and its first
-* windows disagree by 0.07 % at VIN 0.15 V, where p0's spread 0.02 %.
-* Run time: 1.9 min of CPU a corner (nine transients) at tt, from `taskset -c 6 ngspice -b
-* run.sp` on the run folder of `signoff sim signoff/bazring.toml inl --corner tt`.
+* Run length: until two 10-period windows of the phase p0 agree within 0.04 %
+* (benches/lib/ring_run.ngs; about 25 periods). p0 is counted: RING's 70 to 90 ps edges
+* can't be placed at this step.
+* Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3.
+* Its error, -0.25 % of f at T/78 (-K/N^2, K = 15.3), is a common factor that the best-fit
+* line takes up.
+* One core: 1.9 min a corner at tt (`signoff sim signoff/bazring.toml inl --corner tt`).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

@@ -1,23 +1,13 @@
-* ratio bench: ring frequency at VIN 0.55 V over that at 0.15 V
-* Rows: ratio, ratio_mismatch (30 samples), span, ring_fmax_ff [R10]. Kicked tran [R7].
-* Each run: the operating point with the chain awake and p0 held low by .ic, then
-* the kick is released at t = 0 and the ring runs with one edge; post/ratio.py takes
-* the frequency of the phase p0 once two 10-period windows agree (benches/post/waves.py).
-* Also prints, for the mismatch samples: span_counts and the op-amp's offset
-* (opamp_vos_mv: VS - VD at VIN 0.15 V, averaged over the second half of that run).
-* Run length: benches/lib/ring_run.ngs stops each run half a period after two 10-period
-* windows of p0 agree within 0.04 % (about 25 periods; up to six pairs of windows).
-* Step: at most 1/NSTEP of the fastest expected period (FPA_MAX Hz per A of I =
-* VIN/2/13.75 kohm), about T/78 at tt, trapezoidal, reltol 1e-3. It reads the frequency
-* -0.25 % low at T/78 (-K/N^2, K = 15.3 at tt); post/ratio.py divides each frequency by
-* 1 - K/N^2 with N from the run (benches/post/ringstep.py). K is 9.3 at ff_hot (T/162
-* against T/324), so there fmax_mhz (ring_fmax_ff) and span read about 0.07 % high: 249.02
-* MHz against 248.86 at a zero step, and the goal's clock margin about 2 ps low. The ratio,
-* a quotient of two runs at nearly the same N, moves by under 0.02 % with the correction.
-* p0 is counted, not RING: RING's edges take 70 to 90 ps at every input, so at this step
-* its single periods spread by 0.7 % at VIN 0.15 V, p0's by 0.02 %.
-* Run time: 26 s of CPU a run (its two transients) at tt, from `taskset -c 6 ngspice -b
-* run.sp` on the run folder of `signoff sim signoff/bazring.toml ratio --corner tt`.
+* ratio bench: ring frequency at VIN 0.55 V over that at 0.15 V, kicked [R7]
+* Rows: ratio, ratio_mismatch (30 samples), span, ring_fmax_ff [R10]; also prints
+* span_counts and the op-amp's offset opamp_vos_mv (VS - VD at 0.15 V, second half of the run).
+* Run length: until two 10-period windows of the phase p0 agree within 0.04 %
+* (benches/lib/ring_run.ngs; about 25 periods). p0 is counted: RING's 70 to 90 ps edges
+* can't be placed at this step.
+* Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3.
+* Its error, -K/N^2 of f (K 15.3 at tt, 9.3 at ff_hot), is corrected with K = 15.3 and N
+* from the run (benches/post/ringstep.py): span and fmax_mhz within 0.07 %, ratio within 0.02 %.
+* One core: 26 s a run at tt (`signoff sim signoff/bazring.toml ratio --corner tt`).
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}

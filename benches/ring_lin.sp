@@ -1,21 +1,13 @@
-* ring_lin: the ring's own f(I): ring_core and restore on ideal leg currents, nine points
-* (issue: corners and mismatch, part 1; plan: Linearity). The mirror and the front end are
-* left out: ideal sources feed each replica K*I, K = 2, as the mirror does (the replicas are
-* 2/3 of a source leg and 1/3 of a sink leg, so the legs carry 3*I and 6*I: see ring_core),
-* with I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps.
-* Prints (post/ring_lin.py): inl_pct (% of span, best-fit line), inl_mid_pct (the residual
-* at VIN 0.35 V, signed: + is compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
-* Kick [R7]: .ic puts every phase at its sleep-hold level, so the ring starts with one edge.
-* post/ring_lin.py takes each frequency on the phase p0 once two 10-period windows agree
-* (benches/post/waves.py). Run length: benches/lib/ring_run.ngs stops each run half a
-* period after two 10-period windows of p0 agree within 0.04 % (about 25 periods).
-* Step: at most 1/NSTEP of the fastest expected period (FPA_MAX Hz per A of I), about T/78
-* at tt, trapezoidal (gear damps the ring), reltol 1e-3. Its error, -0.25 % of the
-* frequency at T/78 (-K/N^2, K = 15.3, benches/post/ringstep.py), is a common factor that
-* the best-fit line takes up; the printed frequencies and span are corrected for it. p0 is
-* counted, not RING, whose 70 to 90 ps edges this step can't place (see benches/inl.sp).
-* Run time: 1.3 min of CPU a corner (nine transients) at tt, from `taskset -c 7 ngspice -b
-* run.sp` on the run folder of `signoff sim signoff/ring_core.toml ring_lin --corner tt`.
+* ring_lin: the ring's own f(I), ring_core and restore on ideal leg currents, nine points
+* (plan: Linearity). Ideal sources feed each replica K*I, K = 2, as the mirror does, with
+* I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps; kicked [R7].
+* Prints (post/ring_lin.py): inl_pct, inl_mid_pct (signed residual at 0.35 V, + is
+* compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
+* Run length: until two 10-period windows of p0 agree within 0.04 % (benches/lib/ring_run.ngs).
+* Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3;
+* its error (-K/N^2, K = 15.3) is corrected in the printed frequencies and span.
+* One core: 1.3 min a corner at tt (`signoff sim signoff/ring_core.toml ring_lin --corner tt`).
+
 * K, and the sizing of each run
 .csparam k_rep = 2
 * FPA_MIN only times ring_run's first look: under the slowest rate seen, 11.0e12 Hz per A

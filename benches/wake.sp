@@ -1,23 +1,18 @@
-* wake bench: from SLEEP falling until the ring frequency stays within 1 % of its
-* final value (row wake, every corner) [R6], and the ring's mode after each wake
-* (the project's row wake_mode: a review case of the plan, where a ring held by p0
-* alone woke with three edges at three times its frequency).
-* At each of VIN 0.15, 0.35 and 0.55 V, one transient holds four wakes:
-*   1. after a long sleep (the run starts from the sleep operating point), falls at 20 ns;
-*   2. after a 1 us sleep, falls at 1720 ns;
-*   3. after a 40 ns sleep, falls at 2460 ns;
-*   4. after a 13 ns sleep, falls at 3173 ns (another instant of the ring's phase);
-* each watched for 700 ns. The final value is the kicked awake ring's frequency at
-* the same input (a second transient, kicked as every ring run is [R7]), run for NPER
-* periods of the slowest ring expected (FPA_MIN Hz for each A of I = VIN/2/13.75 kohm,
-* below every corner and mismatch sample; the slowest seen is 11.8e12): post/wake.py
-* needs 24 periods (4 skipped, two 10-period windows that agree).
-* post/wake.py prints wake_ns (worst of the twelve wakes) and mode_err_pct.
-* Run time: 11.0 min at tt on one core (`taskset -c 6 signoff sim signoff/bazring.toml wake
-* --corner tt`, CPU time, beside five other single-core runs; such times vary by about 10 %
-* with the machine's load; 9.2 to 9.9 min a corner in quieter runs). Nearly all of it is
-* the 3873 ns of each wake run at 100 ps: the twelve wakes, their 700 ns watches and the
-* 1 us sleep.
+* wake bench: from SLEEP falling until the ring's frequency stays within 1 % of its final
+* value (row wake, every corner) [R6], and the ring's mode after each wake (the project's
+* row wake_mode: a ring that woke with three edges runs at three times the frequency).
+* At VIN 0.15, 0.35 and 0.55 V one transient holds four wakes, after a long sleep (from the
+* sleep operating point), after 1 us, 40 ns and 13 ns of sleep, each watched until SLEEP
+* rises: TSET (300 ns; the slowest wake seen ends at 194 ns), then 10 periods of the
+* slowest ring of the range (504, 387 and 356 ns in all). The
+* final value is the kicked ring at the same input and step, run until two 10-period
+* windows agree (benches/lib/ring_run.ngs) [F16]. post/wake.py prints each wake's time,
+* wake_ns (worst of twelve) and mode_err_pct, from the periods of the phase p6.
+* Step: T/32 of the fastest expected ring at each input (370, 159, 101 ps), trapezoidal,
+* reltol 1e-3. Its error (-0.9 to -1.0 % of f) is common to the wakes and their reference
+* and moves the 1 % criterion by 0.02 % of f at most.
+* One core: 7.4 min at tt (`signoff sim signoff/bazring.toml wake --corner tt`; 9.9 min for
+* the previous deck on the same machine).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}
@@ -31,35 +26,56 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 * p0 low at the start: the sleep state for the wake runs, the kick for the reference run [R7]
 .ic v(xdut.p0)=0
-* Integration: trapezoidal with steps of at most 100 ps and reltol 1e-3 (1.6 times
-* faster than 1e-4). The wakes and their kicked reference use the same step, so its
-* frequency error is common to both: -0.07, -0.42 and -0.99 % at VIN 0.15, 0.35 and
-* 0.55 V (the kicked ring at tt against steps of T/350; ring_step bench). The error goes
-* with the square of step over period, so on a period 1 % longer or shorter than the
-* final one it differs by 2 % of itself: the 1 % criterion moves by 0.02 % of the
-* frequency at most. The step is not scaled with the period: RING's edges take 70 to
-* 90 ps at every input, and a longer step at 0.15 V spread single periods of RING by
-* 1.3 to 2.8 % (doc/failures.md, Benches), against a 1 % criterion on each period.
+* p6 is counted, not RING, whose 70 to 90 ps edges these steps can't place (RING's single
+* periods spread by 2.8 % at 0.15 V, p6's by 0.35 %).
 .option method=trapezoidal reltol=1e-3
-* slowest expected Hz for each A of I = VIN/2/13.75 kohm, and the periods of a reference run
-.csparam fpa_min = 10.5e12
-.csparam nper = 27
+* the step: T/NSTEP of the fastest ring expected at each input (FPA_MAX Hz for each A of I)
+.csparam fpa_max = 15.5e12
+.csparam nstep = 32
+* Hz for each A of I under the whole range (ss at 1.32 V, -40 C runs 11.04e12, and a
+* mismatch sample 12 % under that 9.7e12): the watch's WINDOW periods and ring_run's first look
+.csparam fpa_min = 9e12
+* the watch: TSET, then WINDOW periods of the slowest ring of the range
+.csparam tset = 300e-9
+* the crossing level of the reference's periods (benches/lib/ring_run.ngs)
+.csparam rr_half = {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(ring) v(sleep)
+save v(xdut.p6) v(sleep)
+set rr_node = "v(xdut.p6)"
 foreach vin 0.15 0.35 0.55
   alter vvin dc = $vin
-  * the four wakes (edges of 100 ps)
-  alter @vsl[pwl] = [ 0 1 20n 1 20.1n 0 720n 0 720.1n 1 1720n 1 1720.1n 0 2420n 0 2420.1n 1 2460n 1 2460.1n 0 3160n 0 3160.1n 1 3173n 1 3173.1n 0 ]
-  tran 100p 3873n 0 100p
-  wrdata wake_$vin v(ring) v(sleep)
-  * the reference: awake throughout, kicked; NPER periods of the slowest expected ring
+  let ii = $vin / 2 / 13.75e3
+  let tstep = 1 / (nstep * fpa_max * ii)
+  let watch = tset + 10 / (fpa_min * ii)
+  * SLEEP falls at F1 (after the long sleep), F2 (after 1 us), F3 (after 40 ns) and F4
+  * (after 13 ns), each followed by WATCH awake; edges of 100 ps
+  let f1 = 20e-9
+  let r1 = f1 + watch
+  let f2 = r1 + 1e-6
+  let r2 = f2 + watch
+  let f3 = r2 + 40e-9
+  let r3 = f3 + watch
+  let f4 = r3 + 13e-9
+  let tend = f4 + watch
+  let f1b = f1 + 1e-10
+  let r1b = r1 + 1e-10
+  let f2b = f2 + 1e-10
+  let r2b = r2 + 1e-10
+  let f3b = f3 + 1e-10
+  let r3b = r3 + 1e-10
+  let f4b = f4 + 1e-10
+  alter @vsl[pwl] = [ 0 1 $&f1 1 $&f1b 0 $&r1 0 $&r1b 1 $&f2 1 $&f2b 0 $&r2 0 $&r2b 1 $&f3 1 $&f3b 0 $&r3 0 $&r3b 1 $&f4 1 $&f4b 0 ]
+  tran $&tstep $&tend 0 $&tstep
+  wrdata wake_$vin v(xdut.p6) v(sleep)
+  * the reference: awake throughout, kicked, at the same step, until settled
   alter @vsl[pwl] = [ 0 0 1 0 ]
-  let tstop = nper / (fpa_min * $vin / 2 / 13.75e3)
-  tran 100p $&tstop 0 100p
-  wrdata ref_$vin v(ring)
+  let ii = $vin / 2 / 13.75e3
+  let tstep = 1 / (nstep * fpa_max * ii)
+  source $ROOT/benches/lib/ring_run.ngs
+  wrdata ref_$vin v(xdut.p6)
 end
 .endc
 .end

@@ -76,7 +76,7 @@ import fit  # noqa: E402
 
 K_B = 1.380649e-23
 RVI_NOM = 13.75e3          # the plan's Rvi, only to size steps and first looks
-FPA_MIN = 11.2e12          # Hz per A of nominal I, below every corner (ring_run.ngs's first look)
+FPA_MIN = 8e12             # Hz per A of nominal I, under the whole range [F16] (ring_run.ngs's first look)
 FPA_MAX = 15.5e12          # Hz per A, above every corner and sample (inl bench)
 NSTEP = 70                 # steps a period of the fastest expected ring (header: step study)
 WEIGHT_VIN = 0.35          # where the ring's weight on its two bias lines is measured
