@@ -1,6 +1,6 @@
 * fmax bench: the ring's frequency at VIN 0.55 V, kicked [R7] (the project's row ring_fmax,
 * at 1.08 V and 27 or -40 C on each corner's process; the flow's clock is set from it).
-* Run length: until two 10-period windows of RING agree within 0.04 % (benches/lib/ring_run.ngs).
+* Run length: until two 6-period windows of RING agree within 0.04 % (benches/lib/ring_run.ngs).
 * Step: 1/NSTEP of the period at FPA_MAX Hz per A, T/137 at the highest point (ff, 1.08 V,
 * -40 C), trapezoidal, reltol 1e-3. There it reads 0.082 % low; post/fmax.py divides f by
 * 1 - K/N^2 (K = 15.3, N from the run; benches/post/ringstep.py), leaving under 0.005 %

@@ -1,7 +1,7 @@
 * inl bench: ring frequency at nine inputs, VIN 0.15 to 0.55 V in 0.05 V steps, kicked [R7]
 * Rows: inl (INL against a best-fit line, % of span), monotonic (smallest rise).
-* Run length: until two 10-period windows of the phase p0 agree within 0.04 %
-* (benches/lib/ring_run.ngs; about 25 periods). p0 is counted: RING's 70 to 90 ps edges
+* Run length: until two 6-period windows of the phase p0 agree within 0.04 %
+* (benches/lib/ring_run.ngs; about 17 periods). p0 is counted: RING's 70 to 90 ps edges
 * can't be placed at this step.
 * Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3.
 * Its error, -0.25 % of f at T/78 (-K/N^2, K = 15.3), is a common factor that the best-fit

@@ -1,8 +1,8 @@
 * power bench: analog supply power at VIN 0.35 V, TEST low (row power, tt)
 * VDDA feeds the whole analog chain (bazring_analog); the bench's 10 uA bias and the
 * logic and TOUT driver (on VDDD) are not in the figure. Kicked ring run [R7] that lasts
-* until two 10-period windows agree (benches/lib/ring_run.ngs, about 26 periods);
-* post/power.py averages VDDA's current over those 20 whole periods.
+* until two 6-period windows agree (benches/lib/ring_run.ngs, about 17 periods);
+* post/power.py averages VDDA's current over those 12 whole periods.
 * Step: at most 100 ps (T/60 at tt), frequency within 0.4 % of a fine step's.
 * One core: 17 s at tt (`taskset -c 0 signoff sim signoff/bazring.toml power --corner tt`).
 .include ../cells/bazring.spice

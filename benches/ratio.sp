@@ -1,8 +1,8 @@
 * ratio bench: ring frequency at VIN 0.55 V over that at 0.15 V, kicked [R7]
 * Rows: ratio, ratio_mismatch (30 samples), span, ring_fmax_ff [R10]; also prints
 * span_counts and the op-amp's offset opamp_vos_mv (VS - VD at 0.15 V, second half of the run).
-* Run length: until two 10-period windows of the phase p0 agree within 0.04 %
-* (benches/lib/ring_run.ngs; about 25 periods). p0 is counted: RING's 70 to 90 ps edges
+* Run length: until two 6-period windows of the phase p0 agree within 0.04 %
+* (benches/lib/ring_run.ngs; about 17 periods). p0 is counted: RING's 70 to 90 ps edges
 * can't be placed at this step.
 * Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3.
 * Its error, -K/N^2 of f (K 15.3 at tt, 9.3 at ff_hot), is corrected with K = 15.3 and N

@@ -3,7 +3,7 @@
 * I = VD/Rvi = VIN/2/13.75 kohm for VIN 0.15 to 0.55 V in 0.05 V steps; kicked [R7].
 * Prints (post/ring_lin.py): inl_pct, inl_mid_pct (signed residual at 0.35 V, + is
 * compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
-* Run length: until two 10-period windows of p0 agree within 0.04 % (benches/lib/ring_run.ngs).
+* Run length: until two 6-period windows of p0 agree within 0.04 % (benches/lib/ring_run.ngs).
 * Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3;
 * its error (-K/N^2, K = 15.3) is corrected in the printed frequencies and span.
 * One core: 1.3 min a corner at tt (`signoff sim signoff/ring_core.toml ring_lin --corner tt`).

@@ -5,7 +5,7 @@
 *     --at vdd=1.08,1.2,1.32 -j 2 --out build/signoff/vdda_sens   (make vdda-sens)
 * The run's operating point has the chain awake and p0 held low by .ic; the kick is
 * released at t = 0 and post/vdda_sens.py takes the frequency of RING after SKIP
-* periods, once two 10-period windows agree, and prints f_mhz and count_0p35 (ring
+* periods, once two 6-period windows agree, and prints f_mhz and count_0p35 (ring
 * edges in one 2.000 us window, f x 2 us, unquantised). The code depends on VDDA only:
 * the logic counts edges and VDDD sets no frequency, so the bench holds the analog chain.
 * Run length in periods: NPER periods of the slowest ring the inl bench expects

@@ -3,10 +3,9 @@
 * row wake_mode: a ring that woke with three edges runs at three times the frequency).
 * At VIN 0.15, 0.35 and 0.55 V one transient holds four wakes, after a long sleep (from the
 * sleep operating point), after 1 us, 40 ns and 13 ns of sleep, each watched until SLEEP
-* rises: TSET (300 ns; the slowest wake seen ends at 194 ns), then 10 periods of the
-* slowest ring of the range (504, 387 and 356 ns in all). The
-* final value is the kicked ring at the same input and step, run until two 10-period
-* windows agree (benches/lib/ring_run.ngs) [F16]. post/wake.py prints each wake's time,
+* rises: TSET (300 ns; the slowest wake seen ends at 218 ns), then WINDOW (6) periods of
+* the slowest ring of the range (422, 352 and 333 ns in all). The final value is the
+* kicked ring at the same input and step, run until two 6-period windows agree (benches/lib/ring_run.ngs) [F16]. post/wake.py prints each wake's time,
 * wake_ns (worst of twelve) and mode_err_pct, from the periods of the phase p6.
 * Step: T/32 of the fastest expected ring at each input (370, 159, 101 ps), trapezoidal,
 * reltol 1e-3. Its error (-0.9 to -1.0 % of f) is common to the wakes and their reference
@@ -49,7 +48,7 @@ foreach vin 0.15 0.35 0.55
   alter vvin dc = $vin
   let ii = $vin / 2 / 13.75e3
   let tstep = 1 / (nstep * fpa_max * ii)
-  let watch = tset + 10 / (fpa_min * ii)
+  let watch = tset + 6 / (fpa_min * ii)
   * SLEEP falls at F1 (after the long sleep), F2 (after 1 us), F3 (after 40 ns) and F4
   * (after 13 ns), each followed by WATCH awake; edges of 100 ps
   let f1 = 20e-9

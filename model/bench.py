@@ -32,9 +32,9 @@ the published model/fit.json (make model-fit) is from this run's fit: the worst
 difference of the two curves over 0.15..0.55 V in % of this run's frequency; no row reads
 fit.json. Files: points.csv (make model-fit reads it), spectrum.csv, codes.txt, noise.csv.
 
-Kicked ring runs: benches/lib/ring_run.ngs stops each run once two 10-period windows of
-rises agree within 0.04 % (after 4 skipped periods: 24 periods and a half when the first
-pair agrees, as every run did at the three corners), so its length comes from the ring's
+Kicked ring runs: benches/lib/ring_run.ngs stops each run once two 6-period windows of
+rises agree within 0.04 % (after 4 skipped periods: 16 periods and a half when the first
+pair agrees), so its length comes from the ring's
 own rate [F16]. The rises counted are those of the ring core's phase p0 through VDD/2,
 not of RING: RING's edges take 70 to 90 ps at every input, and at steps longer than about
 100 ps single periods of RING scatter (at VIN 0.15 V, ff_hot: 1.7 % at this step, 0.7 %
@@ -133,7 +133,7 @@ def ring_control(current, name, node):
     """The end of a kicked ring deck: integration as the inl bench's (trapezoidal, reltol
     1e-3), steps of at most 1/NSTEP of the fastest expected period at leg-defining current
     I = current, the ring core's phase p0 (node) saved, one run that
-    benches/lib/ring_run.ngs stops once two 10-period windows of p0 agree, written to the
+    benches/lib/ring_run.ngs stops once two 6-period windows of p0 agree, written to the
     file name."""
     tstep = 1 / (NSTEP * FPA_MAX * current)
     return f"""* Integration: trapezoidal, reltol 1e-3, steps of at most 1/{NSTEP} of the fastest expected

@@ -10,13 +10,13 @@ import sys
 
 # A ring frequency counts as settled once two neighbouring windows of WINDOW
 # periods agree within SETTLE_REL [R7]; the first SKIP periods after the kick
-# are never used. Ten periods: over 186 kicked runs of the whole chain (the ratio
-# bench at three corners with 30 mismatch samples each) the first two 10-period
-# windows agree within 0.022 % (12-period windows: 0.020 %), and no window drifts
-# from the next (mean change 0.0001 %, sd 0.005 %): the ring is settled from the
-# fourth period, and a window measures its own scatter (doc/failures.md, Benches).
+# are never used. Six periods: the ring is settled from the fourth period. Over the 66
+# kicked transients of the ratio bench (three corners and 30 mismatch samples, runs that
+# lasted for 10-period windows) the second 6-period window is within 0.0083 % of the
+# second 10-period window, and every first pair of 6-period windows agrees within 0.0088 %
+# (doc/failures.md, Benches, and Room in the two-core budget).
 SKIP = 4
-WINDOW = 10
+WINDOW = 6
 SETTLE_REL = 5e-4
 
 
