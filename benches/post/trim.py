@@ -3,11 +3,11 @@ TOUT period at VIN 0.2 V and one at 0.5 V predict the code at 0.35 V.
 
 The arithmetic is the tester procedure's own, imported from tester/trim.py: a
 TOUT period T gives the count 64 x 2 us / T; the period used at each input is the
-last whole one of its run, and the first period after TEST rises or VIN steps is
-never used [R8], so each run must hold at least two whole periods. The error is
+last whole one of its phase, and the first period after TEST rises or VIN steps is
+never used [R8], so each phase must hold at least two whole periods. The error is
 |code - prediction| in % of the span that the same gain gives over 0.15 to 0.55 V.
-The runs are trim.sp's: trim_0p5 and trim_0p2 hold TEST high from the start (the deck
-ends trim_0p2 once its third TOUT rise has run), trim_0p35 the code of the first window.
+The phases are trim.sp's: TEST is high at 0.5 V until 1.5 us and at 0.2 V from 4.11 us
+to the end of the run (the deck ends it once the third TOUT rise after 4.11 us has run).
 """
 import os
 import sys
@@ -17,27 +17,27 @@ import waves
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..")))
 from tester import trim as tester  # noqa: E402  (the project's root, found from this file)
 
-RUNS = {"0.5": "trim_0p5", "0.2": "trim_0p2"}  # TEST high from the start (trim.sp)
+PHASES = {"0.5": (0.0, 1.5e-6), "0.2": (4.11e-6, float("inf"))}  # TEST high at these inputs (trim.sp)
 CODE_AFTER = (4.1e-6, 4.3e-6)  # the VALID of the window 2.1..4.1 us at 0.35 V
 
 
-def period(name, what):
-    data = waves.read(name)
-    tout = waves.crossings(data["time"], data["v(tout)"], waves.vddd() / 2)
+def period(edges, start, stop, what):
     try:
-        return tester.period_from_rises(tout, what)
+        return tester.period_from_rises([e for e in edges if start < e < stop], what)
     except ValueError as error:
         raise waves.BenchError(str(error)) from None
 
 
 def body():
-    half = waves.vddd() / 2
-    periods = {vin: period(name, f"VIN {vin} V") for vin, name in RUNS.items()}
+    data = waves.read("trim")
+    t, half = data["time"], waves.vddd() / 2
+    tout = waves.crossings(t, data["v(tout)"], half)
+    periods = {vin: period(tout, a, b, f"VIN {vin} V") for vin, (a, b) in PHASES.items()}
     try:
         fit = tester.trim(periods["0.2"], periods["0.5"])
     except ValueError as error:
         raise waves.BenchError(str(error)) from None
-    found = [(rise, code) for rise, code in waves.codes(waves.read("trim_0p35"), half) if CODE_AFTER[0] < rise < CODE_AFTER[1]]
+    found = [(rise, code) for rise, code in waves.codes(data, half) if CODE_AFTER[0] < rise < CODE_AFTER[1]]
     if len(found) != 1:
         raise waves.BenchError(f"{len(found)} VALID pulses at 4.1..4.3 us, 1 expected (the window 2.1 to 4.1 us)")
     code = found[0][1]
