@@ -10,8 +10,8 @@
 * Step: T/32 of the fastest expected ring at each input (370, 159, 101 ps), trapezoidal,
 * reltol 1e-3. Its error (-0.9 to -1.0 % of f) is common to the wakes and their reference
 * and moves the 1 % criterion by 0.02 % of f at most.
-* One core: 7.4 min at tt (`signoff sim signoff/bazring.toml wake --corner tt`; 9.9 min for
-* the previous deck on the same machine).
+* One core: 7.4 min at tt with 10-period watches, beside three other runs (`signoff sim
+* signoff/bazring.toml wake --corner tt`); 8.1 min with 6, beside seven.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

@@ -340,6 +340,49 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   time is the device models' per Newton iteration, and a longer step takes more of them,
   so a coarser step saves less than its share of points (the whole chain at tt for about
   46 periods: 16.0 s of CPU at T/78, 24.7 s at T/156, 31.0 s at T/312).
+- **The wake bench stepped 100 ps at every input and watched 700 ns after each wake.**
+  Cause: its 1 % rule judged single periods of RING, whose 70 to 90 ps edges no longer step
+  can place. Fix: it counts the phase p6, whose edges slow with the ring, at T/32 of the
+  fastest expected ring (370, 159 and 101 ps at VIN 0.15, 0.35 and 0.55 V): p6's single
+  periods spread by 0.35, 0.21 and 0.06 % there, RING's by 2.8 % at 0.15 V and 0.85 % at
+  0.55 V (kicked ring, tt). The wakes and their reference share the step, so its error
+  (-0.9 to -1.0 % of f) is common to both and moves the 1 % criterion by 0.02 % of f at
+  most. Watch: 300 ns, then 6 periods of the slowest ring of the range. On the 700 ns
+  watches at tt and ss_cold the worst wake (ss_cold, VIN 0.15 V, after 1 us) ended at
+  194 ns; its periods' mean error in 50 ns bins was -1.02, -0.42, -0.13 and -0.05 % from
+  150 to 350 ns, and every wake's bins were within 0.06 % from 300 to 700 ns. At tt,
+  against 100 ps on p6, single wakes moved by 0 to +2.9 ns, and four by one period (a
+  wake's time is a count of periods); wake_ns stayed 130.7 ns (138.7 on RING at 100 ps,
+  where RING's wobble made three 0.55 V wakes 12 to 16 ns late). The reference runs
+  through ring_run.ngs [F16]; at ss, 1.32 V, -40 C the bench gave wake 218 ns and
+  wake_mode 0.106 %. wake_mode's windows carry the step's beat at 0.55 V: 0.10 to 0.13 %
+  (0.02 to 0.04 % at 100 ps), against its 0.5 % limit. One core at tt: 446 s beside three
+  other runs; the previous deck took 856 s beside three to seven (not a fair match: per time
+  point the ratio bench ran 1.9 times slower beside seven runs than beside three).
+- **Settling windows of 10 periods.** Every kicked ring run lasted about 25 periods for two
+  10-period windows after 4 skipped. Over the ratio bench's 66 kicked transients of one
+  whole run (three corners, 30 mismatch samples) the second 6-period window lies within
+  0.0083 % of the second 10-period window, and every first pair of 6-period windows agrees
+  within 0.0088 % (the rule asks 0.05 %). Fix: WINDOW 6 (benches/post/waves.py and
+  benches/lib/ring_run.ngs): runs of about 17 periods, 32 % fewer points (ratio at tt:
+  2627 against 3885). At tt ratio 3.5568, span 371.72, inl 0.2198 %, power 0.3897 mW and,
+  at ff, 1.08 V, -40 C, fmax 313.44 MHz read as with 10-period windows; model_err_pct
+  0.0100 % (0.0130), sndr 45.51 dB (45.39; the fit's shape moves a coherent 4096-code
+  SNDR by about 0.1 dB), wake_mode 0.131 % (0.103 %).
+- **Trim in three runs at a step scaled to the period (attempt, not kept).** The trim
+  bench's 100 ps step errs with the square of f, which bends the counts (+0.59 count at
+  tt). Tried: three runs from sleep (0.5 V with TEST high to 1.5 us; 0.35 V for the code;
+  0.2 V with TEST high to its third TOUT rise), each at 1/24 of the fastest expected period,
+  so that the step's error would be one factor that the tester's gain takes up: 43.5
+  thousand points against 75.4 thousand, 529 s at tt against 620 s (the first beside seven
+  other runs on the machine, the second beside one, so the times are not a fair match).
+  trim_err_pct 0.156 / 0.763 /
+  0.373 % at tt / ss_cold / ff_hot (0.336 / 0.570 / 0.226 % in one run at 100 ps); the
+  same three runs at 1/96 gave 0.366 % at ss_cold (code 327 against 325.67 predicted,
+  where 1/24 gave 323 against 320.25): the step's error is not one factor to within a
+  count, since the ring's rate per ampere, and with it the step in periods, differs
+  between the inputs. Not kept: the one run at 100 ps stays, with its 0.2 V phase ended
+  at the third TOUT rise from the ring's own rate (6.4 us at tt, 7.1 us before).
 
 ## Mirror and sleep input (issue 6)
 

@@ -11,10 +11,10 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R1 | divider under 1 Mohm at ff_hot | cells/divider.spice: 36 equal rhigh bars of the kit's minimum width (0.5 um x 18 um), 2.11 Mohm at tt | row divider_r at every corner (divider bench, the whole chain awake), the whole run: 1.32 Mohm at ff_hot |
 | R2 | ring legs biased from ungated rails | cells/ring_core.spice: PMOS and NMOS diode replicas on vddr and vssr, behind the same header and footer as the legs | rows inl and ratio, the whole run |
 | R3 | PMOS input pair out of saturation at VD 0.075 V | cells/opamp.spice: NMOS mirror load in weak inversion | vtoi bench figures pair_vsd_v and loop_gain_db (printed at every corner), row inl |
-| R4 | model match true by construction | model/bazring_model.py and model/fit.py: a cubic in VIN - 0.35 V (four parameters a corner) fitted by `make model-fit` to the nine-point grid that the inl bench simulates at that corner on the extracted ring (committed as model/fit.json), and checked by the model bench (model/bench.py) against fresh transistor runs at 0.175, 0.225, 0.325, 0.425 and 0.525 V, none of them a grid point | row model_match at every corner (model bench, figure model_err_pct, the worst of the five held-out errors), bazring.toml whole run; the planted fault tests/faults/follower_narrow.patch, which row model_match catches at every corner; `make model-test`: a fit reproduces the curve it was made from, and the committed fit |
+| R4 | model match true by construction | model/bench.py: at each corner the model bench fits the model's cubic in VIN - 0.35 V (model/fit.py, four parameters) to its own kicked ring runs of the whole chain on the extracted ring at 0.15, 0.25, 0.35, 0.45 and 0.55 V, and checks that fit against its own runs at 0.175, 0.225, 0.325, 0.425 and 0.525 V, none of them a fit input; SNDR and noise come from the same fit [F11]. model/fit.json, written by `make model-fit` from the bench's points, is the published model; the bench prints how far it is from the run's own fit (fitjson_dev_pct, no row) | row model_match at every corner (model bench, figure model_err_pct, the worst of the five held-out errors, beside fit_resid_pct), the whole run; the planted fault tests/faults/follower_narrow.patch, which row sndr catches at every corner through the bench's own fit; `make model-test` |
 | R5 | 10 kHz not coherent in 4096 codes | model/bazring_model.py: 4096 codes of a -1 dBFS tone of 83 cycles (10.13 kHz), coherent, no window, SNDR over the whole 250 kHz band | row sndr (and sndr_42, stretch) at every corner, bazring.toml whole run; `make model-test`: an ideal quantiser against theory, and the code of a steady input |
 | R6 | wake misses 500 ns | cells/ring_core.spice and cells/mirror.spice (leg-sized replica currents), cells/opamp.spice (output parked near the follower's threshold in sleep), loop UGB | row wake at VIN 0.15, 0.35, 0.55 V after long, 1 us and short sleeps, the whole run |
-| R7 | ring runs start at the unstable equilibrium | every ring bench kicks p0 low by .ic with the chain awake; benches/post/waves.py measures after 4 periods once two 10-period windows agree within 0.05 % (12 before this issue; doc/failures.md, Benches) | rows ratio, inl, power, wake (and trim, which starts from sleep), the whole run; the first two 10-period windows of 186 kicked runs (three corners, 30 samples each) agree within 0.022 %, and no window drifts from the next (doc/failures.md, Benches) |
+| R7 | ring runs start at the unstable equilibrium | every ring bench kicks p0 low by .ic with the chain awake; benches/post/waves.py measures after 4 periods once two 6-period windows agree within 0.05 % (10 before issue 17, 12 before that; doc/failures.md, Benches and Room in the two-core budget); benches/lib/ring_run.ngs ends each run by the same rule at 0.04 % | rows ratio, inl, power, wake (and trim, which starts from sleep), the whole run; over the ratio bench's 66 kicked transients (three corners, 30 samples) the first two 6-period windows agree within 0.0088 %, and the second lies within 0.0083 % of the second 10-period window (doc/failures.md); `make bench-test` holds the deck's rule and the post scripts' equal |
 | R8 | TEST toggling cuts TOUT periods; TOUT stuck high in sleep | rtl/testdiv.sv: TEST takes effect at count[5:0] wrap; SLEEP clears TOUT asynchronously; benches/post/trim.py never uses the first period after TEST rises or VIN steps | logic bench cases test_toggle_* and sleep_while_tout_high (`make logic-bench`, row logic); row trim |
 | R9 | logic undefined at power-up | rtl/reset_sync.sv (SLEEP resets both domains asynchronously, released synchronously), rtl/window.sv (self-correcting window counter, VALID only after a full window since reset) | logic bench cases from random start state, seeds 1 to 5 and 101 to 112 (row logic); Icarus reset test, every register starting at X: no X or Z on code, valid or tout from 1 ps after SLEEP rises (row reset_unknowns, `make reset-test`) |
 | R10 | d_cosim benches overrun the run budget | span taken from the ratio bench; trim the one d_cosim row bench; convert at tt only; every kicked ring run sized from the expected frequency (27 periods at FPA_MIN, steps 1/130 of the fastest expected period); ring_fmax on its own VIN 0.55 V bench; the model bench checks the committed fit at five inputs; each bench's one-core run time in its deck's header and the README | rows span (ratio bench), trim; CI times in the README (Run times): `make test` on a fresh clone 72.5 min on two cores (`taskset -c 0,1`), within the 90-minute budget, and on eight cores |
