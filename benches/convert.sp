@@ -2,9 +2,9 @@
 * converts, tt, at VIN 0.55, 0.35 and 0.15 V from the row's `at`). SLEEP falls at 40 ns;
 * the first code comes with VALID at 4.2 us, from the window 2.1..4.1 us. post/convert.py
 * prints code and code_err_counts (the code less RING's rising edges in that window).
-* Run: 4.26 us. Step: 1/NSTEP of the fastest expected period, T/28 to T/30, trapezoidal,
+* Run: 4.26 us. Step: 1/NSTEP of the fastest expected period, T/23 to T/25, trapezoidal,
 * xtrtol 7. The code is compared with the same run's edges, so the step's error (the ring
-* about 1.6 % slow) moves both alike; the ratio and inl benches measure f.
+* about 2.3 % slow) moves both alike; the ratio and inl benches measure f.
 * Needs build/cosim/bazring_logic.so (make cosim).
 * One core at tt: 1.5, 2.8 and 3.7 min at VIN 0.15, 0.35 and 0.55 V (codes 143, 328, 509)
 * (`signoff sim signoff/bazring.toml convert --corner tt --at vin=0.55`).
@@ -32,7 +32,7 @@ ctout tout 0 10p
 .csparam vin_v = {vin}
 * the fastest Hz per A expected (FPA_MAX), and the step's share of its period (NSTEP)
 .csparam fpa_max = 15.5e12
-.csparam nstep = 24
+.csparam nstep = 20
 .control
 set wr_singlescale
 set wr_vecnames

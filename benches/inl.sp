@@ -3,8 +3,8 @@
 * Run length: until two 6-period windows of the phase p0 agree within 0.04 %
 * (benches/lib/ring_run.ngs; about 17 periods). p0 is counted: RING's 70 to 90 ps edges
 * can't be placed at this step.
-* Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3.
-* Its error, -0.25 % of f at T/78 (-K/N^2, K = 15.3), is a common factor that the best-fit
+* Step: 1/NSTEP of the fastest expected period, about T/67 at tt, trapezoidal, reltol 1e-3.
+* Its error, -0.34 % of f at T/67 (-K/N^2, K = 15.3), is a common factor that the best-fit
 * line takes up.
 * One core: 1.9 min a corner at tt (`signoff sim signoff/bazring.toml inl --corner tt`).
 .include ../cells/bazring.spice
@@ -19,10 +19,10 @@ cring ring 0 20f
 .ic v(xdut.p0)=0
 .option method=trapezoidal reltol=1e-3
 * FPA_MIN only times ring_run's first look: under the slowest rate of the range
-* (11.04e12 Hz per A, ss 1.32 V -40 C; mismatch samples to 12 % under nominal)
+* (10.93e12 Hz per A of nominal I, ss 1.32 V 105 C; mismatch samples to 12 % under nominal)
 .csparam fpa_min = 8e12
 .csparam fpa_max = 15.5e12
-.csparam nstep = 65
+.csparam nstep = 56
 .csparam rr_half = {vdd/2}
 .control
 set wr_singlescale

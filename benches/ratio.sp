@@ -4,9 +4,9 @@
 * Run length: until two 6-period windows of the phase p0 agree within 0.04 %
 * (benches/lib/ring_run.ngs; about 17 periods). p0 is counted: RING's 70 to 90 ps edges
 * can't be placed at this step.
-* Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3.
+* Step: 1/NSTEP of the fastest expected period, about T/67 at tt, trapezoidal, reltol 1e-3.
 * Its error, -K/N^2 of f (K 15.3 at tt, 9.3 at ff_hot), is corrected with K = 15.3 and N
-* from the run (benches/post/ringstep.py): span and fmax_mhz within 0.07 %, ratio within 0.02 %.
+* from the run (benches/post/ringstep.py): span and fmax_mhz within 0.1 %, ratio within 0.02 %.
 * One core: 26 s a run at tt (`signoff sim signoff/bazring.toml ratio --corner tt`).
 .include ../cells/bazring.spice
 
@@ -24,10 +24,10 @@ cring ring 0 20f
 .ic v(xdut.p0)=0
 .option method=trapezoidal reltol=1e-3
 * FPA_MIN only times ring_run's first look: under the slowest rate of the range
-* (11.04e12 Hz per A, ss 1.32 V -40 C; mismatch samples to 12 % under nominal)
+* (10.93e12 Hz per A of nominal I, ss 1.32 V 105 C; mismatch samples to 12 % under nominal)
 .csparam fpa_min = 8e12
 .csparam fpa_max = 15.5e12
-.csparam nstep = 65
+.csparam nstep = 56
 .csparam rr_half = {vdd/2}
 .control
 set wr_singlescale

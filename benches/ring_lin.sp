@@ -4,16 +4,16 @@
 * Prints (post/ring_lin.py): inl_pct, inl_mid_pct (signed residual at 0.35 V, + is
 * compressive), f_ratio, span_counts, f_lo_mhz, f_hi_mhz.
 * Run length: until two 6-period windows of p0 agree within 0.04 % (benches/lib/ring_run.ngs).
-* Step: 1/NSTEP of the fastest expected period, about T/78 at tt, trapezoidal, reltol 1e-3;
+* Step: 1/NSTEP of the fastest expected period, about T/67 at tt, trapezoidal, reltol 1e-3;
 * its error (-K/N^2, K = 15.3) is corrected in the printed frequencies and span.
 * One core: 1.3 min a corner at tt (`signoff sim signoff/ring_core.toml ring_lin --corner tt`).
 
 * K, and the sizing of each run
 .csparam k_rep = 2
-* FPA_MIN only times ring_run's first look: under the slowest rate seen, 11.0e12 Hz per A
+* FPA_MIN only times ring_run's first look: under the slowest rate of the range
 .csparam fpa_min = 8e12
 .csparam fpa_max = 15.5e12
-.csparam nstep = 65
+.csparam nstep = 56
 .csparam rr_half = {vdd/2}
 vdda vdda 0 {vdd}
 vslp slp 0 0

@@ -5,9 +5,9 @@
 *   4.11 us .. end   VIN 0.2 V, TEST high: TOUT periods, until the third TOUT rise
 * post/trim.py makes gain and offset from the last whole TOUT period of each TEST-high
 * phase, predicts the code at 0.35 V and prints trim_err_pct (% of span). The third TOUT
-* rise comes 163 to 227 ring cycles after TEST rises (rtl/testdiv.sv): 1.29 us at 0.5 V
-* for the slowest ring of the range [F16]; the 0.2 V phase ends at that rise, from the
-* ring's own rate (stop and resume; at most 40 looks, and a short run fails in post/trim.py).
+* rise comes 163 to 227 ring cycles after TEST rises (rtl/testdiv.sv): 1.30 us at 0.5 V for
+* the slowest ring of the range, 9.6e12 Hz per A [F16]; the 0.2 V phase ends at that rise,
+* from the ring's own rate (stop and resume; at most 40 looks; a short run fails in post/trim.py).
 * Step: at most 100 ps, trapezoidal, reltol 1e-3, xtrtol 7. Its error grows with the square
 * of f and bends the counts by +0.59 count (0.16 % of span) at tt; the code's own
 * quantisation is +-0.13 % of span.

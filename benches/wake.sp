@@ -5,11 +5,12 @@
 * sleep operating point), after 1 us, 40 ns and 13 ns of sleep, each watched until SLEEP
 * rises: TSET (300 ns; the slowest wake seen ends at 218 ns), then WINDOW (6) periods of
 * the slowest ring of the range (422, 352 and 333 ns in all). The final value is the
-* kicked ring at the same input and step, run until two 6-period windows agree (benches/lib/ring_run.ngs) [F16]. post/wake.py prints each wake's time,
-* wake_ns (worst of twelve) and mode_err_pct, from the periods of the phase p6.
-* Step: T/32 of the fastest expected ring at each input (370, 159, 101 ps), trapezoidal,
-* reltol 1e-3. Its error (-0.9 to -1.0 % of f) is common to the wakes and their reference
-* and moves the 1 % criterion by 0.02 % of f at most.
+* kicked ring at the same input and step, run until two 6-period windows agree
+* (benches/lib/ring_run.ngs) [F16]. post/wake.py prints each wake's time, wake_ns (worst
+* of twelve) and mode_err_pct, from the periods of the phase p6.
+* Step: T/32 of the fastest expected ring at each input, at most 150 ps (150, 150 and 101 ps
+* at VIN 0.15, 0.35 and 0.55 V), trapezoidal, reltol 1e-3. Its error (under -1 % of f) is
+* common to the wakes and their reference and moves the 1 % criterion by 0.02 % of f at most.
 * One core: 7.4 min at tt with 10-period watches, beside three other runs (`signoff sim
 * signoff/bazring.toml wake --corner tt`); 8.1 min with 6, beside seven.
 .include ../cells/bazring.spice
@@ -25,14 +26,17 @@ xdut vin ibias sleep ring vdda 0 bazring_analog
 cring ring 0 20f
 * p0 low at the start: the sleep state for the wake runs, the kick for the reference run [R7]
 .ic v(xdut.p0)=0
-* p6 is counted, not RING, whose 70 to 90 ps edges these steps can't place (RING's single
-* periods spread by 2.8 % at 0.15 V, p6's by 0.35 %).
+* p6 is counted, not RING, whose 70 to 90 ps edges these steps can't place; at steps over
+* 150 ps the woken ring's periods at VIN 0.15 V wander by up to 1 % (doc/failures.md).
 .option method=trapezoidal reltol=1e-3
-* the step: T/NSTEP of the fastest ring expected at each input (FPA_MAX Hz for each A of I)
+* the step: T/NSTEP of the fastest ring expected at each input (FPA_MAX Hz for each A of I),
+* at most TCAP
 .csparam fpa_max = 15.5e12
 .csparam nstep = 32
-* Hz for each A of I under the whole range (ss at 1.32 V, -40 C runs 11.04e12, and a
-* mismatch sample 12 % under that 9.7e12): the watch's WINDOW periods and ring_run's first look
+.csparam tcap = 150e-12
+* Hz for each A of I under the whole range (the slowest of its twelve points, ss at 1.32 V,
+* 105 C, runs 10.93e12, a mismatch sample 12 % under that 9.6e12): the watch's WINDOW
+* periods and ring_run's first look
 .csparam fpa_min = 9e12
 * the watch: TSET, then WINDOW periods of the slowest ring of the range
 .csparam tset = 300e-9
@@ -48,6 +52,9 @@ foreach vin 0.15 0.35 0.55
   alter vvin dc = $vin
   let ii = $vin / 2 / 13.75e3
   let tstep = 1 / (nstep * fpa_max * ii)
+  if tstep > tcap
+    let tstep = tcap
+  end
   let watch = tset + 6 / (fpa_min * ii)
   * SLEEP falls at F1 (after the long sleep), F2 (after 1 us), F3 (after 40 ns) and F4
   * (after 13 ns), each followed by WATCH awake; edges of 100 ps
@@ -73,6 +80,9 @@ foreach vin 0.15 0.35 0.55
   alter @vsl[pwl] = [ 0 0 1 0 ]
   let ii = $vin / 2 / 13.75e3
   let tstep = 1 / (nstep * fpa_max * ii)
+  if tstep > tcap
+    let tstep = tcap
+  end
   source $ROOT/benches/lib/ring_run.ngs
   wrdata ref_$vin v(xdut.p6)
 end
