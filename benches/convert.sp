@@ -6,8 +6,8 @@
 * xtrtol 7. The code is compared with the same run's edges, so the step's error (the ring
 * about 2.3 % slow) moves both alike; the ratio and inl benches measure f.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* One core at tt: 1.5, 2.8 and 3.7 min at VIN 0.15, 0.35 and 0.55 V (codes 143, 328, 509)
-* (`signoff sim signoff/bazring.toml convert --corner tt --at vin=0.55`).
+* One run a core: 147, 267 and 315 s at VIN 0.15, 0.35 and 0.55 V (codes 142, 327, 505) in the
+* two-core run of `make test` on 5e4ca78.
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 .param vin=0.35

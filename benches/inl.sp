@@ -6,7 +6,7 @@
 * Step: 1/NSTEP of the fastest expected period, about T/67 at tt, trapezoidal, reltol 1e-3.
 * Its error, -0.34 % of f at T/67 (-K/N^2, K = 15.3), is a common factor that the best-fit
 * line takes up.
-* One core: 1.9 min a corner at tt (`signoff sim signoff/bazring.toml inl --corner tt`).
+* One run a core: 91, 89 and 99 s at tt, ss_cold and ff_hot in the two-core run of `make test` on 5e4ca78.
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

@@ -7,7 +7,7 @@
 * Step: 1/NSTEP of the fastest expected period, about T/67 at tt, trapezoidal, reltol 1e-3.
 * Its error, -K/N^2 of f (K 15.3 at tt, 9.3 at ff_hot), is corrected with K = 15.3 and N
 * from the run (benches/post/ringstep.py): span and fmax_mhz within 0.1 %, ratio within 0.02 %.
-* One core: 26 s a run at tt (`signoff sim signoff/bazring.toml ratio --corner tt`).
+* One run a core: 27 s on average over the 33 runs of the two-core run of `make test` on 5e4ca78.
 .include ../cells/bazring.spice
 
 vdda vdda 0 {vdd}

@@ -6,7 +6,8 @@
 * Run length: until two 6-period windows of p0 agree within 0.04 % (benches/lib/ring_run.ngs).
 * Step: 1/NSTEP of the fastest expected period, about T/67 at tt, trapezoidal, reltol 1e-3;
 * its error (-K/N^2, K = 15.3) is corrected in the printed frequencies and span.
-* One core: 1.3 min a corner at tt (`signoff sim signoff/ring_core.toml ring_lin --corner tt`).
+* One run a core: 133, 133 and 76 s at tt, ss_cold and ff_hot in the two-core run of `make test`
+* on 5e4ca78, beside bazring.toml's runs.
 
 * K, and the sizing of each run
 .csparam k_rep = 2

@@ -12,8 +12,8 @@
 * of f and bends the counts by +0.59 count (0.16 % of span) at tt; the code's own
 * quantisation is +-0.13 % of span.
 * Needs build/cosim/bazring_logic.so (make cosim).
-* One core: 9.5 min at tt (`signoff sim signoff/bazring.toml trim --corner tt`; 10.3 min for
-* the previous deck, which ran the 0.2 V phase for 230 cycles of a bound, beside it).
+* One run a core: 517, 435 and 514 s at tt, ss_cold and ff_hot, each run folder's wall time
+* in the two-core run of `make test` on 5e4ca78 (README, Run times).
 .include ../cells/bazring.spice
 .include ../sim/bazring_logic.spice
 vdda vdda 0 {vdd}

@@ -11,8 +11,8 @@
 * Step: T/32 of the fastest expected ring at each input, at most 150 ps (150, 150 and 101 ps
 * at VIN 0.15, 0.35 and 0.55 V), trapezoidal, reltol 1e-3. Its error (under -1 % of f) is
 * common to the wakes and their reference and moves the 1 % criterion by 0.02 % of f at most.
-* One core: 7.4 min at tt with 10-period watches, beside three other runs (`signoff sim
-* signoff/bazring.toml wake --corner tt`); 8.1 min with 6, beside seven.
+* One run a core: 380, 385 and 394 s at tt, ss_cold and ff_hot, each run folder's wall time
+* in the two-core run of `make test` on 5e4ca78 (README, Run times).
 .include ../cells/bazring.spice
 vdda vdda 0 {vdd}
 vbias vb 0 {vdd}

@@ -6,7 +6,8 @@ naming the run it came from (its folder and the command that made it):
                 points (RUN/spec/inl/CORNER/post.log, f_NNNmv_mhz)
   inl.png       the same points' residuals against their least-squares line, % of span
   wake.png      ring frequency after SLEEP falls, each period against the kicked ring's,
-                at one corner (RUN/spec/wake/CORNER: wake_VIN and ref_VIN, time and v(ring))
+                at one corner (RUN/spec/wake/CORNER: wake_VIN and ref_VIN, time and the
+                ring core's phase p6, which the wake bench counts)
   spectrum.png  the model's output spectrum (RUN/spec/model/CORNER/spectrum.csv: bin,
                 freq_hz, dbfs); --skip-spectrum leaves it out, and the list shows it missing
 The arithmetic (edges, settled frequency, least-squares residuals) is the post scripts'
@@ -40,7 +41,8 @@ VIN = [0.15 + 0.05 * k for k in range(9)]
 WINDOW_S = 2e-6          # one conversion window
 INL_LIMIT = 0.5          # %, the specification's row inl
 WAKE_LIMIT_NS = 500      # the specification's row wake
-WAKE_WATCH_NS = 700      # what wake.py watches after each fall
+WAKE_NODE = "v(xdut.p6)"  # the phase wake.py counts
+WAKE_XMAX_NS = 600       # the plot's time axis (each watch runs until SLEEP rises again)
 WAKE_VIN = ["0.15", "0.35", "0.55"]
 DPI = 100
 SIZE = (5.6, 3.4)
@@ -175,17 +177,19 @@ def plot_wake(run, corner, out):
     for vin in WAKE_VIN:
         ref = columns(os.path.join(folder, f"ref_{vin}"))
         try:
-            f_final = waves.settled_frequency(waves.crossings(ref["time"], ref["v(ring)"], half), f"ref_{vin}")
+            f_final = waves.settled_frequency(waves.crossings(ref["time"], ref[WAKE_NODE], half), f"ref_{vin}")
         except waves.BenchError as error:
             raise PlotError(f"{folder}: {error}") from None
         data = columns(os.path.join(folder, f"wake_{vin}"))
         t = data["time"]
         falls = waves.crossings(t, data["v(sleep)"], half, rising=False)
-        if not falls:
-            raise PlotError(f"{folder}/wake_{vin}: no fall of SLEEP")
-        edges = waves.crossings(t, data["v(ring)"], half)
-        # the first wake, after a long sleep (wake.sp); each period at its start
-        mine = [e for e in edges if falls[0] < e <= falls[0] + WAKE_WATCH_NS * 1e-9]
+        rises = waves.crossings(t, data["v(sleep)"], half)
+        if not falls or not rises:
+            raise PlotError(f"{folder}/wake_{vin}: no fall and rise of SLEEP")
+        edges = waves.crossings(t, data[WAKE_NODE], half)
+        # the first wake, after a long sleep (wake.sp), watched until SLEEP rises again;
+        # each period at its start
+        mine = [e for e in edges if falls[0] < e <= rises[0]]
         if len(mine) < 3:
             raise PlotError(f"{folder}/wake_{vin}: {len(mine)} ring edges after SLEEP falls")
         x = [(a - falls[0]) * 1e9 for a in mine[:-1]]
@@ -194,7 +198,7 @@ def plot_wake(run, corner, out):
     ax.axhspan(-1, 1, color="0.85", zorder=0, label="within 1 %")
     ax.axvline(WAKE_LIMIT_NS, color="0.3", ls="--", lw=0.8)
     ax.text(WAKE_LIMIT_NS, -4.5, " limit", fontsize=7)
-    ax.set_xlim(0, WAKE_WATCH_NS)
+    ax.set_xlim(0, WAKE_XMAX_NS)
     ax.set_ylim(-5, 5)
     ax.set_xlabel("time after SLEEP falls (ns), first wake after a long sleep")
     ax.set_ylabel("period's frequency vs final (%)")

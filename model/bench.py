@@ -50,12 +50,11 @@ Exits non-zero (a line "error: ...") on an ngspice error in a log other than wha
 ring_run.ngs prints on purpose, a missing output, a ring that did not settle, or a figure
 that is not a finite number.
 
-Run time at tt on one core (`taskset -c 7 signoff sim signoff/bazring.toml model --corner tt
---samples 0`): 317 s of user time with 6-period windows, beside seven other runs on the
-machine; 155 s with 10-period windows beside fewer (ten chain ring runs of 9 to 12 s each,
-three ring-alone runs of 8 s, the chain's .noise 19 s). The machine's load sets such
-times: per time point, the ratio bench ran 1.9 times slower beside seven runs than beside
-three, so the two times do not compare.
+Run time: 186, 163 and 146 s of wall time at tt, ss_cold and ff_hot, each run folder's in
+the two-core run of `make test` on 5e4ca78 (README, Run times), its two processes sharing
+the two cores with another run; 317 s of user time at tt alone on one core beside seven
+other runs on the machine (`taskset -c 7 signoff sim signoff/bazring.toml model --corner tt
+--samples 0`), where each run is slower by up to 1.9 times.
 """
 import concurrent.futures
 import csv

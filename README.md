@@ -34,7 +34,9 @@ ring_core, restore, toutdrv), wired by `cells/bazring.spice` (the analog chain
 `bazring_analog` and the whole IP `bazring`); ring_core writes its stage once
 (`ring_stage`, placed seven times). Logic: `rtl/*.sv`; its d_cosim model for ngspice:
 `sim/`; its OpenROAD flow: `flow/` (config.mk, constraint.sdc, run.sh). The model:
-`model/` (numpy and scipy; its bench is `model/bench.py`). The tester procedure:
+`model/` (numpy and scipy; its bench, `model/bench.py`, fits the model's curve at each
+corner to transistor runs of its own and checks it at five inputs that the fit has not seen;
+`model/fit.json` is the published fit, made by `make model-fit` from a whole run). The tester procedure:
 `tester/trim.py`. Benches: `benches/*.sp` (plain ngspice decks) with their post scripts
 in `benches/post/`; the benches that no row of the IP names (ring_lin, mirror_lin,
 ring_path, ring_op, ring_wake, toutdrv, vtoi_loop, frontend_wake, vd_node, vdda_sens,
@@ -46,8 +48,9 @@ ring_cost what the ring stage costs (static current, mismatch and flicker weight
 supply sensitivity) beside the first cut's complementary stage
 (`benches/lib/ring_core_first_cut.spice`; the datasheet's Ring stage), ring_step the kicked
 ring against the simulator's step. Tests: the
-logic's (`tests/logic/`), the model's and the tester's pytest tests (`tests/model/`,
-`tests/tester/`, with their inputs in `tests/cases/`), and the planted faults
+logic's (`tests/logic/`), the model's, the tester's and the benches' pytest tests
+(`tests/model/`, `tests/tester/`, `tests/benches/`, with their inputs in `tests/cases/`),
+and the planted faults
 (`tests/faults/`). The ring core is drawn by `layout/ring_core.py` (klayout.db with the
 kit's PCells; `make layout` writes build/gds/ring_core.gds) and signed off as a drawn
 block by `signoff/ring_core.toml`; every bench that holds the ring simulates its
@@ -64,23 +67,23 @@ dummy load, and a tied slot; well and substrate ties around.
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a fresh clone of commit 807c669 on two
-cores (`d=$(mktemp -d); git clone . "$d"; cd "$d"; CI=true taskset -c 0,1 bash .ci/run`),
-whose test command `make test` runs the model's and the tester's tests, draws the ring
-core and restore (`make layout`) and runs both sign-off runs side by side:
-`signoff run signoff/ring_core.toml` (the drawn cells: DRC, LVS, extraction and the ring
-alone) and `signoff run signoff/bazring.toml` (every row of the specification), at the
-three corners of the specification (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C;
-ff_hot: ff, 1.32 V, 105 C). The commits after 807c669 change comments, the README, the
-review table, the datasheet and the pending list, and the eight-core run of Run times,
-below, gave the same table. In that run the ring core and restore are simulated from
-their extracted layouts (Magic, capacitance only) in every bench that holds them; the
-divider, bias, op-amp, V-to-I, mirror and TOUT driver are not drawn and are simulated
-from their schematics, which is why signoff writes "met on the schematic" beside the rows
-of the whole IP. One row at one corner comes from
-`signoff sim signoff/bazring.toml BENCH --corner CORNER`. Open items stand in
-`signoff/pending` with their reasons. Verdicts: ring_core.toml SIGNOFF PASS;
-bazring.toml SIGNOFF PASS (the noise stretch row is missed, and stretch rows gate
+Every figure below is from one run unless it names another: `.ci/run` on a fresh clone of
+commit 5e4ca78 on two cores, with the rest of the machine idle
+(`d=$(mktemp -d); git clone . "$d"; cd "$d"; CI=true taskset -c 0,1 bash .ci/run`, with
+../shared beside the clone), whose test command `make test` runs the model's, the tester's
+and the benches' tests, draws the ring core and restore (`make layout`) and runs both
+sign-off runs side by side: `signoff run signoff/ring_core.toml` (the drawn cells: DRC, LVS,
+extraction and the ring alone) and `signoff run signoff/bazring.toml` (every row of the
+specification), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold: ss,
+1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The commits after 5e4ca78 change comments,
+documents, the pending list and doc/plots.py (the datasheet's curves, which `make test`
+does not run). In that run the ring core and restore are simulated from their extracted
+layouts (Magic, capacitance only) in every bench that holds them; the divider, bias,
+op-amp, V-to-I, mirror and TOUT driver are not drawn and are simulated from their
+schematics, which is why signoff writes "met on the schematic" beside the rows of the whole
+IP. One row at one corner comes from `signoff sim signoff/bazring.toml BENCH --corner
+CORNER`. Open items stand in `signoff/pending` with their reasons. Verdicts: ring_core.toml
+SIGNOFF PASS; bazring.toml SIGNOFF PASS (the noise stretch row is missed, and stretch rows gate
 nothing; it stands in signoff/pending).
 
 The drawn cells (ring_core.toml): DRC 0 errors and LVS match for ring_core
@@ -95,85 +98,115 @@ and vss, the R2 failure drawn) is caught by LVS (faults: passed).
 | divider_r | schematic | >= 1 Mohm | 2.110 | 3.065 | 1.321 | met | divider |
 | follower_headroom | schematic | >= 0.1 V | 0.431 | 0.271 | 0.583 | met | vtoi |
 | vtoi_pm | schematic | >= 60 deg | 91.5 | 99.9 | 81.1 | met | vtoi |
-| ratio | extracted ring | >= 3 x | 3.557 | 3.544 | 3.554 | met | ratio |
-| ratio_mismatch (30 samples, tt) | extracted ring | >= 3 x | worst 3.315 (sample 25); 3.315 to 3.843 | | | met | ratio |
-| inl | extracted ring | <= 0.5 % | 0.223 | 0.216 | 0.272 | met | inl |
-| monotonic | extracted ring | >= 1 % | 98.7 | 98.7 | 98.4 | met | inl |
-| span | extracted ring | >= 250 counts | 371.5 | 364.1 | 357.5 | met | ratio |
+| ratio | extracted ring | >= 3 x | 3.556 | 3.546 | 3.555 | met | ratio |
+| ratio_mismatch (30 samples, tt) | extracted ring | >= 3 x | worst 3.315 (sample 25); 3.315 to 3.842 | | | met | ratio |
+| inl | extracted ring | <= 0.5 % | 0.218 | 0.221 | 0.276 | met | inl |
+| monotonic | extracted ring | >= 1 % | 98.8 | 98.7 | 98.4 | met | inl |
+| span | extracted ring | >= 250 counts | 371.7 | 364.4 | 358.0 | met | ratio |
 | power (tt) | extracted ring | <= 1.0 mW | 0.390 | | | met | power |
 | sleep (ff_hot) | extracted ring | <= 1 uA | | | 0.320 | met | sleep |
-| wake | extracted ring | <= 500 ns | 138.7 | 194.4 | 119.1 | met | wake |
-| trim | extracted ring | <= 2 % | 0.333 | 0.570 | 0.226 | met | trim |
-| model_match | extracted ring | <= 1.5 % | 0.0024 | 0.0188 | 0.0162 | met | model |
-| sndr | extracted ring, model | >= 38 dB | 45.39 | 45.44 | 44.47 | met | model |
-| sndr_42 (stretch) | extracted ring, model | >= 42 dB | 45.39 | 45.44 | 44.47 | met | model |
-| noise (stretch, estimate from .noise) | extracted ring | <= 150 uVrms | 292.7 | 305.4 | 295.4 | missed: pending (noise_stretch) | model |
+| wake | extracted ring | <= 500 ns | 130.7 | 179.9 | 119.4 | met | wake |
+| trim | extracted ring | <= 2 % | 0.336 | 0.571 | 0.228 | met | trim |
+| converts (tt) | extracted ring | <= 1 count | 0 at VIN 0.15, 0.35, 0.55 V (codes 142, 327, 505) | | | met | convert |
+| model_match | extracted ring, the bench's own fit | <= 1.5 % | 0.0100 | 0.0288 | 0.0229 | met | model |
+| sndr | extracted ring, model | >= 38 dB | 45.51 | 45.45 | 44.50 | met | model |
+| sndr_42 (stretch) | extracted ring, model | >= 42 dB | 45.51 | 45.45 | 44.50 | met | model |
+| noise (stretch, estimate from .noise) | extracted ring | <= 150 uVrms | 292.7 | 305.1 | 295.6 | missed: pending (noise_stretch) | model |
 | logic (tt) | RTL | 0 failures | 0 | | | met | logic (`make logic-bench`) |
-| flow_setup | routed logic | >= 0 ns | 0.329 | | | met | flow (`make flow`) |
+| flow_setup | routed logic | >= 0 ns | 0.325 | | | met | flow (`make flow`) |
 | flow_hold | routed logic | >= 0 ns | 0.108 | | | met | flow |
 | flow_drc | routed, filled logic | 0 violations | 0 | | | met | flow |
-| flow_period (stretch, measured) | | | 2.554 ns | | | measured | flow |
-| ring_fmax_ff (stretch, measured) | extracted ring | | | | 248.77 MHz | measured | ratio |
+| flow_period (stretch, measured) | | | 2.550 ns | | | measured | flow |
+| ring_fmax_ff (stretch, measured) | extracted ring | | | | 249.08 MHz | measured | ratio |
 | goal logic_clock_margin_ns | | >= 0 ns | 0.662 | | | met | ratio, flow |
-| ring_inl (ring_core.toml) | extracted ring and restore | <= 0.25 % | 0.215 | 0.177 | 0.190 | met | ring_lin |
-| ring_fmax (project, measured) | extracted ring | | 281.96 (27 C), 281.05 (-40 C) | 254.87, 253.66 | 312.33, 313.18 | measured: 313.18 MHz (ff, 1.08 V, -40 C) | fmax (VIN 0.55 V at 1.08 V) |
+| ring_inl (ring_core.toml) | extracted ring and restore | <= 0.25 % | 0.211 | 0.175 | 0.196 | met | ring_lin |
+| ring_fmax (project, measured) | extracted ring | | 282.15 (27 C), 281.23 (-40 C) | 255.02, 253.79 | 312.59, 313.44 | measured: 313.44 MHz (ff, 1.08 V, -40 C) | fmax (VIN 0.55 V at 1.08 V) |
 | sleep_split (project, ff_hot) | extracted ring | <= 1 uA | | | 0.341 | met | sleep (SLEEP high at 1.08 V) |
 | mirror_ibn_inl (project) | extracted replicas | <= 0.1 % | 0.011 | 0.058 | 0.085 | met | mirror_lin |
 | mirror_ibp_inl (project) | extracted replicas | <= 0.1 % | 0.024 | 0.075 | 0.029 | met | mirror_lin |
 | mirror_m4_sat, mirror_m5_sat (project, ss_cold) | extracted replicas | >= 0 V | | 0.028, 0.022 | | met | mirror_lin |
-| converts (project, tt) | extracted ring | <= 1 count | 0 at VIN 0.15, 0.35, 0.55 V (codes 144, 330, 512) | | | met | convert |
-| wake_mode (project) | extracted ring | <= 0.5 % | 0.020 | 0.039 | 0.026 | met | wake |
+| wake_mode (project) | extracted ring | <= 0.5 % | 0.131 | 0.098 | 0.078 | met | wake |
 | sleep_edges (project) | extracted ring | <= 1 edge | 1 | 1 | 1 | met | sleep_state |
 | cosim_code (project, tt) | logic model | 599..601 counts | 600 | | | met | cosim |
 | reset_unknowns (project, tt) | RTL, Icarus | 0 samples | 0 | | | met | reset (`make reset-test`) |
 
 Planted faults, each caught in the same run (faults: passed): sleep_holds_p0_only (the
 plan's sleep state, p0 alone held, in the schematic and the drawn core alike; row
-sleep_edges), follower_narrow (the V-to-I's follower 0.4 um wide; row model_match: the
-committed model misses the transistors at 0.425 and 0.525 V by 16 to 42 %),
+sleep_edges), follower_narrow (the V-to-I's follower 0.4 um wide; the model bench's own fit
+can't follow the clipped curve, and row sndr fails at every corner through that fit),
 binary_count_crossing (the binary count crossing to REFCLK; row logic), and
-replicas_on_vdda (ring_core.toml, LVS). The model's and the tester's pytest tests pass
-(9 and 37 tests).
+replicas_on_vdda (ring_core.toml, LVS). The model's, the tester's and the benches' pytest
+tests pass (13, 37 and 4 tests).
 
-Against the previous README's run (the fresh-clone run of commit 9079aaa, before this
-issue's benches), each figure moved within its own accuracy, or for a reason given here:
+Against the previous README's run (the fresh-clone run of commit 807c669), each figure
+moved within its own accuracy, or for a reason given here:
 
 | row | previous (tt / ss_cold / ff_hot) | now | why it moved |
 |---|---|---|---|
-| ratio | 3.555 / 3.541 / 3.552 | 3.557 / 3.544 / 3.554 | the ring runs' step is now a fixed share of the period (1/130 of the fastest expected), so its error, -0.07 % at tt, is common to both inputs; the old 25 ps step erred by -0.01 % at 0.15 V and -0.06 % at 0.55 V |
-| ratio_mismatch | 3.312 to 3.841 | 3.315 to 3.843 | as ratio; sample 25 is still the worst |
-| inl | 0.236 / 0.227 / 0.266 % | 0.223 / 0.216 / 0.272 % | as ratio: the old step's error grew with VIN and bent the line by about 0.01 % of span; a 0.05 % frequency tolerance is 0.045 % of span at mid-range |
-| monotonic | 98.6 / 98.6 / 98.5 % | 98.7 / 98.7 / 98.4 % | as inl |
-| span | 371.4 / 364.0 / 357.4 | 371.5 / 364.1 / 357.5 | as ratio |
-| ring_fmax, ring_fmax_ff | 313.15, 248.75 MHz | 313.18, 248.77 MHz | as ratio |
-| ring_inl | 0.222 / 0.185 / 0.186 % | 0.215 / 0.177 / 0.190 % | as inl (ring_lin had 20 ps steps) |
-| trim | 0.251 / 0.505 / 0.292 % | 0.333 / 0.570 / 0.226 % | the d_cosim benches ran with trtol 1, which ngspice sets silently for a circuit with XSPICE devices; at trtol 7 the 100 ps step is the cap and the ring's step error at 0.5 V moves from -0.71 to -0.79 %; the code's own quantisation is +-0.13 % of span (doc/failures.md, Benches) |
-| converts | codes 145, 331, 513 | codes 144, 330, 512 | convert now steps 1/32 of the fastest expected period (the ring about 1 % slow at every input); it compares the code with the ring edges of the same run, 0 counts apart in both |
-| model_match | 0.0017 / 0.0118 / 0.0166 % | 0.0024 / 0.0188 / 0.0162 % | the committed fit now comes from the inl bench's grid of a whole run; the model bench checks it at the held-out inputs |
-| noise (stretch) | 299.0 / 304.7 / 286.7 uVrms | 292.7 / 305.4 / 295.4 uVrms | the model's noise now takes the ibp line at the weight the ring gives it (0.23 / 0.75 / -0.12 of the ibn line's; design review of the built specification, Also noted) |
-| sndr | 45.13 / 45.35 / 44.70 dB | 45.39 / 45.44 / 44.47 dB | the noise above, and the new fit (46.31 / 46.34 / 45.11 dB without noise, were 46.01 / 46.16 / 45.30) |
+| ratio | 3.557 / 3.544 / 3.554 | 3.556 / 3.546 / 3.555 | the ring runs count the ring core's phase p0 at about T/67 (RING at T/130 before), last until two 6-period windows agree, and divide each frequency by 1 - 15.3/N^2 for the step (benches/post/ringstep.py); a quotient of two runs at nearly one N moves by under 0.02 % |
+| ratio_mismatch | 3.315 to 3.843 | 3.315 to 3.842 | as ratio; sample 25 is still the worst |
+| inl | 0.223 / 0.216 / 0.272 % | 0.218 / 0.221 / 0.276 % | as ratio: the step's error is one factor that the best-fit line takes up; the windows' own scatter is about 0.005 % of f |
+| monotonic | 98.7 / 98.7 / 98.4 % | 98.8 / 98.7 / 98.4 % | as inl |
+| span | 371.5 / 364.1 / 357.5 | 371.7 / 364.4 / 358.0 | corrected for the step (before, T/130 read about 0.09 % low); at ff_hot, where the step's K is 9.3 and not 15.3, the correction reads about 0.13 % high |
+| ring_fmax, ring_fmax_ff | 313.18, 248.77 MHz | 313.44, 249.08 MHz | corrected for the step [F15]: 313.44 against 313.434 MHz at a zero step; ring_fmax_ff, from the ratio bench at T/70 at ff_hot, about 0.13 % high as span |
+| ring_inl | 0.215 / 0.177 / 0.190 % | 0.211 / 0.175 / 0.196 % | as inl |
+| wake | 138.7 / 194.4 / 119.1 ns | 130.7 / 179.9 / 119.4 ns | counted on the phase p6 at T/32 of the fastest expected ring, at most 150 ps (RING at 100 ps before); a wake's time is a count of periods, so it moves by up to a period (14 ns at VIN 0.15 V, ss_cold), and at tt RING's wobble had made three 0.55 V wakes 12 to 16 ns late |
+| wake_mode | 0.020 / 0.039 / 0.026 % | 0.131 / 0.098 / 0.078 % | the last 6 periods of watches of 300 ns and 6 periods of the slowest ring (10 periods at 700 ns before), at the steps above: at VIN 0.55 V (101 ps) the windows carry the step's beat, up to 0.13 % |
+| trim | 0.333 / 0.570 / 0.226 % | 0.336 / 0.571 / 0.228 % | the 0.2 V phase ends at its third TOUT rise, from the ring's own rate (a fixed 3 us before) |
+| converts | codes 144, 330, 512 | codes 142, 327, 505 | the convert bench steps at 1/20 of the fastest expected period (1/32 before): its ring runs about 2.3 % slow; the code still equals that run's edges |
+| model_match | 0.0024 / 0.0188 / 0.0162 % | 0.0100 / 0.0288 / 0.0229 % | the model bench fits its own runs at five inputs at each corner and checks that fit at the five held-out inputs (it checked the committed fit before) [F11] |
+| sndr | 45.39 / 45.44 / 44.47 dB | 45.51 / 45.45 / 44.50 dB | through the bench's own fit (46.35 / 46.37 / 45.21 dB without noise, were 46.31 / 46.34 / 45.11) |
+| noise (stretch) | 292.7 / 305.4 / 295.4 uVrms | 292.7 / 305.1 / 295.6 uVrms | the two bias lines' weights come from ring-alone runs of 6-period windows, and the stage's noise is referred to VIN through the bench's own fit |
+| flow_setup, flow_period | 0.329 ns, 2.554 ns | 0.325 ns, 2.550 ns | the ring clock at 2.550 ns, under 1000 / (1.25 x 313.434 MHz) [F15] |
+| goal logic_clock_margin_ns | 0.662 ns | 0.662 ns | ring_fmax_ff corrected, and the faster clock |
 
 The other rows read as before, to every digit printed here.
 
-The ring alone on ideal leg currents (ring_lin, ring_core.toml, same run): 72.5 to
-258.7 MHz at tt (ratio 3.57, span 372 counts, residual at VIN 0.35 V +0.15 % of span,
-compressive), 77.8 to 277.2 MHz at ss_cold (3.56, 399, +0.11 %), 64.3 to 227.9 MHz at
-ff_hot (3.54, 327, -0.14 %, expansive).
+The ring alone on ideal leg currents (ring_lin, ring_core.toml, same run): 72.6 to 258.9 MHz at tt (ratio 3.57, span 373 counts, residual at VIN 0.35 V +0.15 % of span, compressive), 77.8 to 277.4 MHz at ss_cold (3.56, 399, +0.12 %), 64.4 to 228.1 MHz at ff_hot (3.55, 328, -0.14 %, expansive).
+
+Over the range (the lock's corners are samples of it): ratio, span and the ring's frequency
+at VIN 0.55 V on each corner's process at 1.08 and 1.32 V and at -40 and 105 C, from
+`signoff sim signoff/bazring.toml ratio --corner tt,ss_cold,ff_hot --samples 0 --at
+vdd=1.08,1.32 --at temp=-40,105` on commit 5e4ca78:
+
+| process | VDDA (V) | T (C) | ratio | span (counts) | f at 0.15 V (MHz) | f at 0.55 V (MHz) |
+|---|---|---|---|---|---|---|
+| ff | 1.08 | -40 | 3.5095 | 448.34 | 89.33 | 313.50 |
+| ff | 1.32 | -40 | 3.5718 | 376.58 | 73.21 | 261.50 |
+| ff | 1.08 | 105 | 3.5611 | 440.93 | 86.08 | 306.55 |
+| ff | 1.32 | 105 | 3.5548 | 358.02 | 70.07 | 249.08 |
+| ss | 1.08 | -40 | 3.5458 | 364.38 | 71.56 | 253.75 |
+| ss | 1.32 | -40 | 3.5413 | 312.81 | 61.54 | 217.95 |
+| ss | 1.08 | 105 | 3.5080 | 363.35 | 72.44 | 254.11 |
+| ss | 1.32 | 105 | 3.5818 | 307.88 | 59.63 | 213.57 |
+| tt | 1.08 | -40 | 3.5046 | 402.02 | 80.26 | 281.27 |
+| tt | 1.32 | -40 | 3.5578 | 343.61 | 67.17 | 238.97 |
+| tt | 1.08 | 105 | 3.5405 | 400.93 | 78.91 | 279.38 |
+| tt | 1.32 | 105 | 3.5826 | 332.17 | 64.31 | 230.39 |
+
+Every point meets the ratio (>= 3) and span (>= 250) rows. The slowest ring of the range,
+ss at 1.32 V and 105 C, runs 10.93e12 Hz for each A of nominal I (VIN/2/13.75 kohm) at
+VIN 0.15 V; every kicked ring run lasts until its own frequency has settled
+(benches/lib/ring_run.ngs), and the wake and trim benches size their watches and phases
+from 9e12 Hz per A, under it with room for a mismatch sample 12 % slower [F16]. At that
+point (`signoff sim signoff/bazring.toml wake --corner ss_cold --at vdd=1.32 --at temp=105`,
+and the same for trim, on 5e4ca78) wake reads 150.4 ns and wake_mode 0.016 %, and trim
+0.314 % of span.
 
 Off the lock's corners, the whole chain's INL at the low rail on the extracted core
 (`signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40`, and
-`--corner tt --at vdd=1.08`, run on this design with this issue's benches): 0.388 % at ff,
-1.08 V, -40 C and 0.369 % at tt, 1.08 V; within the 0.5 % limit, over the plan's 0.35 %
-design target, so it stands in signoff/pending (inl_low_rail).
+`--corner tt --at vdd=1.08`, on commit 5e4ca78): 0.368 % at ff, 1.08 V, -40 C and 0.358 %
+at tt, 1.08 V; within the 0.5 % limit, over the plan's 0.35 % design target, so it stands
+in signoff/pending (inl_low_rail).
 
-Mismatch (30 samples at tt, the ratio bench, same run): ratio 3.315 to 3.843; the worst
-sample, 25, at 3.315. Its ratio falls further than the typical ring's because a stage
-falls at the difference of its sink and source leg currents (6 I - 3 I), which raises the
-weight of their mismatch (the datasheet's Ring stage gives each device's weight).
+Mismatch (30 samples at tt, the ratio bench, same run): ratio 3.315 to 3.842; the worst
+sample, 25, at 3.315. Its ratio falls further than the typical ring's because a stage falls at
+the difference of its sink and source leg currents (6 I - 3 I), which raises the weight of
+their mismatch (the datasheet's Ring stage gives each device's weight).
 
-The code's sensitivity to VDDA (`make vdda-sens`, doc/vdda_sens.md): -25.9, -19.0 and
--31.6 counts per 100 mV at VIN 0.35 V (-7.8, -6.3 and -9.0 % of the code) on the tt, ss
-and ff corners' process and temperature; the datasheet's Supply sensitivity.
+The code's sensitivity to VDDA (`make vdda-sens`, doc/vdda_sens.md, rerun on 5e4ca78): -25.9, -19.0 and -31.6 counts per
+100 mV at VIN 0.35 V on the tt, ss and ff corners' process and temperature; the datasheet's
+Supply sensitivity.
 
 ### Run times
 
@@ -182,35 +215,45 @@ its test command, from GNU time -v):
 
 | machine | commit | wall | CPU (user + system) | verdicts |
 |---|---|---|---|---|
-| two cores (`taskset -c 0,1`, which signoff honours) | 807c669 | 4348 s (72.5 min), budget 90 min | 8538 + 44 s | SIGNOFF PASS, SIGNOFF PASS |
-| eight cores | 823bcfc | CI8_WALL | CI8_CPU | CI8_VERDICTS |
-| before this issue, two cores (measured at the review of the built specification) | the previous README's | 2 h 47 min | 19,919 s user | SIGNOFF FAIL: trim at ff_hot passed its 20-minute time-out |
-| before this issue, eight cores (the previous README's run) | 9079aaa | 2736 s (45.6 min) | | SIGNOFF PASS, SIGNOFF PASS |
+| two cores (`taskset -c 0,1`, which signoff honours), the rest of the machine idle | 5e4ca78 | 3559 s (59.3 min), budget 60 min | 6972 + 38 s (116.8 min) | SIGNOFF PASS, SIGNOFF PASS |
+| eight cores, alone on the machine | 5e4ca78 | 1554 s (25.9 min), over the 25 min that this issue set | 9637 + 62 s (161.6 min) | SIGNOFF PASS, SIGNOFF PASS |
+| before this issue, two cores (measured at the review of the two-core verification, beside a six-core run) | ec82328 | 4498 s (75.0 min) | 8855 + 49 s | SIGNOFF PASS, SIGNOFF PASS |
+| before this issue, eight cores (the same review, alone) | ec82328 | 1153 s (19.2 min) | 8525 + 47 s | SIGNOFF PASS, SIGNOFF PASS |
 
-On two cores bazring.toml's rows took 3902 s and its three planted faults 429 s after
-them (the fault on the model reruns the model bench at three corners); ring_core.toml ran
-beside them and took 560 s for ring_lin and 360 s for DRC. What each run costs on one
-core (CPU time; each deck's header gives its own and the command that measured it):
+On two cores bazring.toml's rows took about 52 minutes and its three planted faults 445 s
+after them, side by side (follower_narrow reruns the model bench at three corners: 445 s;
+sleep_holds_p0_only reruns sleep_state: 287 s); ring_core.toml ran beside the rows from the
+start (ring_lin 5.7 minutes of run folders, then DRC, LVS, extraction and its fault). Where
+the two-core run's time goes, each family's run folders' wall time summed (two runs go side
+by side, so the sums add to about twice the wall time), against the plan's CI budget table
+(Benches; two-core minutes, about half of these sums):
 
-| bench | runs in `make test` | one core, each | what changed |
-|---|---|---|---|
-| ratio | 33 (three corners, 30 samples) | 50 s (two transients) | was 2.3 to 3.7 min: each run lasts 31 periods at FPA_MIN = 11.2e12 Hz per A, not 34 at 8e12, and steps at most 1/130 of the fastest expected period, not 25 ps at every input |
-| fmax (row ring_fmax) | 6 | 25 s | new: the ratio bench's VIN 0.55 V run alone; ring_fmax ran the whole ratio bench |
-| inl | 3 | 3.7 min | was about 10 min a corner: sized as ratio |
-| model | 3, and 3 more for its fault | 3.2 CPU-min (1.7 min on two processes) | was 8 min a corner on four processes: it checks the committed fit at the five held-out inputs, where it refitted a nine-point grid that the inl bench runs as well |
-| wake | 3 | 9.2 to 9.9 min | its reference runs sized as ratio; the wakes keep 100 ps steps, since the 1 % rule judges single periods of RING, whose edges take 70 to 90 ps |
-| trim | 3 | 5.9 to 6.5 min | was 9.2 to 10.6: 7.1 us of stimulus, not 8.3, and trtol 7 (xtrtol) |
-| convert | 3 (tt) | 1.6, 3.0, 4.3 min | was 4 to 7 min: a step scaled to each input and xtrtol 7 |
-| ring_lin (ring_core.toml) | 3 | 2.8 min | was about 11 min: sized as ratio |
-| sleep_state | 3, and 3 more for its fault | 0.75 to 0.9 min | was 1.3 to 1.6: reltol 1e-3, 158 ps steps (levels only) |
-| sleep | 2 (ff_hot) | 1.2 min | |
-| power | 1 | 51 s | |
-| flow | 1 | 318 s of flow and 83 s of checks, on two threads | |
+| family | runs | sum of run folders | half of it | the plan's share | what changed |
+|---|---|---|---|---|---|
+| trim | 3 | 24.5 min | 12.3 | 7 | the 0.2 V phase ends at its third TOUT rise, from the ring's own rate (3 us of a bound before); steps stay at 100 ps, since a step scaled to the period read the figure 0.4 % of span off at ss_cold (doc/failures.md) |
+| wake | 3 | 19.4 min | 9.7 | 8 | counted on the phase p6 at T/32 of the fastest expected ring, at most 150 ps (RING at 100 ps); watches of 300 ns and 6 periods of the slowest ring (700 ns); references through ring_run.ngs |
+| ratio | 33 | 14.9 min | 7.5 | 13 | p0 counted at T/67 (RING at T/130), runs until two 6-period windows agree (27 periods of a bound before) |
+| convert | 3 | 12.2 min | 6.1 | 4 | steps of 1/20 of the fastest expected period (1/32) |
+| flow | 1 | 9.7 min | 4.9 | 3.5 | unchanged, on two threads |
+| model, and its fault's three reruns | 3 + 3 | 8.3 min, and 445 s for the fault | 7.9 | 8 | fits its own ten runs a corner, 6-period windows |
+| inl | 3 | 4.7 min | 2.4 | 5 | as ratio |
+| ring_core.toml (ring_lin, DRC, LVS, extraction, fault) | 3 | ring_lin 5.7 min | about 3.5 | 5 | as ratio |
+| the rest (sleep_state and its fault, sleep, fmax, power, op and ac benches, logic) | | 9.5 min, and 287 s for the fault | about 5 | 4 | sleep 100 ns awake and stepped at up to 50 ns asleep; power one run until settled |
 
-Every other run takes seconds. The time-outs (`minutes` in signoff/bazring.toml) are at
-least three times a run's one-core time, for a two-core machine running both sign-off runs
-side by side. The two-core run leaves 17.5 minutes of the 90-minute budget for the next
-issues' rows and drawn blocks.
+Trim and wake stay over their shares, and ratio and inl under theirs; the table lets shares
+move between families, and the total, 59.3 minutes, is within the 60 that the budget sets
+after this issue, with 0.7 minutes to spare, and 30 more to the 90-minute budget for the
+next issues' rows and drawn blocks. The previous commit of this issue (3d57de2, wake steps
+of T/32 without the 150 ps cap, ratio and inl at 1/65, convert at 1/24) ran in 3442 s on
+the same machine. Each deck's header gives its one-core time and the command that measured
+it; the time-outs (`minutes` in signoff/bazring.toml) are at least three times that.
+
+On eight cores the run took 1554 s, 0.9 min over the 25 minutes that this issue set; it
+stands open in signoff/pending (ci_eight_cores). Its critical path is the flow: signoff
+starts it at 13.8 min, after the benches of the specification's rows, and it ends at 22.5
+min (trim, the longest row bench, ends at 18.4 min), then the three faults take 180 s side
+by side. Each run is slower there than on two cores (trim's run folders sum 39.5 min
+against 24.5, with every core busy), so the CPU time is 161.6 minutes against 116.8.
 
 ## Set-up and use
 
@@ -221,10 +264,10 @@ requirements.txt):
 
 - `make sim`: the main job. Builds the d_cosim model of the logic, draws the ring core
   and restore, and converts VIN 0.15, 0.35 and 0.55 V at the typical corner on the
-  extracted core, printing each code (145, 331 and 513 in the run above: the ring
-  counts in one 2 us window).
+  extracted core, printing each code (142, 327 and 505 on a fresh clone of 5e4ca78, in
+  8.5 min beside five other runs on the machine: the ring counts in one 2 us window, at the convert bench's step).
 - `make test`: what CI runs (`.ci/run` installs what it needs, then calls it): the
-  model's and the tester's pytest tests, then draws the ring core and restore (`make
+  model's, the tester's and the benches' pytest tests, then draws the ring core and restore (`make
   layout`), runs both sign-off runs, `signoff run signoff/ring_core.toml` and
   `signoff run signoff/bazring.toml` (the model bench, the logic's benches and its
   OpenROAD flow among them), then prints the list of open items `signoff/pending`.

@@ -3,8 +3,8 @@
 Rail-sense voltage-to-frequency converter, IHP SG13G2, sg13_lv devices. Product IP.
 
 Every figure below is from one run unless it names another: `make test` in `.ci/run` on a
-fresh clone of commit 807c669 on two cores (the README's Results; the commits after it
-change comments and documents only), whose sign-off run is
+fresh clone of commit 5e4ca78 on two cores (the README's Results; the commits after it
+change comments, documents, the pending list and doc/plots.py only), whose sign-off run is
 `signoff run signoff/bazring.toml` (verdict SIGNOFF PASS) beside
 `signoff run signoff/ring_core.toml` (SIGNOFF PASS), at the specification's three corners
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, resistors and capacitors wcs; ff_hot: ff,
@@ -65,8 +65,8 @@ at the fast, hot one. Its ring alone on ideal leg currents bent by +0.72 % of sp
 +2.40 % at ss_cold and -2.43 % at ff_hot (nine points), and no resizing brought both
 extreme corners within 1 % (the closest, +1.05 and -1.23 % at the middle of three-point
 screens, cut the span to 80 counts; the design failures, Ring stage linearity, attempt 1).
-This stage's ring alone bends 0.215, 0.177 and 0.190 % (row ring_inl of
-`signoff run signoff/ring_core.toml`), the whole chain 0.223, 0.216 and 0.272 % (row inl).
+This stage's ring alone bends 0.211, 0.175 and 0.196 % (row ring_inl of
+`signoff run signoff/ring_core.toml`), the whole chain 0.218, 0.221 and 0.276 % (row inl).
 
 What it costs, from the block bench ring_cost
 (`signoff sim signoff/bazring.toml ring_cost --corner tt,ss_cold,ff_hot -j 1`, on this
@@ -204,7 +204,7 @@ falls by up to 2.3 points against RING's own (0.8 with equal rails); the other w
 it rises by up to 0.6 points. Neither split takes the delay past the equal rails' worst
 (189.8 ps, ss_cold). The output's duty cycle stays within 46.4 to 56.6 %, the extremes
 set by RING's own duty cycle at ff_hot and ss_cold with equal rails, not by a split; at
-the flow's 2.554 ns clock each half period keeps about 1 ns, against the flip-flops'
+the flow's 2.550 ns clock each half period keeps about 1 ns, against the flip-flops'
 (sg13g2_dfrbpq_1) minimum pulse width of 0.14 ns high and 0.21 ns low for a sharp clock
 edge in the slow Liberty. With RING high at 1.08 V under VDDD 1.32 V the buffer's input
 PMOS sees 0.24 V and the buffer draws 1.50 uA from VDDD at ff_hot (40.7 nA at tt), against
@@ -250,51 +250,53 @@ build/signoff/bazring/spec/table.md). Rows set at one corner give that corner's 
 | divider_r: divider resistance seen from VIN | >= 1 | 1.321 (ff_hot) | 2.110 | 3.065 (ss_cold) | Mohm | met |
 | follower_headroom: rail minus the follower's gate, VIN 0.55 V | >= 0.1 | 0.271 (ss_cold) | 0.431 | 0.583 (ff_hot) | V | met |
 | vtoi_pm: phase margin of the V-to-I loop | >= 60 | 81.1 (ff_hot) | 91.5 | 99.9 (ss_cold) | deg | met |
-| ratio: f(0.55 V) / f(0.15 V), extracted ring | >= 3 | 3.544 (ss_cold) | 3.557 | 3.557 (tt) | x | met |
-| ratio_mismatch: 30 mismatch samples at tt | >= 3 | 3.315 (sample 25) | | 3.843 | x | met |
-| inl: frequency INL, best-fit line, 9 inputs, extracted ring | <= 0.5 | 0.216 (ss_cold) | 0.223 | 0.272 (ff_hot) | % of span | met |
-| monotonic: smallest rise between neighbouring inputs | >= 1 | 98.43 (ff_hot) | 98.69 | 98.69 (tt) | % of mean rise | met |
-| span: counts a window, 0.55 V minus 0.15 V | >= 250 | 357.5 (ff_hot) | 371.5 | 371.5 (tt) | counts | met |
-| power: analog supply, tt, 27 C, VIN 0.35 V, TEST low | <= 1.0 | | 0.390 | | mW | met |
-| sleep: analog supply current in sleep, ff_hot, bench bias excluded | <= 1 | | | 0.320 | uA | met |
-| wake: SLEEP falling to within 1 % of the final frequency | <= 500 | 119.1 (ff_hot) | 138.7 | 194.4 (ss_cold) | ns | met |
-| trim: code at 0.35 V from TOUT periods at 0.2 and 0.5 V | <= 2 | 0.226 (ff_hot) | 0.333 | 0.570 (ss_cold) | % of span | met |
-| model_match: model against the transistors at five held-out inputs | <= 1.5 | 0.0024 (tt) | 0.0024 | 0.0188 (ss_cold) | % | met |
-| sndr: -1 dBFS 10.13 kHz in 250 kHz, from the model | >= 38 | 44.47 (ff_hot) | 45.39 | 45.44 (ss_cold) | dB | met |
-| sndr_42 (stretch) | >= 42 | 44.47 (ff_hot) | 45.39 | 45.44 (ss_cold) | dB | met |
-| noise (stretch): input-referred in 250 kHz, estimate from .noise | <= 150 | 292.7 (tt) | 292.7 | 305.4 (ss_cold) | uVrms | missed |
-| logic: the logic bench's failed checks | <= 0 | | 0 | | failures | met |
-| flow_setup: worst setup slack, slow and fast Liberty | >= 0 | | 0.329 | | ns | met |
-| flow_hold: worst hold slack, slow and fast Liberty | >= 0 | | 0.108 | | ns | met |
-| flow_drc: kit DRC violations of the routed, filled layout | <= 0 | | 0 | | violations | met |
-| ring_fmax_ff (measured): highest ring frequency at ff_hot, VIN 0.55 V | | | | 248.77 | MHz | measured |
-| flow_period (measured): ring clock period the flow closes | | | 2.554 | | ns | measured |
+| ratio: f(0.55 V) / f(0.15 V), extracted ring | >= 3 | 3.546 (ss_cold) | 3.556 | 3.556 (tt) | x | met |
+| ratio_mismatch: 30 mismatch samples at tt | >= 3 | 3.315 (sample 25) | | 3.842 | x | met |
+| inl: frequency INL, best-fit line, 9 inputs, extracted ring | <= 0.5 | 0.218 (tt) | 0.218 | 0.276 (ff_hot) | % of span | met |
+| monotonic: smallest rise between neighbouring inputs | >= 1 | 98.41 (ff_hot) | 98.80 | 98.80 (tt) | % of mean rise | met |
+| span: counts a window, 0.55 V minus 0.15 V | >= 250 | 358.0 (ff_hot) | 371.7 | 371.7 (tt) | counts | met |
+| power: analog supply, tt, 27 C, VIN 0.35 V, TEST low | <= 1.0 |  | 0.390 |  | mW | met |
+| sleep: analog supply current in sleep, ff_hot, bench bias excluded | <= 1 |  |  | 0.320 | uA | met |
+| wake: SLEEP falling to within 1 % of the final frequency | <= 500 | 119.4 (ff_hot) | 130.7 | 179.9 (ss_cold) | ns | met |
+| trim: code at 0.35 V from TOUT periods at 0.2 and 0.5 V | <= 2 | 0.228 (ff_hot) | 0.336 | 0.571 (ss_cold) | % of span | met |
+| model_match: model against the transistors at five held-out inputs | <= 1.5 | 0.0100 (tt) | 0.0100 | 0.0288 (ss_cold) | % | met |
+| sndr: -1 dBFS 10.13 kHz in 250 kHz, from the model | >= 38 | 44.50 (ff_hot) | 45.51 | 45.51 (tt) | dB | met |
+| sndr_42 (stretch) | >= 42 | 44.50 (ff_hot) | 45.51 | 45.51 (tt) | dB | met |
+| noise (stretch): input-referred in 250 kHz, estimate from .noise | <= 150 | 292.7 (tt) | 292.7 | 305.1 (ss_cold) | uVrms | missed |
+| logic: the logic bench's failed checks | <= 0 |  | 0 |  | failures | met |
+| flow_setup: worst setup slack, slow and fast Liberty | >= 0 |  | 0.325 |  | ns | met |
+| flow_hold: worst hold slack, slow and fast Liberty | >= 0 |  | 0.108 |  | ns | met |
+| flow_drc: kit DRC violations of the routed, filled layout | <= 0 |  | 0 |  | violations | met |
+| ring_fmax_ff (measured): highest ring frequency at ff_hot, VIN 0.55 V |  |  |  | 249.08 | MHz | measured |
+| flow_period (measured): ring clock period the flow closes |  |  | 2.550 |  | ns | measured |
+| converts: the code against the ring edges counted in its window, tt, VIN 0.15, 0.35, 0.55 V | <= 1 | | 0 (codes 142, 327, 505) | | counts | met |
 | goal logic_clock_margin_ns: 1000 / (1.25 ring_fmax_ff) - flow_period | >= 0 | | 0.662 | | ns | met |
 
 The noise stretch row is missed: flicker noise of the mirror's PMOS input, the ring core's
 NMOS replica and the mirror's ibn output dominates (see Model, below, and Open items).
 
+The row converts (the lock's, tt): the code equals the ring edges counted in its window at
+VIN 0.15, 0.35 and 0.55 V (codes 142, 327 and 505; the convert bench steps at 1/20 of the
+fastest expected period, so its ring runs about 2.3 % slow: its codes count that run's
+edges, and the ratio and inl benches measure the frequency).
+
 The project's own rows in the same run: ring_fmax (the ring's highest frequency, VIN
-0.55 V, at 1.08 V and 27 or -40 C on each process; fmax bench) 253.66 to 313.18 MHz, highest at ff,
-1.08 V, -40 C, which sets the logic's clock; sleep_split (SLEEP high at 1.08 V, ff_hot)
-0.341 uA; mirror_ibn_inl and mirror_ibp_inl at most 0.085 and 0.075 % of span;
-mirror_m4_sat and mirror_m5_sat +0.028 and +0.022 V at ss_cold; wake_mode at most 0.039 %;
-sleep_edges 1 at every corner; converts (tt) codes 144, 330 and 512 at VIN 0.15, 0.35 and
-0.55 V, each equal to the ring edges counted in its window (the convert bench steps at
-most 1/32 of the fastest expected period, so its ring runs about 1 % slow: its codes count
-that run's edges, and the ratio and inl benches measure the frequency); cosim_code 600;
+0.55 V, at 1.08 V and 27 or -40 C on each process; fmax bench, corrected for its step)
+253.79 to 313.44 MHz, highest at ff, 1.08 V, -40 C, which sets the logic's clock;
+sleep_split (SLEEP high at 1.08 V, ff_hot) 0.341 uA; mirror_ibn_inl and mirror_ibp_inl at
+most 0.085 and 0.075 % of span; mirror_m4_sat and mirror_m5_sat +0.028 and +0.022 V at
+ss_cold; wake_mode at most 0.131 %; sleep_edges 1 at every corner; cosim_code 600;
 reset_unknowns 0.
 
 ## Main curves
 
-Made by `make plots RUN=build/signoff/bazring` (doc/plots.py) after `make test` in the
-working tree on this design, whose figures equal the fresh-clone run's (the flow's aside,
-which no curve shows); the figure list with that run's digest is doc/figures.md.
+Made by `make plots RUN=build/signoff/bazring` (doc/plots.py) from the run named above, in
+its clone; the figure list with that run's digest is doc/figures.md.
 
 ![Ring frequency against VIN](f_vin.png)
 
 Ring frequency against VIN at the three corners (the inl bench's nine points, whole chain,
-extracted ring): 72.7 to 258.4 MHz at tt, 71.6 to 253.6 MHz at ss_cold, 70.0 to 248.8 MHz
+extracted ring): 72.7 to 258.6 MHz at tt, 71.6 to 253.8 MHz at ss_cold, 70.1 to 249.1 MHz
 at ff_hot.
 
 ![INL residuals](inl.png)
@@ -303,13 +305,14 @@ Residuals against each corner's best-fit line, in % of span (row inl).
 
 ![Wake](wake.png)
 
-Each ring period after SLEEP falls against the kicked ring's, at ss_cold, the slowest
-corner (row wake: 194.4 ns there, worst of twelve wakes).
+Each period of the ring core's phase p6 after SLEEP falls (the first wake, after a long
+sleep) against the kicked ring's, at ss_cold, the slowest corner (row wake: 179.9 ns there,
+worst of twelve wakes).
 
 ![Model spectrum](spectrum.png)
 
 The model's output spectrum at tt: 4096 codes of a -1 dBFS tone of 83 cycles (10.13 kHz),
-coherent, no window, with the noise estimate in (row sndr: 45.39 dB). The largest spur is
+coherent, no window, with the noise estimate in (row sndr: 45.51 dB). The largest spur is
 the second harmonic, the ring's remaining bow.
 
 ![The drawn ring core](ring_core.png)
@@ -342,13 +345,15 @@ supply rejection, and the trim row's 2 % of span holds at a fixed corner supply.
 The model (`model/bazring_model.py`, numpy and scipy) builds the window code from three
 parts:
 
-- the ring frequency, a cubic in VIN - 0.35 V (four parameters a corner), fitted by least
-  squares (`model/fit.py`) to the nine-point grid 0.15 to 0.55 V of the inl bench (the
-  whole analog chain with the extracted ring core, kicked and measured as every ring run);
-  the committed coefficients are model/fit.json, written by `make model-fit` from the inl
-  and model benches' runs at the three corners on this design and these benches
-  (`signoff sim signoff/bazring.toml inl --corner tt,ss_cold,ff_hot` and the same for
-  model; grid error at most 0.018 %);
+- the ring frequency, a cubic in VIN - 0.35 V (four parameters a corner). At each corner
+  the model bench (`model/bench.py`, the row bench `model` of the sign-off run) fits it by
+  least squares (`model/fit.py`) to its own kicked ring runs of the whole analog chain,
+  extracted ring core and restore, at 0.15, 0.25, 0.35, 0.45 and 0.55 V, and checks it
+  against its own runs at five inputs that the fit has not seen, 0.175, 0.225, 0.325, 0.425
+  and 0.525 V (design review, findings R4 and F11). The published coefficients,
+  model/fit.json, are written by `make model-fit` from a sign-off run's model bench (its
+  points.csv at each corner) for use outside CI; no row reads them, and the bench prints
+  how far they are from its own fit (fitjson_dev_pct);
 - counter quantisation: the phase in cycles is the integral of f(VIN + vn) over time, and
   each code is floor(phase) sampled every 2 us and differenced;
 - noise vn: seeded Gaussian noise (seed 7) with the input-referred spectrum that .noise
@@ -359,42 +364,44 @@ parts:
   legs' slow noise).
 
 The weights come from a run of the ring alone on ideal replica currents at VIN 0.35 V in
-the model bench: 2 % more current into the NMOS replica raises f by alpha_ibn = 0.773,
-0.541 and 1.100 times that share (tt, ss_cold, ff_hot), 2 % more out of the PMOS replica
-by alpha_ibp = 0.178, 0.407 and -0.134. To first order a stage follows its sink leg alone
-(it falls at 6 I - 3 I and rises at 3 I), but the source legs keep a weight that reaches
-three quarters of the sink legs' at ss_cold and turns negative at ff_hot.
+the model bench: 2 % more current into the NMOS replica raises f by alpha_ibn =
+0.769, 0.542 and 1.097 times that share (tt, ss_cold, ff_hot), 2 % more out of the PMOS replica by
+alpha_ibp = 0.178, 0.400 and -0.135. To first order a stage follows its sink leg alone (it falls at
+6 I - 3 I and rises at 3 I), but the source legs keep a weight that reaches three quarters
+of the sink legs' at ss_cold and turns negative at ff_hot.
 
-The bench checks the committed model against fresh transistor runs at five inputs that no
-fit has seen, 0.175, 0.225, 0.325, 0.425 and 0.525 V (design review, finding R4). The SNDR
-is that of 4096 codes of a -1 dBFS tone (full scale 0.15 to 0.55 V) of 83 cycles in 4096
-windows (10.13 kHz), coherent, with no window (finding R5), over the whole 250 kHz band,
-through the committed model with the noise estimate in. The noise figure is an estimate
-from .noise, input-referred, from 122 Hz (the record's first bin) to 250 kHz, the worst of
-VIN 0.15, 0.35 and 0.55 V.
+The SNDR is that of 4096 codes of a -1 dBFS tone (full scale 0.15 to 0.55 V) of 83 cycles
+in 4096 windows (10.13 kHz), coherent, with no window (finding R5), over the whole 250 kHz
+band, through the bench's own fit at that corner with the noise estimate in. The noise
+figure is an estimate from .noise, input-referred, from 122 Hz (the record's first bin) to
+250 kHz, the worst of VIN 0.15, 0.35 and 0.55 V. The kicked runs step at 1/70 of the
+fastest expected period; the step's error, about -0.2 % of f, is one factor at the fit and
+the held-out inputs, which cancels in model_err_pct and leaves the SNDR the curve's shape.
 
-| corner | model_err_pct (limit 1.5 %) | sndr_db (38 dB; 42 dB stretch) | sndr_db without noise | noise_uvrms (150, stretch) |
-|---|---|---|---|---|
-| tt | 0.0024 | 45.39 | 46.31 | 292.7 |
-| ss_cold | 0.0188 | 45.44 | 46.34 | 305.4 |
-| ff_hot | 0.0162 | 44.47 | 45.11 | 295.4 |
+| corner | model_err_pct (limit 1.5 %) | fit_resid_pct (the fit's own check) | sndr_db (38 dB; 42 dB stretch) | sndr_db without noise | noise_uvrms (150, stretch) | fitjson_dev_pct |
+|---|---|---|---|---|---|---|
+| tt | 0.0100 | 0.0014 | 45.51 | 46.35 | 292.7 | 0.0024 |
+| ss_cold | 0.0288 | 0.0050 | 45.45 | 46.37 | 305.1 | 0.0017 |
+| ff_hot | 0.0229 | 0.0050 | 44.50 | 45.21 | 295.6 | 0.0012 |
 
 The noise is nearly all flicker. At tt, VIN 0.55 V, the V-to-I and mirror give 285.9 uVrms
 at VIN (the ibn line alone would give 292.4 and the ibp line alone 349.2; their common part
 is the divider's, the op-amp's and the mirror input's), one ring stage 21.2 uV of jitter and
-58.8 uV of its legs' slow noise. By device (noise_split, which refers the ibn line alone:
+58.8 uV of its legs' slow noise (the model bench's notes at tt in the same run). By device
+(noise_split, which refers the ibn line alone:
 `signoff sim signoff/bazring.toml noise_split --corner tt`) the mirror's PMOS input M1, the
 ring core's NMOS replica diode, the mirror's ibn output M2, the op-amp's input devices and
 the divider's thermal noise lead. Three recorded attempts (doc/failures.md, Noise) reached
 211 to 231 uVrms at best and were not kept, for their cost to the wake budget.
 
 The model's own tests, `make model-test` (run by `make test`): an ideal quantiser against
-theory, a fit that reproduces the curve it was made from, the code of a steady input, and
-the committed fit. The planted fault tests/faults/follower_narrow.patch (the V-to-I's
-follower 0.4 um wide in place of 4 um) stops the ring rising above VIN 0.40 to 0.45 V; the
-row model_match catches it at every corner (16 to 42 % at the upper held-out inputs; faults:
-passed in the run named above). After a change to the design: a whole run, `make model-fit
-RUN=build/signoff/bazring`, and commit model/fit.json, or model_match judges a stale model.
+theory, a fit that reproduces the curve it was made from, the bench's fitting path and its
+log filter, a steady input's code, the noise generator and the published fit (13 tests). The planted fault
+tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in place of 4 um) stops
+the ring rising above VIN 0.40 to 0.45 V; the bench's own fit cannot follow the clipped
+curve, and the row sndr catches it at every corner (faults: passed in the run named above).
+To republish the model after a change to the design: `make model-fit RUN=build/signoff/bazring`
+after a whole run, and commit model/fit.json.
 
 ## Logic and its flow
 
@@ -410,18 +417,19 @@ longer than 28 ring periods is always a gap, one of at most 23 never is, so the 
 stay below 460 MHz (it runs at 70 to 313 MHz).
 
 The logic goes through the stock OpenROAD flow (platform ihp-sg13g2, sg13g2_stdcell;
-`make flow`, which runs `bash flow/run.sh`). The ring clock is 1.25 times the row
-ring_fmax: 2.554 ns, set at 1.25 x 313.15 MHz (391.44 MHz) when the flow was closed; this
-run's ring_fmax, 313.18 MHz, asks for 2.5544 ns, so the flow's clock is 0.4 ps faster than
-it needs; REFCLK 50 ns; a 5 % derate
-on every delay; the Gray bus into the first REFCLK flops has a max delay of one ring
+`make flow`, which runs `bash flow/run.sh`). The ring clock is 2.550 ns, under 1000 / (1.25 x
+ring_fmax): this run's ring_fmax, 313.44 MHz at ff, 1.08 V, -40 C (the fmax bench's figure,
+corrected for its step by benches/post/ringstep.py), asks for at most 2.5523 ns; runs of
+that point at T/274 and T/547 extrapolated to a zero step give 313.434 MHz, 2.5524 ns
+(doc/failures.md, Room in the two-core budget) [F15]. REFCLK 50 ns; a 5 % derate on every
+delay; the Gray bus into the first REFCLK flops has a max delay of one ring
 period. On the routed design (OpenRCX parasitics with the metal fill grounded, OpenSTA
-one Liberty corner at a time): setup slack 0.329 ns at slow (1.08 V, 125 C) and 1.629 ns
+one Liberty corner at a time): setup slack 0.325 ns at slow (1.08 V, 125 C) and 1.625 ns
 at fast (1.32 V, -40 C); hold slack 0.108 ns at fast and 0.259 ns at slow. The kit's
 KLayout DRC (maximal rule set, antenna and density rules) on the filled GDS finds 0
-violations (the router's own count is 0 too). 466 cells (100 flip-flops), 8695 um2 of
+violations. 466 cells (100 flip-flops), 8694.5 um2 of
 cells in a 187 x 187 um die with a 120 x 120 um core. The goal logic_clock_margin_ns is
-1000 / (1.25 x 248.77) - 2.554 = 0.662 ns.
+1000 / (1.25 x 249.08) - 2.550 = 0.662 ns.
 
 ## Tester procedure
 
@@ -456,17 +464,17 @@ It prints `gain = ... counts/V` and `offset = ... counts`, then the VIN of each 
 and the expected (unquantised) code of each VIN given.
 
 Example: the trim bench at tt in the sign-off run named under Specification rows
-measured the counts 192.208 at 0.2 V and 467.346 at 0.5 V, that is TOUT periods of
-665.945 ns and 273.887 ns, and then the code 331 at 0.35 V with TEST low:
+measured the counts 192.186 at 0.2 V and 467.346 at 0.5 V, that is TOUT periods of
+666.023 ns and 273.887 ns, and then the code 331 at 0.35 V with TEST low:
 
-    $ python3 tester/trim.py 6.659452e-07 2.738870e-07 --code 331 --vin 0.35
-    gain = 917.127 counts/V
-    offset = 8.78266 counts
-    vin(331) = 0.351333 V
-    code(0.35) = 329.777
+    $ python3 tester/trim.py 6.660228e-07 2.738873e-07 --code 331 --vin 0.35
+    gain = 917.2 counts/V
+    offset = 8.74568 counts
+    vin(331) = 0.351346 V
+    code(0.35) = 329.766
 
-The code read 1.22 counts above the prediction, an error of 0.333 % of span (the trim
-row's figure at tt in that run; 0.570 % at ss_cold, 0.226 % at ff_hot; the limit is 2 %).
+The code read 1.23 counts above the prediction, an error of 0.336 % of span (the trim
+row's figure at tt in that run; 0.571 % at ss_cold, 0.228 % at ff_hot; the limit is 2 %).
 
 From Python:
 
@@ -490,7 +498,7 @@ judges this procedure.
 
 Timer resolution (arithmetic on the example's figures, not a simulation): an error dT in
 a period moves its count by count x dT / T = count^2 x dT / 128 us. At 0.5 V (467.35
-counts, 273.9 ns) that is 1.71 counts for each ns; at 0.2 V (192.21 counts, 665.9 ns) it
+counts, 273.9 ns) that is 1.71 counts for each ns; at 0.2 V (192.19 counts, 666.0 ns) it
 is 0.29 counts. Either count enters the prediction at 0.35 V with half its weight, so 1 ns
 of error at 0.5 V moves the prediction by 0.85 counts, 0.23 % of the 367-count span that
 the example's gain gives, and at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the trim row's
@@ -502,12 +510,17 @@ the example's gain gives, and at 0.2 V by 0.04 %. A period measured with well un
 - `signoff sim signoff/bazring.toml ring_level --corner tt,ss_cold,ff_hot -j 2`, and the same
   with `--at vdd=1.08 --at vddd=1.32` and with `--at vdd=1.32 --at vddd=1.08`: RING at the
   logic (Pins), nine runs of about 2.5 min each on one core.
-- `make model-fit`: model/fit.json from a whole run's inl bench (the grid) and model bench
-  (the held-out inputs).
+- `make model-fit`: the published model/fit.json from a whole run's model bench (its fit
+  points at each corner); the committed file was made from the model bench's runs of
+  `signoff sim signoff/bazring.toml model --corner tt,ss_cold,ff_hot` with 10-period
+  windows, and this run's fitjson_dev_pct (Model) says how far it is from the run's own fit.
 - `make plots`: the curves above.
 - `signoff sim signoff/bazring.toml inl --corner ff_hot --at vdd=1.08 --at temp=-40` (and
   `--corner tt --at vdd=1.08`): the whole chain's INL at the low rail, off the lock's
-  corners, 0.388 % and 0.369 % on this design with this issue's benches (Open items).
+  corners, 0.368 % and 0.358 % on commit 5e4ca78 (Open items).
+- `signoff sim signoff/bazring.toml ratio --corner tt,ss_cold,ff_hot --samples 0 --at
+  vdd=1.08,1.32 --at temp=-40,105`: ratio, span and the ring's frequency at VIN 0.55 V over
+  the twelve points of the range (README, Results), 7 min on one core.
 - `signoff sim signoff/bazring.toml ring_cost --corner tt,ss_cold,ff_hot -j 1`: the ring
   stage's costs (Ring stage), 15 to 18 min a corner on one core.
 
@@ -515,10 +528,10 @@ the example's gain gives, and at 0.2 V by 0.04 %. A period measured with well un
 
 From signoff/pending, which `make test` prints:
 
-- the noise stretch row, missed at every corner (292.7 to 305.4 uVrms against 150) after
+- the noise stretch row, missed at every corner (292.7 to 305.1 uVrms against 150) after
   three recorded attempts;
 - budgets of the plan of record missed, none of them a row of the specification: the whole
-  chain's INL at the low rail off the lock's corners (0.388 % at ff, 1.08 V, -40 C against
+  chain's INL at the low rail off the lock's corners (0.368 % at ff, 1.08 V, -40 C against
   the 0.35 % design target; the row's 0.5 % holds), and the ring core's sleep current
   (0.208 uA against 0.2 uA);
 - parts of the plan of record not built yet: the over-range current limit and the row

@@ -383,6 +383,25 @@ Screening decks were made from cells/ring_core.spice with sizes swapped (not kep
   count, since the ring's rate per ampere, and with it the step in periods, differs
   between the inputs. Not kept: the one run at 100 ps stays, with its 0.2 V phase ended
   at the third TOUT rise from the ring's own rate (6.4 us at tt, 7.1 us before).
+- **The wake bench at T/32 read the woken ring wrong at VIN 0.15 V.** A whole run with the
+  steps above (T/32 of the fastest expected ring: 370 ps at VIN 0.15 V) gave wake_mode
+  0.131 / 0.340 / 0.292 % at tt / ss_cold / ff_hot (0.020 / 0.039 / 0.026 % before), and
+  watches of 10 periods of the slowest ring 0.416 % at ss_cold. Cause: at 370 ps the woken
+  ring's single periods at VIN 0.15 V wandered by up to 1 % about the kicked ring's, tens of
+  periods after the wake (at ss_cold, after the 1 us sleep: -1.47 % at the 11th period
+  back to 0 at the 21st and -0.95 % at the 33rd), where the kicked reference at the same
+  step stayed within 0.2 %. At a fixed 150 ps every wake at VIN 0.15 V settles smoothly
+  and its last 10 periods lie within 0.005 % of the reference (ss_cold); at 150 ps for
+  every input one wake at VIN 0.55 V read 296 ns at tt (T/26 there). Fix: the step is
+  T/32 of the fastest expected ring, at most 150 ps: 150, 150 and 101 ps at VIN 0.15, 0.35
+  and 0.55 V; 25 % more time points than at T/32 alone.
+- **Room for the wake bench's finer step.** The ratio, inl and ring_lin benches step at
+  1/56 of the fastest expected period (T/67 at tt; 1/65 before): their step error, about
+  -0.34 % of f, is one factor at every input that ratio, inl and monotonic cancel, and
+  span and the frequencies are corrected for it (benches/post/ringstep.py; at ff_hot,
+  where K is 9.3 and not 15.3, they read up to 0.13 % high). The convert bench steps at
+  1/20 (1/24 before): its ring runs about 2.3 % slow, and the code still equals that
+  run's edges.
 
 ## Mirror and sleep input (issue 6)
 
