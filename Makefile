@@ -18,7 +18,8 @@
 #   make tester-test   pytest of the tester procedure (tester/trim.py, tests/tester)
 #   make model-test    the model's own tests (pytest, tests/model)
 #   make bench-test    the benches' own tests (pytest, tests/benches): the kicked ring runs'
-#                      stopping rule against the post scripts'
+#                      stopping rule against the post scripts', the wake bench's watch, and
+#                      a wake that never settles failing its post script
 #   make model-fit RUN=build/signoff/bazring [RUN_CMD="..."]
 #                      the published model/fit.json from a sign-off run's model bench
 #                      (its fit points and held-out inputs) at the three corners
@@ -48,7 +49,7 @@ RTL      := $(sort $(wildcard rtl/*.sv))
 .PHONY: help lint synth logic-bench reset-test flow cosim sim test clean layout tester-test model-test bench-test model-fit plots vdda-sens
 
 help:
-	@sed -n '4,26p' Makefile
+	@sed -n '4,30p' Makefile
 
 # --- lint -----------------------------------------------------------------
 lint:

@@ -4,7 +4,8 @@
 * At VIN 0.15, 0.35 and 0.55 V one transient holds four wakes, after a long sleep (from the
 * sleep operating point), after 1 us, 40 ns and 13 ns of sleep, each watched until SLEEP
 * rises: TSET (300 ns; the slowest wake seen ends at 218 ns), then WINDOW (6) periods of
-* the slowest ring of the range (422, 352 and 333 ns in all). The final value is the
+* the slowest ring of the range (422, 352 and 333 ns in all). A wake whose last period is
+* still outside 1 % fails the bench: it judges wakes up to about TSET, under the row's 500 ns. The final value is the
 * kicked ring at the same input and step, run until two 6-period windows agree
 * (benches/lib/ring_run.ngs) [F16]. post/wake.py prints each wake's time, wake_ns (worst
 * of twelve) and mode_err_pct, from the periods of the phase p6.
@@ -38,8 +39,10 @@ cring ring 0 20f
 * 105 C, runs 10.93e12, a mismatch sample 12 % under that 9.6e12): the watch's WINDOW
 * periods and ring_run's first look
 .csparam fpa_min = 9e12
-* the watch: TSET, then WINDOW periods of the slowest ring of the range
+* the watch: TSET, then NWATCH periods of the slowest ring of the range; NWATCH is
+* benches/post/waves.py's WINDOW, over which post/wake.py takes wake_mode (make bench-test)
 .csparam tset = 300e-9
+.csparam nwatch = 6
 * the crossing level of the reference's periods (benches/lib/ring_run.ngs)
 .csparam rr_half = {vdd/2}
 .control
@@ -55,7 +58,7 @@ foreach vin 0.15 0.35 0.55
   if tstep > tcap
     let tstep = tcap
   end
-  let watch = tset + 6 / (fpa_min * ii)
+  let watch = tset + nwatch / (fpa_min * ii)
   * SLEEP falls at F1 (after the long sleep), F2 (after 1 us), F3 (after 40 ns) and F4
   * (after 13 ns), each followed by WATCH awake; edges of 100 ps
   let f1 = 20e-9
@@ -76,7 +79,8 @@ foreach vin 0.15 0.35 0.55
   alter @vsl[pwl] = [ 0 1 $&f1 1 $&f1b 0 $&r1 0 $&r1b 1 $&f2 1 $&f2b 0 $&r2 0 $&r2b 1 $&f3 1 $&f3b 0 $&r3 0 $&r3b 1 $&f4 1 $&f4b 0 ]
   tran $&tstep $&tend 0 $&tstep
   wrdata wake_$vin v(xdut.p6) v(sleep)
-  * the reference: awake throughout, kicked, at the same step, until settled
+  * the reference: awake throughout, kicked, at the same step, until settled; TSTEP and II
+  * again, in the wake run's plot, where benches/lib/ring_run.ngs reads them
   alter @vsl[pwl] = [ 0 0 1 0 ]
   let ii = $vin / 2 / 13.75e3
   let tstep = 1 / (nstep * fpa_max * ii)

@@ -7,8 +7,9 @@ the three inputs and four wakes. The periods are those of the ring's phase p6 (N
 whose edges slow with the ring, so that the deck's step, a fixed share of the period,
 places them at every input (RING's own edges take 70 to 90 ps at every input). A wake
 is watched until SLEEP rises again, or until the run ends for the last one (wake.sp
-sets the watch); a wake whose last periods are still outside 1 % within its watch
-prints the watched length, a lower bound, and fails.
+sets the watch, 300 ns and 6 periods of the slowest ring, under the row's 500 ns); a wake
+whose last period is still outside 1 % has not settled within its watch, and the bench
+fails with an error (it can't report a time under the limit for it).
 mode_err_pct: the largest difference, in %, between the mean frequency of the last
 WINDOW periods watched after a wake and the kicked ring's: a ring that woke with
 three edges instead of one differs by about 200 %.
@@ -41,7 +42,8 @@ def wake_times(name, f_final):
         if not bad:
             settle = mine[0] - fall
         elif bad[-1] == len(freq) - 1:
-            settle = watch
+            raise waves.BenchError(f"{name}: the wake at {fall * 1e9:.1f} ns is still {freq[-1] / f_final - 1:+.2%} "
+                                   f"off the final frequency at the end of its {watch * 1e9:.0f} ns watch")
         else:
             settle = mine[bad[-1] + 1] - fall
         last = waves.WINDOW / (mine[-1] - mine[-1 - waves.WINDOW])
