@@ -156,7 +156,7 @@ every corner; the first cut's ranges from +3.2 to -13.7 %.
 | pin | direction | domain, levels | function |
 |---|---|---|---|
 | VIN | analog in | 0.15 to 0.55 V, driven through 10 kohm; 0 to 1.32 V absolute | the sensed rail (or its scaled copy). It sees the 2:1 rhigh divider, at least 1 Mohm to VSS at every corner (the specification's divider row). No switch is in the path, so the divider draws from VIN in sleep as well. Above 0.55 V the code saturates and VALID keeps coming (Over range) |
-| IBIAS | analog in | current input | 10 uA pushed in by the system from a current source, into an NMOS diode to VSS. **It must stay on in sleep**: the diode is always on, so the current always has a path, and the op-amp parks its output on this level in sleep so that the loop wakes quickly. The sleep current figure excludes it |
+| IBIAS | analog in | current input | 10 uA pushed in by the system from a current source, into an NMOS diode to VSS. **It must stay on in sleep**: the diode is always on, so the current always has a path, and the op-amp parks its output on this level in sleep so that the loop wakes quickly. The sleep current figure excludes it. What a low IBIAS does: Operating conditions |
 | REFCLK | digital in | VDDD | 20 MHz reference clock. The window is 40 REFCLK cycles (2.000 us), so the code scales with the REFCLK period |
 | SLEEP | digital in | VDDD (0 / VDDD) | active high. Turns off the analog chain except the bias diode and resets both clock domains of the logic, asynchronously; each domain is released synchronously to its own clock (design review, finding R9). **High at power-up with REFCLK running.** It comes at VDDD's level while the analog cells run on VDDA: the bias cell brings it to VDDA's level, so any VDDD and VDDA within 1.08 to 1.32 V may be combined (design review of the first cut, F3) |
 | TEST | digital in | VDDD (0 / VDDD) | active high; enables TOUT. Synchronised on the ring clock and taken only when the ring count's low six bits wrap, so TOUT starts and stops on whole periods (finding R8) |
@@ -232,7 +232,7 @@ none is fitted.
 | VDDD | 1.08 V | 1.2 V | 1.32 V | any level within the range, whatever VDDA is |
 | temperature | -40 C | 27 C | 105 C | |
 | VIN | 0.15 V | | 0.55 V | source resistance 10 kohm; up to 1.32 V the code saturates and VALID keeps coming, 0 to 1.32 V absolute (Over range) |
-| IBIAS | | 10 uA | | pushed in; on in sleep as well |
+| IBIAS | | 10 uA | | pushed in; on in sleep as well. The specification's rows are verified at 10 uA. The current limit (Over range) scales with IBIAS, and a low IBIAS clips the top of the input range, first at ff, 1.08 V, -40 C |
 | REFCLK | | 20 MHz | | running whenever SLEEP falls, and at power-up |
 | TOUT load | | 10 pF | | only while TEST is high |
 | RING load | | 20 fF | | the logic's clock input |

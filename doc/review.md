@@ -65,3 +65,4 @@ the README's run (`make test` on a fresh clone of the commit that the README nam
 | F14 | the planted fault that must move a model figure was caught only because the committed fit was old | signoff/bazring.toml: follower_narrow's `fails = "spec:sndr"`, which the fault moves through the bench's own fit (the clipped curve no cubic follows); its three reruns of the model bench are inside the two-core run's time | the faults phase of the whole run: on 2aab1be it moved sndr to -29.3 and -9.1 dB at tt and ff_hot, but at ss_cold the model bench's own noise check stopped the faulty run, so signoff did not count it as caught: open, pending bazring:faults:follower_narrow (the fault to be made again as a slip the chain still runs through) |
 | F15 | the bench that sets the logic's clock read the ring's top frequency low by more than the flow's margin | benches/post/ringstep.py: the fmax bench's figure divided by 1 - 15.3/N^2 with N, steps a period, read from the run (within 0.005 % of runs at T/274 and T/547 extrapolated to a zero step, 313.434 MHz); flow/constraint.sdc: the ring clock at 2.550 ns, under 1000 / (1.25 x 313.434 MHz) = 2.5524 ns | row ring_fmax (fmax bench) and the flow (rows flow_setup, flow_hold, flow_drc; goal logic_clock_margin_ns) in the whole run |
 | F16 | ring runs were sized from a rate bound that the range itself crosses | benches/lib/ring_run.ngs: every kicked ring run (ratio, inl, fmax, power, ring_lin, the model bench's runs, the wake bench's references) lasts until its own frequency has settled, its first look timed from 8e12 Hz per A; the wake bench's watches and the trim bench's phases sized from 9e12 Hz per A or ended at the ring's own rate | the ratio bench over the twelve points of the range on ac58629 (README, Results: the slowest, ss at 1.32 V and 105 C, runs 10.93e12 Hz per A); the wake and trim benches at that point (`signoff sim signoff/bazring.toml wake --corner ss_cold --at vdd=1.32 --at temp=105`, and trim): wake 150.4 ns, wake_mode 0.016 %, trim 0.314 % |
+| noted: IBIAS's accuracy unstated | doc/datasheet.md, Operating conditions: rows verified at 10 uA; a low IBIAS lowers the current limit until it clips the range's top | none: every bench feeds exactly 10 uA; no tolerance stated |
