@@ -84,7 +84,7 @@ and the ring alone on its drawn rails) and `signoff run signoff/bazring.toml` (e
 the specification and the project's rows), at the three corners of the specification (tt:
 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The commits after
 2aab1be change documents, comments, the pending list and generated records (model/fit.json,
-the datasheet's curves) only, and 68cfa5a has the rails bench call model/bench.py's ngspice runner in place of its own copy (the same command and log rule; not yet through a whole run). The ring core and restore are simulated from their extracted
+the datasheet's curves) only, and 68cfa5a has the rails bench call model/bench.py's ngspice runner in place of its own copy (the same command and log rule). `.ci/run` on fresh clones of 0bce5a5, on eight cores and on two (Run times), wrote both sign-off runs' values tables byte for byte alike, with the value of every row above and the fault follower_narrow's sndr at tt and ff_hot as given here; their verdicts: ring_core.toml SIGNOFF PASS, bazring.toml SIGNOFF OPEN (drift and follower_narrow, both on the pending list). The ring core and restore are simulated from their extracted
 layouts (Magic, capacitance only) in every bench that holds them, and the drawn rails'
 resistance is put in by hand where a bench asks for it (benches/rails.py); the divider,
 bias, op-amp, V-to-I, mirror and TOUT driver are not drawn and are simulated from their
@@ -222,6 +222,8 @@ its test command, from GNU time -v):
 
 | machine | commit | wall | CPU (user + system) | verdicts |
 |---|---|---|---|---|
+| eight cores, alone | 0bce5a5 | 1175 s (19.6 min) | 6859 + 36 s (114.9 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF OPEN (drift and follower_narrow, on the pending list) |
+| two cores (`taskset -c 0,1` on the whole `.ci/run`), the rest of the machine idle | 0bce5a5 | 3957 s (66.0 min), within the 90-minute budget | 7723 + 39 s (129.4 min) | as the eight-core run |
 | eight cores | 2aab1be | 2526 s (42.1 min), not a measure of the machine: a second `.ci/run`, of an earlier commit, ran beside it for its first 27 minutes | 9609 + 48 s (160.9 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF FAIL (faults: follower_narrow, above) |
 | two cores (`taskset -c 0,1`), with design runs on the other six cores for most of it | 39a0c2c | 4644 s (77.4 min), within the 90-minute budget | 8827 + 42 s (147.8 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF FAIL: the trim bench's post script at ss_cold and the fault follower_narrow's patch (both mended in the next commits, doc/failures.md) |
 | two cores, the rest of the machine idle (issue 17) | 5e4ca78 | 3559 s (59.3 min) | 6972 + 38 s | SIGNOFF PASS, SIGNOFF PASS |

@@ -4,7 +4,7 @@ Rail-sense voltage-to-frequency converter, IHP SG13G2, sg13_lv devices. Product 
 
 Every figure below is from one run unless it names another: `make test` in `.ci/run` on a
 fresh clone of commit 2aab1be on eight cores (the README's Results; the commits after
-it change documents, comments, the pending list and generated records only, and 68cfa5a the rails bench's ngspice call, not yet through a whole run), whose sign-off run is
+it change documents, comments, the pending list and generated records only, and 68cfa5a the rails bench's ngspice call; the runs of 0bce5a5 gave every row the same value and bazring.toml SIGNOFF OPEN, README Run times), whose sign-off run is
 `signoff run signoff/bazring.toml` (verdict SIGNOFF FAIL as run (the row drift missed and open on the pending list; the fault follower_narrow not counted as caught, since its model run at ss_cold stops on the bench's own noise check: listed on the pending list after the run)) beside
 `signoff run signoff/ring_core.toml` (SIGNOFF PASS), at the specification's three corners
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, resistors and capacitors wcs; ff_hot: ff,
