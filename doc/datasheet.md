@@ -254,8 +254,8 @@ The front end limits its own current. A small copy of the V-to-I's follower, its
 op-amp's output, drives a replica of Rvi (rppd 0.5u x 132u) against a 5 uA copy of the
 op-amp's bias; once the follower's current passes 5 uA x rlim / 0.275 V times full scale,
 a level shift turns on a PMOS that sinks the op-amp's output stage, and the output, the
-follower's gate, goes no higher (cells/opamp.spice). The limit is a fixed current, set by
-rlim and the bias copy, so its ratio to full scale spreads with rppd's sheet and with VDDA:
+follower's gate, goes no higher (cells/opamp.spice). The limit is a current set by rlim
+and the bias copy, not by VIN (IBIAS moves it: Operating conditions), so its ratio to full scale spreads with rppd's sheet and with VDDA:
 1.386 / 1.293 / 1.382 times the current at VIN 0.55 V at tt / ss_cold / ff_hot, and 1.205 at
 ff, 1.08 V, -40 C, where the ring runs fastest (the ilimit bench, `signoff sim
 signoff/bazring.toml ilimit --corner tt,ss_cold,ff_hot`, on the front end's design run). The
