@@ -75,23 +75,26 @@ dummy load, and a tied slot; well and substrate ties around.
 ## Results
 
 Every figure below is from one run unless it names another: `.ci/run` on a fresh clone of
-commit 2aab1be on eight cores (`d=$(mktemp -d -p /work); git clone . "$d"; cd "$d"; CI=true
-bash .ci/run`, with ../shared beside the clone), for its first 27 minutes beside a second
-`.ci/run` of an earlier commit that was then stopped (Run times). Its test command `make test` runs the model's, the tester's and the
+commit aa4f3e6 on eight cores, alone on the machine (`d=$(mktemp -d); git clone . "$d"; cd
+"$d"; CI=true bash .ci/run`; with no ../shared beside that clone, signoff's lock check reads
+N/A there, and it passed in the runs of 0bce5a5 and 645b860, whose clones had it; Run
+times). Its test command `make test` runs the model's, the tester's and the
 benches' tests, draws the ring core and restore (`make layout`) and runs both sign-off runs
 side by side: `signoff run signoff/ring_core.toml` (the drawn cells: DRC, LVS, extraction
 and the ring alone on its drawn rails) and `signoff run signoff/bazring.toml` (every row of
 the specification and the project's rows), at the three corners of the specification (tt:
 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The commits after
-2aab1be change documents, comments, the pending list and generated records (model/fit.json,
-the datasheet's curves) only, and 68cfa5a has the rails bench call model/bench.py's ngspice runner in place of its own copy (the same command and log rule). `.ci/run` on fresh clones of 0bce5a5, on eight cores and on two (Run times), wrote both sign-off runs' values tables byte for byte alike, with the value of every row above and the fault follower_narrow's sndr at tt and ff_hot as given here; their verdicts: ring_core.toml SIGNOFF PASS, bazring.toml SIGNOFF OPEN (drift and follower_narrow, both on the pending list). The ring core and restore are simulated from their extracted
+aa4f3e6 change documents and the datasheet's curves (made from this run) only. The runs of
+0bce5a5 (eight and two cores) and 645b860 gave every row the values of this run. The ring core and restore are simulated from their extracted
 layouts (Magic, capacitance only) in every bench that holds them, and the drawn rails'
 resistance is put in by hand where a bench asks for it (benches/rails.py); the divider,
 bias, op-amp, V-to-I, mirror and TOUT driver are not drawn and are simulated from their
 schematics, which is why signoff writes "met on the schematic" beside the rows of the whole
 IP. One row at one corner comes from `signoff sim signoff/bazring.toml BENCH --corner
 CORNER`. Open items stand in `signoff/pending` with their reasons. Verdicts: ring_core.toml
-SIGNOFF PASS; bazring.toml SIGNOFF FAIL as run (the row drift missed and open on the pending list; the fault follower_narrow not counted as caught, since its model run at ss_cold stops on the bench's own noise check: listed on the pending list after the run).
+SIGNOFF PASS; bazring.toml SIGNOFF OPEN, not signed off (the row drift missed, and the fault
+follower_narrow not counted as caught, since its model run at ss_cold stops on the bench's
+own noise check: both open on the pending list).
 
 The drawn cells (ring_core.toml): DRC 0 errors and LVS match for ring_core (87.6 x 17.3
 um, 1512 um2; the header and footer drawn as one-finger pieces spread along the row,
@@ -145,7 +148,8 @@ drawn) is caught by LVS.
 Planted faults, each caught in the same run (sleep_holds_p0_only, binary_count_crossing and replicas_on_vdda caught; follower_narrow moved sndr to -29.3 and -9.1 dB at tt and ff_hot, but its ss_cold run stopped on the model bench's noise check, so signoff did not count it (signoff/pending)): sleep_holds_p0_only (the plan's
 sleep state, p0 alone held, in the schematic and the drawn core alike; row sleep_edges),
 follower_narrow (the V-to-I's follower 0.4 um wide; the current stops rising inside the
-range, the model bench's own fit can't follow it, and row sndr fails at every corner),
+range, the model bench's own fit can't follow it, and row sndr fails at tt and ff_hot; at
+ss_cold the bench gives no value),
 binary_count_crossing (the binary count crossing to REFCLK; row logic), and
 replicas_on_vdda (ring_core.toml, LVS). The model's, the tester's and the benches' pytest
 tests pass (13, 37 and 11 tests).
@@ -222,12 +226,18 @@ its test command, from GNU time -v):
 
 | machine | commit | wall | CPU (user + system) | verdicts |
 |---|---|---|---|---|
+| eight cores, alone (`mktemp -d` clone: lock N/A) | aa4f3e6 | 1353 s (22.6 min) | 7001 + 36 s (117.3 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF OPEN (drift and follower_narrow, on the pending list) |
+| eight cores, alone | 645b860 | 1196 s (19.9 min) | 6813 + 35 s (114.1 min) | as aa4f3e6, lock PASS |
 | eight cores, alone | 0bce5a5 | 1175 s (19.6 min) | 6859 + 36 s (114.9 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF OPEN (drift and follower_narrow, on the pending list) |
 | two cores (`taskset -c 0,1` on the whole `.ci/run`), the rest of the machine idle | 0bce5a5 | 3957 s (66.0 min), within the 90-minute budget | 7723 + 39 s (129.4 min) | as the eight-core run |
 | eight cores | 2aab1be | 2526 s (42.1 min), not a measure of the machine: a second `.ci/run`, of an earlier commit, ran beside it for its first 27 minutes | 9609 + 48 s (160.9 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF FAIL (faults: follower_narrow, above) |
 | two cores (`taskset -c 0,1`), with design runs on the other six cores for most of it | 39a0c2c | 4644 s (77.4 min), within the 90-minute budget | 8827 + 42 s (147.8 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF FAIL: the trim bench's post script at ss_cold and the fault follower_narrow's patch (both mended in the next commits, doc/failures.md) |
 | two cores, the rest of the machine idle (issue 17) | 5e4ca78 | 3559 s (59.3 min) | 6972 + 38 s | SIGNOFF PASS, SIGNOFF PASS |
 | eight cores, alone (issue 17) | ac58629 | 1462 s (24.4 min) | 9038 + 52 s | SIGNOFF PASS, SIGNOFF PASS |
+
+The three eight-core runs of issue 23 (the same benches, runs and steps as 2aab1be) took
+1175 to 1353 s, within the 25 minutes with 2.4 minutes to spare at the slowest; nothing else
+ran on the machine during them.
 
 The two-core run of 39a0c2c differs from 2aab1be by the switch's width (8.4u against
 8.1u), the trim post script's reading of one VALID and the fault patch's context: the same

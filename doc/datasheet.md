@@ -3,9 +3,10 @@
 Rail-sense voltage-to-frequency converter, IHP SG13G2, sg13_lv devices. Product IP.
 
 Every figure below is from one run unless it names another: `make test` in `.ci/run` on a
-fresh clone of commit 2aab1be on eight cores (the README's Results; the commits after
-it change documents, comments, the pending list and generated records only, and 68cfa5a the rails bench's ngspice call; the runs of 0bce5a5 gave every row the same value and bazring.toml SIGNOFF OPEN, README Run times), whose sign-off run is
-`signoff run signoff/bazring.toml` (verdict SIGNOFF FAIL as run (the row drift missed and open on the pending list; the fault follower_narrow not counted as caught, since its model run at ss_cold stops on the bench's own noise check: listed on the pending list after the run)) beside
+fresh clone of commit aa4f3e6 on eight cores (the README's Results; the commits after
+it change documents and the datasheet's curves only), whose sign-off run is
+`signoff run signoff/bazring.toml` (verdict SIGNOFF OPEN, not signed off: the row drift is
+missed and the fault follower_narrow is not counted as caught, both on the pending list) beside
 `signoff run signoff/ring_core.toml` (SIGNOFF PASS), at the specification's three corners
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, resistors and capacitors wcs; ff_hot: ff,
 1.32 V, 105 C, bcs). The ring core and its restoring buffer are simulated from their
@@ -142,8 +143,8 @@ In the whole chain
 it gives 102, 104 and 92 uVrms at VIN 0.35 V (129, 131 and 116 at 0.55 V), the largest part
 after the mirror's input device. That screen refers the legs' NMOS gate line to VIN as
 though the ring followed that line alone; the model bench weighs the two lines as the ring
-does (its own ring-alone run: ibp_weight, the PMOS line's weight over the NMOS line's, 0.23,
-0.75 and -0.12; Model, below), and this table weighs each device as the sensitivity run gives.
+does (its own ring-alone run: ibp_weight, the PMOS line's weight over the NMOS line's, 0.20,
+0.73 and -0.14 in the run named above; Model, below), and this table weighs each device as the sensitivity run gives.
 
 Supply. The whole chain loses 7.80, 6.29 and 8.99 % of its code at VIN 0.35 V per 100 mV of
 VDDA (`make vdda-sens`; Supply sensitivity, below). The ring alone, VDDA moved 60 mV either
@@ -369,7 +370,7 @@ its clone; the figure list with that run's digest is doc/figures.md.
 ![Ring frequency against VIN](f_vin.png)
 
 Ring frequency against VIN at the three corners (the inl bench's nine points, whole chain,
-extracted ring): 72.7 to 258.6 MHz at tt, 71.6 to 253.8 MHz at ss_cold, 70.1 to 249.1 MHz
+extracted ring): 67.4 to 241.2 MHz at tt, 65.7 to 233.6 MHz at ss_cold, 66.7 to 238.4 MHz
 at ff_hot.
 
 ![INL residuals](inl.png)
@@ -379,7 +380,7 @@ Residuals against each corner's best-fit line, in % of span (row inl).
 ![Wake](wake.png)
 
 Each period of the ring core's phase p6 after SLEEP falls (the first wake, after a long
-sleep) against the kicked ring's, at ss_cold, the slowest corner (row wake: 179.9 ns there,
+sleep) against the kicked ring's, at ss_cold, the slowest corner (row wake: 178.3 ns there,
 worst of twelve wakes).
 
 ![Model spectrum](spectrum.png)
@@ -390,7 +391,7 @@ the second harmonic, the ring's remaining bow.
 
 ![The drawn ring core](ring_core.png)
 
-The drawn ring core (`make layout`, layout/ring_core.py): 87.6 x 22.4 um, seven stages in
+The drawn ring core (`make layout`, layout/ring_core.py): 87.6 x 17.3 um, seven stages in
 the order 0 6 1 5 2 4 3, each beside its dummy load; 0 DRC errors and an LVS match in
 ring_core.toml's run.
 
@@ -438,8 +439,8 @@ parts:
 
 The weights come from a run of the ring alone on ideal replica currents at VIN 0.35 V in
 the model bench: 2 % more current into the NMOS replica raises f by alpha_ibn =
-0.769, 0.542 and 1.097 times that share (tt, ss_cold, ff_hot), 2 % more out of the PMOS replica by
-alpha_ibp = 0.178, 0.400 and -0.135. To first order a stage follows its sink leg alone (it falls at
+0.795, 0.545 and 1.116 times that share (tt, ss_cold, ff_hot), 2 % more out of the PMOS replica by
+alpha_ibp = 0.161, 0.399 and -0.151. To first order a stage follows its sink leg alone (it falls at
 6 I - 3 I and rises at 3 I), but the source legs keep a weight that reaches three quarters
 of the sink legs' at ss_cold and turns negative at ff_hot.
 
@@ -453,14 +454,14 @@ the held-out inputs, which cancels in model_err_pct and leaves the SNDR the curv
 
 | corner | model_err_pct (limit 1.5 %) | fit_resid_pct (the fit's own check) | sndr_db (38 dB; 42 dB stretch) | sndr_db without noise | noise_uvrms (150, stretch) | fitjson_dev_pct |
 |---|---|---|---|---|---|---|
-| tt | 0.0032 | 0.0011 | 46.31 | 47.46 | 292.5 | 7.85 (model/fit.json was made before issue 12's design; made again from this run after it) |
-| ss_cold | 0.0157 | 0.0075 | 45.88 | 46.95 | 306.7 | 8.94 |
-| ff_hot | 0.0203 | 0.0048 | 43.36 | 43.86 | 293.1 | 4.97 |
+| tt | 0.0032 | 0.0011 | 46.31 | 47.46 | 292.5 | 1.9e-8 (model/fit.json, made from the model bench of the run of 2aab1be) |
+| ss_cold | 0.0157 | 0.0075 | 45.88 | 46.95 | 306.7 | 1.8e-8 |
+| ff_hot | 0.0203 | 0.0048 | 43.36 | 43.86 | 293.1 | 3.4e-8 |
 
-The noise is nearly all flicker. At tt, VIN 0.55 V, the V-to-I and mirror give 285.9 uVrms
-at VIN (the ibn line alone would give 292.4 and the ibp line alone 349.2; their common part
-is the divider's, the op-amp's and the mirror input's), one ring stage 21.2 uV of jitter and
-58.8 uV of its legs' slow noise (the model bench's notes at tt in the same run). By device
+The noise is nearly all flicker. At tt, VIN 0.55 V, the V-to-I and mirror give 286.1 uVrms
+at VIN (the ibn line alone would give 292.2 and the ibp line alone 349.0; their common part
+is the divider's, the op-amp's and the mirror input's), one ring stage 21.0 uV of jitter and
+57.4 uV of its legs' slow noise (the model bench's notes at tt in the same run). By device
 (noise_split, which refers the ibn line alone:
 `signoff sim signoff/bazring.toml noise_split --corner tt`) the mirror's PMOS input M1, the
 ring core's NMOS replica diode, the mirror's ibn output M2, the op-amp's input devices and
@@ -471,8 +472,10 @@ The model's own tests, `make model-test` (run by `make test`): an ideal quantise
 theory, a fit that reproduces the curve it was made from, the bench's fitting path and its
 log filter, a steady input's code, the noise generator and the published fit (13 tests). The planted fault
 tests/faults/follower_narrow.patch (the V-to-I's follower 0.4 um wide in place of 4 um) stops
-the ring rising above VIN 0.40 to 0.45 V; the bench's own fit cannot follow the clipped
-curve, and the row sndr catches it at every corner (faults: passed in the run named above).
+the ring rising from about VIN 0.3 V (flat from 0.325 V at tt and ff_hot); the bench's own fit
+cannot follow the clipped curve, and the row sndr falls to -29.3 and -9.1 dB at tt and
+ff_hot, but at ss_cold the model bench's own noise check stops the faulty run, so the run
+named above does not count the fault as caught (a listed miss, Open items).
 To republish the model after a change to the design: `make model-fit RUN=build/signoff/bazring`
 after a whole run, and commit model/fit.json.
 
@@ -520,11 +523,11 @@ edges in 2.000 us, so a TOUT period T stands for the count 64 x 2 us / T = 128 u
    TOUT period after TEST rises, and the first after every VIN step** (design review,
    finding R8). TEST takes effect only when the ring count wraps, and the input settles
    after a step. Take a later whole period as T_0p5. The sign-off's trim bench takes the
-   last whole period of each phase. Its phases last 1.46 us from the wake at 0.5 V and
-   3.01 us from the step to 0.2 V, and each holds at least three TOUT rises. In the run
-   below, the periods it used began 0.99 to 1.02 us after the wake at 0.5 V (SLEEP falls
-   at 40 ns) and 1.75 to 2.26 us after the step to 0.2 V; earlier periods are not
-   verified.
+   last whole period of each phase. Its 0.5 V phase lasts 1.46 us from the wake and
+   holds four TOUT rises; its 0.2 V phase lasts from the step to the third TOUT rise
+   after it (1.88 to 2.51 us). In the run below, the periods it used began 1.06 to
+   1.09 us after the wake at 0.5 V (SLEEP falls at 40 ns) and 1.14 to 1.78 us after the
+   step to 0.2 V; earlier periods are not verified.
 4. Step VIN to 0.2 V, again discard the first whole period, and take a later one as
    T_0p2.
 5. Lower TEST. TOUT stops after a whole high half and stays low.
@@ -539,17 +542,17 @@ It prints `gain = ... counts/V` and `offset = ... counts`, then the VIN of each 
 and the expected (unquantised) code of each VIN given.
 
 Example: the trim bench at tt in the sign-off run named under Specification rows
-measured the counts 192.186 at 0.2 V and 467.346 at 0.5 V, that is TOUT periods of
-666.023 ns and 273.887 ns, and then the code 331 at 0.35 V with TEST low:
+measured the counts 178.328 at 0.2 V and 436.330 at 0.5 V, that is TOUT periods of
+717.779 ns and 293.356 ns, and then the code 308 at 0.35 V with TEST low:
 
-    $ python3 tester/trim.py 6.660228e-07 2.738873e-07 --code 331 --vin 0.35
-    gain = 917.2 counts/V
-    offset = 8.74568 counts
-    vin(331) = 0.351346 V
-    code(0.35) = 329.766
+    $ python3 tester/trim.py 7.177788e-07 2.933560e-07 --code 308 --vin 0.35
+    gain = 860.007 counts/V
+    offset = 6.32659 counts
+    vin(308) = 0.35078 V
+    code(0.35) = 307.329
 
-The code read 1.23 counts above the prediction, an error of 0.336 % of span (the trim
-row's figure at tt in that run; 0.571 % at ss_cold, 0.228 % at ff_hot; the limit is 2 %).
+The code read 0.67 counts above the prediction, an error of 0.195 % of span (the trim
+row's figure at tt in that run; 0.274 % at ss_cold, 0.263 % at ff_hot; the limit is 2 %).
 
 From Python:
 
@@ -572,10 +575,10 @@ bench's post script uses the same arithmetic by importing the script, so the tri
 judges this procedure.
 
 Timer resolution (arithmetic on the example's figures, not a simulation): an error dT in
-a period moves its count by count x dT / T = count^2 x dT / 128 us. At 0.5 V (467.35
-counts, 273.9 ns) that is 1.71 counts for each ns; at 0.2 V (192.19 counts, 666.0 ns) it
-is 0.29 counts. Either count enters the prediction at 0.35 V with half its weight, so 1 ns
-of error at 0.5 V moves the prediction by 0.85 counts, 0.23 % of the 367-count span that
+a period moves its count by count x dT / T = count^2 x dT / 128 us. At 0.5 V (436.33
+counts, 293.4 ns) that is 1.49 counts for each ns; at 0.2 V (178.33 counts, 717.8 ns) it
+is 0.25 counts. Either count enters the prediction at 0.35 V with half its weight, so 1 ns
+of error at 0.5 V moves the prediction by 0.74 counts, 0.22 % of the 344-count span that
 the example's gain gives, and at 0.2 V by 0.04 %. A period measured with well under 1 ns of error leaves the trim row's
 2 % nearly whole.
 
@@ -586,9 +589,9 @@ the example's gain gives, and at 0.2 V by 0.04 %. A period measured with well un
   with `--at vdd=1.08 --at vddd=1.32` and with `--at vdd=1.32 --at vddd=1.08`: RING at the
   logic (Pins), nine runs of about 2.5 min each on one core.
 - `make model-fit`: the published model/fit.json from a whole run's model bench (its fit
-  points at each corner); the committed file was made from the model bench's runs of
-  `signoff sim signoff/bazring.toml model --corner tt,ss_cold,ff_hot` with 10-period
-  windows, and this run's fitjson_dev_pct (Model) says how far it is from the run's own fit.
+  points at each corner); the committed file was made from the model bench of `.ci/run`
+  on a fresh clone of 2aab1be (its generated_by line), and this run's fitjson_dev_pct
+  (Model) says how far it is from the run's own fit.
 - `make plots`: the curves above.
 - `signoff sim signoff/bazring.toml inl_rails --corner tt,ss_cold,ff_hot --samples 0 --at
   vdd=1.08,1.32 --at temp=-40,105`: the whole chain's INL on the drawn rails over the twelve
@@ -617,6 +620,11 @@ From signoff/pending, which `make test` prints:
   the larger replica not built), and the ring core's sleep current budget (0.208 uA
   against the plan's 0.2 uA before the header's redraw);
 - the logic bench's case latency_exact_freq_steps, a listed miss (REFCLK gaps);
+- the planted fault follower_narrow, a listed miss: it moves row sndr far under 38 dB at tt
+  and ff_hot, but at ss_cold the model bench's own noise check stops the faulty run (Model);
+- the wake bench's rate bound (9e12 Hz per A), which the slowest point of the range
+  (9.92e12 Hz per A) passes with about 9 % to spare against the 12 % the plan asks: a
+  slower ring fails that bench loudly, never with a wrong figure;
 - parts of the plan of record not built yet: the six analog blocks still to be drawn, and
   the modes and the assembled macro;
 - the mirror's NMOS cascode M4c, 9 mV into triode at ff_hot, VIN 0.55 V, which no row

@@ -11,7 +11,7 @@ that covers it. "The whole run" is `signoff run signoff/bazring.toml` (what
 | R1 | divider under 1 Mohm at ff_hot | cells/divider.spice: 36 equal rhigh bars of the kit's minimum width (0.5 um x 18 um), 2.11 Mohm at tt | row divider_r at every corner (divider bench, the whole chain awake), the whole run: 1.32 Mohm at ff_hot |
 | R2 | ring legs biased from ungated rails | cells/ring_core.spice: PMOS and NMOS diode replicas on vddr and vssr, behind the same header and footer as the legs | rows inl and ratio, the whole run |
 | R3 | PMOS input pair out of saturation at VD 0.075 V | cells/opamp.spice: NMOS mirror load in weak inversion | vtoi bench figures pair_vsd_v and loop_gain_db (printed at every corner), row inl |
-| R4 | model match true by construction | model/bench.py: at each corner the model bench fits the model's cubic in VIN - 0.35 V (model/fit.py, four parameters) to its own kicked ring runs of the whole chain on the extracted ring at 0.15, 0.25, 0.35, 0.45 and 0.55 V, and checks that fit against its own runs at 0.175, 0.225, 0.325, 0.425 and 0.525 V, none of them a fit input; SNDR and noise come from the same fit [F11]. model/fit.json, written by `make model-fit` from the bench's points, is the published model; the bench prints how far it is from the run's own fit (fitjson_dev_pct, no row) | row model_match at every corner (model bench, figure model_err_pct, the worst of the five held-out errors, beside fit_resid_pct), the whole run; the planted fault tests/faults/follower_narrow.patch, which row sndr catches at every corner through the bench's own fit; `make model-test` |
+| R4 | model match true by construction | model/bench.py: at each corner the model bench fits the model's cubic in VIN - 0.35 V (model/fit.py, four parameters) to its own kicked ring runs of the whole chain on the extracted ring at 0.15, 0.25, 0.35, 0.45 and 0.55 V, and checks that fit against its own runs at 0.175, 0.225, 0.325, 0.425 and 0.525 V, none of them a fit input; SNDR and noise come from the same fit [F11]. model/fit.json, written by `make model-fit` from the bench's points, is the published model; the bench prints how far it is from the run's own fit (fitjson_dev_pct, no row) | row model_match at every corner (model bench, figure model_err_pct, the worst of the five held-out errors, beside fit_resid_pct), the whole run; the planted fault tests/faults/follower_narrow.patch, which moves row sndr through the bench's own fit at tt and ff_hot, but not counted as caught (F14); `make model-test` |
 | R5 | 10 kHz not coherent in 4096 codes | model/bazring_model.py: 4096 codes of a -1 dBFS tone of 83 cycles (10.13 kHz), coherent, no window, SNDR over the whole 250 kHz band | row sndr (and sndr_42, stretch) at every corner, bazring.toml whole run; `make model-test`: an ideal quantiser against theory, and the code of a steady input |
 | R6 | wake misses 500 ns | cells/ring_core.spice and cells/mirror.spice (leg-sized replica currents), cells/opamp.spice (output parked near the follower's threshold in sleep), loop UGB | row wake at VIN 0.15, 0.35, 0.55 V after long, 1 us and short sleeps, the whole run |
 | R7 | ring runs start at the unstable equilibrium | every ring bench kicks p0 low by .ic with the chain awake; benches/post/waves.py measures after 4 periods once two 6-period windows agree within 0.05 % (10 before issue 17, 12 before that; doc/failures.md, Benches and Room in the two-core budget); benches/lib/ring_run.ngs ends each run by the same rule at 0.04 % | rows ratio, inl, power, wake (and trim, which starts from sleep), the whole run; over the ratio bench's 66 kicked transients (three corners, 30 samples) the first two 6-period windows agree within 0.0088 %, and the second lies within 0.0083 % of the second 10-period window (doc/failures.md); `make bench-test` holds the deck's rule and the post scripts' equal |
@@ -36,7 +36,8 @@ bench of bazring.toml that holds the ring simulates the drawn core's extracted n
 
 Findings of the review of the built specification (F6 to F10) and what it noted beside
 them, with the fix of issue 12 and the run that covers each: the whole run is `.ci/run` on a
-fresh clone of 2aab1be (the README's Results); design runs name their command.
+fresh clone of the commit that the README's Results name (the same figures on 2aab1be, where
+the fix was made); design runs name their command.
 
 | # | finding | fix lives in | covered by |
 |---|---|---|---|
