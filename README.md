@@ -84,7 +84,8 @@ side by side: `signoff run signoff/ring_core.toml` (the drawn cells: DRC, LVS, e
 and the ring alone on its drawn rails) and `signoff run signoff/bazring.toml` (every row of
 the specification and the project's rows), at the three corners of the specification (tt:
 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The commits after
-aa4f3e6 change documents and the datasheet's curves (made from this run) only. The runs of
+aa4f3e6 change documents, the datasheet's curves (made from this run) and the pending list's
+text (a figure brought to this run) only. The runs of
 0bce5a5 (eight and two cores) and 645b860 gave every row the values of this run. The ring core and restore are simulated from their extracted
 layouts (Magic, capacitance only) in every bench that holds them, and the drawn rails'
 resistance is put in by hand where a bench asks for it (benches/rails.py); the divider,

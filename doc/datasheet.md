@@ -627,5 +627,5 @@ From signoff/pending, which `make test` prints:
   slower ring fails that bench loudly, never with a wrong figure;
 - parts of the plan of record not built yet: the six analog blocks still to be drawn, and
   the modes and the assembled macro;
-- the mirror's NMOS cascode M4c, 9 mV into triode at ff_hot, VIN 0.55 V, which no row
-  covers (its ibn output's INL there is 0.085 %, within 0.1 %).
+- the mirror's NMOS cascode M4c, 10.6 mV into triode at ff_hot, VIN 0.55 V, which no row
+  covers (its ibn output's INL there is 0.088 %, within 0.1 %).
