@@ -227,6 +227,7 @@ its test command, from GNU time -v):
 
 | machine | commit | wall | CPU (user + system) | verdicts |
 |---|---|---|---|---|
+| eight cores, alone (`mktemp -d` clone: lock N/A) | a3561d7 (the pending list's text after aa4f3e6) | 1144 s (19.1 min) | 6579 + 33 s (110.2 min) | as aa4f3e6; both values tables byte for byte as aa4f3e6's |
 | eight cores, alone (`mktemp -d` clone: lock N/A) | aa4f3e6 | 1353 s (22.6 min) | 7001 + 36 s (117.3 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF OPEN (drift and follower_narrow, on the pending list) |
 | eight cores, alone | 645b860 | 1196 s (19.9 min) | 6813 + 35 s (114.1 min) | as aa4f3e6, lock PASS |
 | eight cores, alone | 0bce5a5 | 1175 s (19.6 min) | 6859 + 36 s (114.9 min) | ring_core.toml SIGNOFF PASS; bazring.toml SIGNOFF OPEN (drift and follower_narrow, on the pending list) |
@@ -236,8 +237,8 @@ its test command, from GNU time -v):
 | two cores, the rest of the machine idle (issue 17) | 5e4ca78 | 3559 s (59.3 min) | 6972 + 38 s | SIGNOFF PASS, SIGNOFF PASS |
 | eight cores, alone (issue 17) | ac58629 | 1462 s (24.4 min) | 9038 + 52 s | SIGNOFF PASS, SIGNOFF PASS |
 
-The three eight-core runs of issue 23 (the same benches, runs and steps as 2aab1be) took
-1175 to 1353 s, within the 25 minutes with 2.4 minutes to spare at the slowest; nothing else
+The four eight-core runs of issue 23 (the same benches, runs and steps as 2aab1be) took
+1144 to 1353 s, within the 25 minutes with 2.4 minutes to spare at the slowest; nothing else
 ran on the machine during them.
 
 The two-core run of 39a0c2c differs from 2aab1be by the switch's width (8.4u against
